@@ -3,7 +3,10 @@ CONFIG := signoff/lahm.toml
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: sim bench test signoff pending deps results
+CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,tt_low,tt_high
+CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
+
+.PHONY: sim bench test signoff pending deps results crossings
 
 # main job: the whole circuit downconverting at typical
 sim: deps
@@ -17,6 +20,12 @@ test: deps
 
 signoff: deps
 	signoff run $(CONFIG)
+
+# outside ci: each block's shortest bench at the crossings, the 1 ms ramp, the probe short
+crossings: deps
+	mkdir -p build
+	signoff sim benches/crossings.toml conversion s11 cmfb_loop startup --corner $(CROSSINGS) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim benches/crossings.toml startup_slow probe_short --corner $(CORNERS) -j 4 --out build/crossings_lock 2>&1 | tee build/crossings_lock.log
 
 pending:
 	@cat signoff/pending

@@ -486,6 +486,7 @@ def figures_noise(run_dir):
 
 
 RAMP_END = 10e-6
+SLOW_RAMP_END = 1e-3
 REFERENCE_DESIGN_A = 20e-6
 REFERENCE_BAND = (0.5, 1.5)
 STARTUP_BAND = 0.05
@@ -524,8 +525,8 @@ def settle_time(time, value, final, band=STARTUP_BAND, after=RAMP_END):
     return max(0.0, last - after), True
 
 
-def figures_startup(run_dir):
-    operating = read_figures(os.path.join(run_dir, "startup_op.txt"))
+def figures_startup(run_dir, name="startup", ramp_end=RAMP_END):
+    operating = read_figures(os.path.join(run_dir, f"{name}_op.txt"))
     if "iref_op" not in operating:
         raise MeasureError("no operating-point reference current")
     final = operating["iref_op"]
@@ -534,11 +535,11 @@ def figures_startup(run_dir):
         raise MeasureError(
             f"operating-point reference {final * 1e6:.3f} uA is not near its designed "
             f"{REFERENCE_DESIGN_A * 1e6:.0f} uA")
-    record = read_wrdata(os.path.join(run_dir, "startup.dat"))
+    record = read_wrdata(os.path.join(run_dir, f"{name}.dat"))
     time = column(record, "time")
-    if time[-1] < RAMP_END + 10e-6:
+    if time[-1] < ramp_end + 10e-6:
         raise MeasureError(f"record ends at {time[-1] * 1e6:.3f} us, before the settling window")
-    settle, settled = settle_time(time, column(record, "iref"), final)
+    settle, settled = settle_time(time, column(record, "iref"), final, after=ramp_end)
     if not settled:
         print(f"note: the reference ends at {column(record, 'iref')[-1] * 1e6:.3f} uA, not within "
               f"{STARTUP_BAND:.0%} of {final * 1e6:.3f} uA, so settle_us is only a lower bound")
@@ -553,6 +554,7 @@ BENCHES = {
     "noise": figures_noise,
     "cmfb_loop": figures_cmfb_loop,
     "startup": figures_startup,
+    "startup_slow": lambda run_dir: figures_startup(run_dir, "startup_slow", SLOW_RAMP_END),
     "conversion": figures_conversion,
     "rejection": figures_rejection,
     "s11": figures_s11,

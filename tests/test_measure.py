@@ -336,6 +336,27 @@ def test_reference_stuck_at_zero_fails():
     assert "lower bound" in result.stdout
 
 
+def test_slow_ramp_start_up_time():
+    # 1 ms ramp: the same 1 us time constant, counted from the end of the slow ramp
+    folder = os.path.join(CASES, "startup_slow_known")
+    t = np.linspace(0.0, 1.03e-3, 103001)
+    current = 20e-6 * (1 - np.exp(-np.clip(t - 1.001e-3, 0, None) / 1e-6))
+    write_record("startup_slow", {"time": t, "v(vdd)": 1.8 * np.clip(t / 1e-3, 0, 1), "iref": current}, folder)
+    with open(os.path.join(folder, "startup_slow_op.txt"), "w") as handle:
+        handle.write("iref_op = 2.0e-05\n")
+    figures = figures_of(run_post("startup_slow", folder))
+    assert figures["settle_us"] == pytest.approx(1.0 + math.log(20), abs=0.02)
+
+
+def test_slow_ramp_bench_rejects_a_short_record():
+    folder = startup_case("startup_slow_short", lambda t: np.full_like(t, 20e-6), 20e-6)
+    os.replace(os.path.join(folder, "startup.dat"), os.path.join(folder, "startup_slow.dat"))
+    os.replace(os.path.join(folder, "startup_op.txt"), os.path.join(folder, "startup_slow_op.txt"))
+    result = run_post("startup_slow", folder)
+    assert result.returncode != 0
+    assert "before the settling window" in result.stderr
+
+
 def test_reference_solved_at_zero_fails():
     folder = startup_case("startup_zero_state", lambda t: np.full_like(t, 1e-12), 1e-12)
     result = run_post("startup", folder)
