@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/lahm.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conversion
 CORNER ?= tt
 
@@ -18,8 +19,9 @@ bench: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, each to its verdict
 signoff: deps
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # outside ci: each block's shortest bench at the crossings, the 1 ms ramp, the probe short
 crossings: deps
