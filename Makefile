@@ -27,3 +27,24 @@ deps:
 # README results table from the last whole run
 results:
 	$(PYTHON) doc/results.py
+
+# drawn core
+PYTHON_EXE ?= python3
+VENV := build/venv
+CORE_GDS := build/layout/lahm_core.gds
+CORE_PNG := doc/lahm_core.png
+
+.PHONY: layout-venv layout layout-plot
+
+$(VENV)/installed: layout/requirements.txt
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r layout/requirements.txt
+	touch $@
+
+layout-venv: $(VENV)/installed
+
+layout: layout-venv
+	$(VENV)/bin/python layout/lahm_core.py $(CORE_GDS)
+
+layout-plot: layout
+	klayout -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -r doc/plot_core.py

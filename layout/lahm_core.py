@@ -232,7 +232,7 @@ def stub(drawing, cell, x, y1, y2, bottom_metal="m2", width=0.5):
     drawing.via(cell, x, y1, bottom_metal, "m3")
 
 
-def draw_mixer_half(drawing, db):
+def draw_mixer_half(drawing):
     """Left half of the mixing array: a dummy and one device of each pair."""
     half = drawing.layout.create_cell("mixer_half")
     taps = []
@@ -370,13 +370,9 @@ def draw_cmfb(drawing):
     for index in range(2 * SENSE_RES_SEGMENTS - 1):
         x, top, bottom = heads[index]
         x_next = heads[index + 1][0]
-        y = top if index % 2 == 1 or index == SENSE_RES_SEGMENTS - 1 else bottom
-        if index == SENSE_RES_SEGMENTS - 1:
-            y = top
-        elif index < SENSE_RES_SEGMENTS:
-            y = bottom if index % 2 == 0 else top
-        else:
-            y = bottom if (index - SENSE_RES_SEGMENTS) % 2 == 0 else top
+        # each chain alternates ends, and the two meet at the top (sense)
+        at_top = index == SENSE_RES_SEGMENTS - 1 or (index % SENSE_RES_SEGMENTS) % 2 == 1
+        y = top if at_top else bottom
         d.hwire(cell, "m1", x_next - 0.5, x + 0.5, y, 1.0)
     ends = {"out_p": heads[0], "sense": heads[SENSE_RES_SEGMENTS - 1], "out_n": heads[-1]}
     for net, (x, top, bottom) in ends.items():
@@ -405,7 +401,7 @@ def draw_cmfb(drawing):
         start = left if net in ("out_p", "out_n", "sense") else block_left
         d.hwire(cell, "m2", start, 0.0 if net in ("out_p", "out_n") else -5.0, y, BUS_H)
     track["vss"] = vss_y
-    return cell, track, left
+    return cell, track
 
 
 def build(db):
@@ -413,7 +409,7 @@ def build(db):
     top = drawing.layout.create_cell("lahm_core")
     d = drawing
 
-    mixer, mixer_taps = draw_mixer_half(d, db)
+    mixer, mixer_taps = draw_mixer_half(d)
     loads, load_taps = draw_load_half(d)
     filters, filter_taps = draw_filter_half(d)
     for half in (mixer, loads, filters):
@@ -476,7 +472,7 @@ def build(db):
         d.via(top, x, vss_y, "m1", "m4")
 
     # cmfb blocks, q mirrored
-    cmfb, track, cmfb_left = draw_cmfb(d)
+    cmfb, track = draw_cmfb(d)
     d.hwire(top, "m1", -CMFB_X, CMFB_X, vss_y, 0.5)
     for x in (-CMFB_X + 0.25, CMFB_X - 0.25):
         d.vwire(top, "m1", x, vss_y, track["vss"], 0.5)
