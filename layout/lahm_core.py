@@ -416,6 +416,17 @@ def build(db):
         d.place(top, half, 0.0, 0.0)
         d.place(top, half, 0.0, 0.0, mirror=True)
 
+    # a guard ring round each array, the pmos one in its own well and tied to vdd
+    mixer_ring = (-45.2, -2.4, 45.2, 4.35)
+    load_ring = (-32.8, 12.0, 32.8, 21.1)
+    for (left, bottom, right, top_y), implant in ((mixer_ring, "psdm"), (load_ring, "nsdm")):
+        ring = d.pcell("guard_ring_gen", {"in_w": right - left, "in_l": top_y - bottom, "grw": 0.5,
+                                          "con_lev": "metal1", "implant_type": implant})
+        d.place(top, ring, left, bottom)
+    well = 0.5 + 0.4
+    top.shapes(d.layout.layer(64, 20)).insert(db.DBox(load_ring[0] - well, load_ring[1] - well,
+                                                       load_ring[2] + well, load_ring[3] + well))
+
     # mixing array buses and pins
     for drain_x, source_x, gate_x, (gate, drain), fet in mixer_taps:
         for x, gate_net in ((gate_x, gate), (-gate_x, MIRROR_GATE[gate])):
@@ -490,6 +501,8 @@ def build(db):
     # vdd bus over the pfet ring ties
     vdd_edge = CMFB_X + 32.0
     d.hwire(top, "m2", -vdd_edge, vdd_edge, vdd_y, 0.6)
+    for x in (load_ring[0] - 0.25, load_ring[2] + 0.25):
+        d.box(top, "via1", x - 0.075, vdd_y - 0.075, x + 0.075, vdd_y + 0.075)
     d.label(top, "m2", "vdd", 0.0, vdd_y)
     return drawing, top
 
