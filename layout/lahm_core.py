@@ -51,7 +51,6 @@ CMFB_X = 50.0
 # left half, from the array's end to its centre; the right half is its mirror image
 MIXER_SLOTS = [None, ("gate0", "mix_ip"), ("gate1", "mix_qp"), ("gate2", "mix_in"), ("gate3", "mix_qn")]
 MIRROR_GATE = {"gate0": "gate4", "gate1": "gate5", "gate2": "gate6", "gate3": "gate7"}
-MIRROR_DRAIN = {"mix_ip": "mix_ip", "mix_qp": "mix_qp", "mix_in": "mix_in", "mix_qn": "mix_qn"}
 LOAD_SLOTS = [("pgate_i", "mix_ip"), ("pgate_q", "mix_qp")]
 LOAD_MIRROR = {"mix_ip": "mix_in", "mix_qp": "mix_qn"}
 FILTER_SLOTS = ["mix_ip", "mix_qp"]
