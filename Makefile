@@ -10,17 +10,17 @@ CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
 .PHONY: sim bench test signoff pending deps results crossings
 
 # main job: the whole circuit downconverting at typical
-sim: deps
+sim: deps extracted
 	signoff sim $(CONFIG) conversion --corner tt
 
-bench: deps
+bench: deps extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its verdict
-signoff: deps
+signoff: deps extracted
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # outside ci: each block's shortest bench at the crossings, the 1 ms ramp, the probe short
@@ -45,7 +45,7 @@ VENV := build/venv
 CORE_GDS := build/layout/lahm_core.gds
 CORE_PNG := doc/lahm_core.png
 
-.PHONY: layout-venv layout layout-plot
+.PHONY: layout-venv layout layout-plot extracted
 
 $(VENV)/installed: layout/requirements.txt
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
@@ -59,3 +59,8 @@ layout: layout-venv
 
 layout-plot: layout
 	klayout -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -r doc/plot_core.py
+
+# magic's extraction of the drawn core, its fingers joined for the whole-circuit benches
+extracted: layout
+	signoff extract signoff/lahm_core.toml lahm_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lahm_core.spice build/extracted/lahm_core_merged.spice

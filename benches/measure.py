@@ -448,21 +448,22 @@ def figures_cmfb_loop(run_dir):
 BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 290.0
 RB_NOISE = r"onoise_r\.xfeed_n\.xrb\d\.(rbody|rhead)"
-LOAD_NOISE = r"onoise\.m\.xcore_n\.xload_[a-z]+\.m[^.]+"
+# every pmos of the core: the extraction renames the loads, so they can't be told from the cmfb devices
+PMOS_NOISE = r"onoise\.m\.xcore_n\.(?:[^.]+\.)+msky130_fd_pr__pfet[^.]*"
 
 
 def noise_shares(spectrum):
-    """Total output noise density squared, and the Rb and PMOS-load shares of it."""
+    """Total output noise density squared, and the Rb and core PMOS shares of it."""
     if "onoise_spectrum" not in spectrum:
         raise MeasureError("no output noise in the .noise record")
     total = spectrum["onoise_spectrum"] ** 2
     if total <= 0:
         raise MeasureError("the output noise is zero")
     rb = sum(value ** 2 for name, value in spectrum.items() if re.fullmatch(RB_NOISE, name))
-    load = sum(value ** 2 for name, value in spectrum.items() if re.fullmatch(LOAD_NOISE, name))
-    if rb == 0 or load == 0:
-        raise MeasureError("no Rb or load noise in the .noise record")
-    return total, rb / total, load / total
+    pmos = sum(value ** 2 for name, value in spectrum.items() if re.fullmatch(PMOS_NOISE, name))
+    if rb == 0 or pmos == 0:
+        raise MeasureError("no Rb or core PMOS noise in the .noise record")
+    return total, rb / total, pmos / total
 
 
 def figures_noise(run_dir):
@@ -477,11 +478,11 @@ def figures_noise(run_dir):
     source_noise = 2 * 4 * BOLTZMANN * NOISE_KELVIN * 50.0 * gain ** 2
     figures = {"gain_from_source_db": db(gain)}
     for state in ("running", "stopped"):
-        total, rb, load = noise_shares(read_figures(os.path.join(run_dir, f"noise_{state}.txt")))
+        total, rb, pmos = noise_shares(read_figures(os.path.join(run_dir, f"noise_{state}.txt")))
         label = "nf_dsb_db" if state == "running" else "nf_dsb_stopped_db"
         figures[label] = 10 * math.log10(1 + total / source_noise)
         figures[f"rb_share_{state}_pct"] = 100 * rb
-        figures[f"load_share_{state}_pct"] = 100 * load
+        figures[f"pmos_share_{state}_pct"] = 100 * pmos
     return figures
 
 

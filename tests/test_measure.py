@@ -412,8 +412,18 @@ def test_noise_shares():
         "onoise_r.xfeed_n.xrb2.rhead": 0.1e-6,
         "onoise.m.xcore_n.xload_ip.msky130_fd_pr__pfet_01v8_lvt": 0.3e-6,
         "onoise.m.xcore_n.xload_ip.msky130_fd_pr__pfet_01v8_lvt.id": 0.3e-6,
+        "onoise.m.xcore_n.xcmfb_i.xdiode_ref.msky130_fd_pr__pfet_01v8_lvt": 0.1e-6,
+        "onoise.m.xcore_n.x12.msky130_fd_pr__pfet_01v8_lvt": 0.2e-6,
+        "onoise.m.xcore_n.x0.msky130_fd_pr__nfet_01v8": 0.4e-6,
     }
-    total, rb, load = measure.noise_shares(spectrum)
+    total, rb, pmos = measure.noise_shares(spectrum)
     assert total == pytest.approx(1e-12)
     assert rb == pytest.approx(0.26)
-    assert load == pytest.approx(0.09)
+    assert pmos == pytest.approx(0.14)
+
+
+def test_noise_without_core_pmos_fails():
+    spectrum = {"onoise_spectrum": 1e-6, "onoise_r.xfeed_n.xrb0.rbody": 0.5e-6,
+                "onoise.m.xcore_n.x0.msky130_fd_pr__nfet_01v8": 0.4e-6}
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(spectrum)
