@@ -19,19 +19,39 @@ xadc_q out_qp out_qn adc_load
 .save v(xdut.xo.mix_ip) v(xdut.xo.mix_in) v(xdut.xo.mix_qp) v(xdut.xo.mix_qn)
 .save v(xdut.cmfb_i) v(xdut.cmfb_q) v(xdut.xo.vcm_ref) v(xdut.xo.vbn)
 
-* thresholds for the headroom margins, at the lo-stopped point
-.save @m.xdut.xo.xcore.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
-.save @m.xdut.xo.xcore.xpair_ip.xa.msky130_fd_pr__nfet_01v8[vth]
-.save @m.xdut.xo.xcore.xcmfb_i.xin_ref.msky130_fd_pr__nfet_01v8[vth]
+* threshold probes for the headroom margins, at the lo-stopped point
+* the extraction renumbers the core's devices, so each threshold comes from a copy of the
+* device on its terminal voltages; the cmfb input copy runs as a follower from vcm_ref at
+* half the tail current, which balances at one pair's current (a quarter of the four)
+xprobe_load load_d load_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
++ ad=12.325 as=12.325 pd=89.93 ps=89.93
+eload_d load_d 0 xdut.xo.mix_ip 0 1
+eload_g load_g 0 xdut.cmfb_i 0 1
+xprobe_mixer mixer_d mixer_g mixer_s 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8
++ ad=3.915 as=3.915 pd=29.61 ps=29.61
+emixer_d mixer_d 0 xdut.xo.mix_ip 0 1
+emixer_g mixer_g 0 xdut.xo.gate0 0 1
+emixer_s mixer_s 0 xdut.xo.src 0 1
+xprobe_amplifier amplifier_d amplifier_g amplifier_s 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6
++ ad=4.06 as=4.06 pd=30.03 ps=30.03
+eamplifier_d amplifier_d 0 xdut.cmfb_i 0 1
+eamplifier_g amplifier_g 0 xdut.xo.vcm_ref 0 1
+iamplifier amplifier_s 0 dc 0
+.save @m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save @m.xprobe_mixer.msky130_fd_pr__nfet_01v8[vth]
+.save @m.xprobe_amplifier.msky130_fd_pr__nfet_01v8[vth]
 .save @m.xdut.xo.xbb_ip.xsink.msky130_fd_pr__nfet_01v8[vth]
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let load = @m.xdut.xo.xcore.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
-let mixer = @m.xdut.xo.xcore.xpair_ip.xa.msky130_fd_pr__nfet_01v8[vth]
-let amplifier = @m.xdut.xo.xcore.xcmfb_i.xin_ref.msky130_fd_pr__nfet_01v8[vth]
+let half_tail = @l.xdut.xo.xmatch.ls[i] / 8
+alter iamplifier dc = $&half_tail
+op
+let load = @m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vth]
+let mixer = @m.xprobe_mixer.msky130_fd_pr__nfet_01v8[vth]
+let amplifier = @m.xprobe_amplifier.msky130_fd_pr__nfet_01v8[vth]
 let sink = @m.xdut.xo.xbb_ip.xsink.msky130_fd_pr__nfet_01v8[vth]
 echo "vth_load = $&load" > conversion_op.txt
 echo "vth_mixer = $&mixer" >> conversion_op.txt
