@@ -33,6 +33,8 @@ iprobe_q 0 cmfb_q_b dc 0 ac 0
 
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) @l.xdut.xmatch.ls[i]
 .save i(vsrc_b) v(cmfb_i_b) v(pgate_i_b) i(vprobe_i) v(cmfb_q_b) v(pgate_q_b) i(vprobe_q)
+.save v(mix_ip_b) v(mix_in_b) v(mix_qp_b) v(mix_qn_b) v(vcm_ref_b)
+.save @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
 
 .control
 set wr_singlescale
@@ -63,6 +65,13 @@ repeat 16
 end
 echo "pairs_held_a = $&drawn" >> cmfb_op.txt
 echo "gate_offset_v = $middle" >> cmfb_op.txt
+op
+let vth = @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
+echo "vth_load = $&vth" > cmfb_held.txt
+foreach node mix_ip_b mix_in_b mix_qp_b mix_qn_b vcm_ref_b pgate_i_b pgate_q_b
+  let level = v($node)
+  echo "$node = $&level" >> cmfb_held.txt
+end
 
 * tian: voltage, then current injection, each channel, at the held point
 alter @vprobe_i[acmag] = 1
@@ -84,6 +93,13 @@ alter @iprobe_q[acmag] = 0
 
 * the same with the lo stopped, gates at vrep
 alter vgoff dc = 0
+op
+let vth = @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
+echo "vth_load = $&vth" > cmfb_stopped.txt
+foreach node mix_ip_b mix_in_b mix_qp_b mix_qn_b vcm_ref_b pgate_i_b pgate_q_b
+  let level = v($node)
+  echo "$node = $&level" >> cmfb_stopped.txt
+end
 alter @vprobe_i[acmag] = 1
 ac dec 20 10k 10g
 wrdata cmfb_stopped_i_v.dat v(cmfb_i_b) v(pgate_i_b) i(vprobe_i)

@@ -386,6 +386,28 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
+def closed_loop_tau(frequency, loop):
+    """Common-mode time constant of the closed loop, 1/(2 pi f) at the lowest f where |1 + T| falls to sqrt(2).
+
+    A common-mode disturbance at the output is shaped by 1/(1 + T). For a loop
+    with one dominant pole, |1 + T| reaches sqrt(2) at the closed-loop pole,
+    fp (1 + T0), which sets the decay of that disturbance. With a second pole
+    the figure is no shorter than the decay envelope's time constant down to
+    about 56 degrees of margin, and about 1.4 times shorter at 45 degrees, so
+    it is read beside the margin.
+    """
+    distance = np.abs(1.0 + loop)
+    if distance[0] <= math.sqrt(2):
+        raise MeasureError(f"|1 + T| is {distance[0]:.3f} at the lowest frequency, no closed-loop pole below it")
+    crossings = np.nonzero((distance[:-1] > math.sqrt(2)) & (distance[1:] <= math.sqrt(2)))[0]
+    if len(crossings) == 0:
+        raise MeasureError("|1 + T| never falls to sqrt(2)")
+    index = crossings[0]
+    fraction = math.log(distance[index] / math.sqrt(2)) / math.log(distance[index] / distance[index + 1])
+    pole_hz = frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction
+    return 1.0 / (2 * math.pi * pole_hz)
+
+
 def period_average(time, value, period):
     """Mean over the period that ends at each sample."""
     integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))))
@@ -416,9 +438,28 @@ def check_held_point(operating):
         raise MeasureError("the held gate level does not reproduce the running pair current")
 
 
+def loop_operating_point(levels):
+    """Output common-mode error against vcm_ref, worse channel, and the worst PMOS load margin.
+
+    The margin is VSD - VSDsat with VSDsat taken as VSG - |VTP|, as in the
+    conversion headroom.
+    """
+    names = ("vth_load", "vcm_ref_b", "mix_ip_b", "mix_in_b", "mix_qp_b", "mix_qn_b", "pgate_i_b", "pgate_q_b")
+    for name in names:
+        if name not in levels:
+            raise MeasureError(f"no {name} in the operating-point levels")
+    errors, margins = [], []
+    for plus, minus, pgate in (("mix_ip_b", "mix_in_b", "pgate_i_b"), ("mix_qp_b", "mix_qn_b", "pgate_q_b")):
+        errors.append(0.5 * (levels[plus] + levels[minus]) - levels["vcm_ref_b"])
+        for drain in (plus, minus):
+            margins.append(levels[pgate] - levels[drain] + abs(levels["vth_load"]))
+    return 1e3 * max(errors, key=abs), min(margins)
+
+
 def figures_cmfb_loop(run_dir):
     figures = {}
     margins = []
+    taus = []
     for state in ("stopped", "running"):
         for channel in ("i", "q"):
             voltage_run = read_wrdata(os.path.join(run_dir, f"cmfb_{state}_{channel}_v.dat"))
@@ -430,7 +471,15 @@ def figures_cmfb_loop(run_dir):
             figures[f"pm_{state}_{channel}_deg"] = margin
             figures[f"crossover_{state}_{channel}_mhz"] = crossing / 1e6
             figures[f"loop_gain_{state}_{channel}_db"] = 20 * math.log10(abs(loop[0]))
+            if state == "running":
+                taus.append(closed_loop_tau(frequency, loop))
+                figures[f"cm_tau_running_{channel}_ns"] = taus[-1] * 1e9
     figures["phase_margin_deg"] = min(margins)
+    figures["cm_tau_running_ns"] = worst(taus, max) * 1e9
+    for state in ("held", "stopped"):
+        error, margin = loop_operating_point(read_figures(os.path.join(run_dir, f"cmfb_{state}.txt")))
+        figures[f"mix_cm_error_{state}_mv"] = error
+        figures[f"load_margin_{state}_v"] = margin
     operating = read_figures(os.path.join(run_dir, "cmfb_op.txt"))
     check_held_point(operating)
     if "gate_offset_v" not in operating:

@@ -21,8 +21,8 @@ xp5 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=3.48 as=3.48 pd
 xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=64 ad=28.3 as=28.3 pd=211.3 ps=211.3 $ all eight mixing devices' width, so vrep stays stiff while the gates recover from the lo start
 
 * common-mode reference
-xrtop vdd vcm_ref vss sky130_fd_pr__res_high_po w=0.69 l=140 $ 0.35 of the divider
-xrbot vcm_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=260 $ 0.65 of the divider
+xrtop vdd vcm_ref vss sky130_fd_pr__res_high_po w=1.41 l=57.2 $ 0.35 of the divider, about 38 kohm in all for a 27 ns settling
+xrbot vcm_ref vss vss sky130_fd_pr__res_high_po w=1.41 l=106.2 $ 0.65 of the divider
 
 * decoupling
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds pg at vdd during a ramp
@@ -30,6 +30,6 @@ xcng ng vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filters the loop, slows a lea
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, every sink gate hangs here
 xclo vbias_lo vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ eight bias resistors join here
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vrep against the eight rb
-xccm vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ divider is about 190 kohm
+xccm vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ takes the kick of the cmfb reference gates at lo start
 
 .ends bias

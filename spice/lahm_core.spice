@@ -7,24 +7,35 @@ xpair_qp gate1 gate5 mix_qp src vss mixer_pair
 xpair_qn gate3 gate7 mix_qn src vss mixer_pair
 
 * loads
-* lvt for the cmfb floor at ss_cold, ro sets rl near 8 kohm
-xload_ip mix_ip pgate_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
-+ ad=12.325 as=12.325 pd=89.93 ps=89.93
-xload_in mix_in pgate_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
-+ ad=12.325 as=12.325 pd=89.93 ps=89.93
-xload_qp mix_qp pgate_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
-+ ad=12.325 as=12.325 pd=89.93 ps=89.93
-xload_qn mix_qn pgate_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
-+ ad=12.325 as=12.325 pd=89.93 ps=89.93
+xload_ip mix_ip pgate_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=12.325 as=12.325 pd=89.93 ps=89.93 $ lvt for the cmfb floor at ss_cold, ro sets rl near 8 kohm
+xload_in mix_in pgate_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=12.325 as=12.325 pd=89.93 ps=89.93 $ as xload_ip
+xload_qp mix_qp pgate_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=12.325 as=12.325 pd=89.93 ps=89.93 $ as xload_ip
+xload_qn mix_qn pgate_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=12.325 as=12.325 pd=89.93 ps=89.93 $ as xload_ip
 
 * output filter caps
-* 0.42 pF each, output pole near 23 MHz at tt
-xcfilt_ip mix_ip vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
-xcfilt_in mix_in vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
-xcfilt_qp mix_qp vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
-xcfilt_qn mix_qn vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
+xcfilt_ip mix_ip vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ 0.42 pf, output pole near 23 mhz at tt
+xcfilt_in mix_in vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ as xcfilt_ip
+xcfilt_qp mix_qp vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ as xcfilt_ip
+xcfilt_qn mix_qn vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ as xcfilt_ip
+
+* pair current replicas
+* one 3 um finger on every gate, so each pair keeps equal gate loads and the
+* sum carries the lo-averaged current of one mixing device
+xrep0 replica gate0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one mixing device finger
+xrep1 replica gate1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
+xrep2 replica gate2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
+xrep3 replica gate3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
+xrep4 replica gate4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
+xrep5 replica gate5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
+xrep6 replica gate6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
+xrep7 replica gate7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
+
+* replica current to the cmfb tails
+xrep_diode replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93 $ half a load's density at 2 x its l, so the replica drains sit near the mixer outputs
+xrep_copy tail_bias replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93 $ as xrep_diode, l = 1 um against the drain step to tail_bias
+xtail_diode tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ half of each cmfb tail
 
 * common-mode feedback
-xcmfb_i mix_ip mix_in vcm_ref cmfb_out_i vbn vdd vss cmfb
-xcmfb_q mix_qp mix_qn vcm_ref cmfb_out_q vbn vdd vss cmfb
+xcmfb_i mix_ip mix_in vcm_ref cmfb_out_i tail_bias vdd vss cmfb
+xcmfb_q mix_qp mix_qn vcm_ref cmfb_out_q tail_bias vdd vss cmfb
 .ends lahm_core

@@ -368,6 +368,72 @@ def test_loop_below_unity_fails():
         measure.phase_margin(frequency, loop)
 
 
+def one_pole_loop(gain, pole_hz, lowest_hz=1e3):
+    frequency = np.logspace(math.log10(lowest_hz), 10, 281)
+    return frequency, gain / (1 + 1j * frequency / pole_hz)
+
+
+def test_closed_loop_tau_of_a_one_pole_loop():
+    # closed-loop pole where |1 + T| = sqrt(2): f = fp sqrt((1 + T0)^2 - 2)
+    frequency, loop = one_pole_loop(100.0, 1e6)
+    expected = 1 / (2 * math.pi * 1e6 * math.sqrt(101.0 ** 2 - 2))
+    assert measure.closed_loop_tau(frequency, loop) == pytest.approx(expected, rel=0.01)
+
+
+def test_closed_loop_tau_follows_the_loop_gain():
+    frequency, loop = one_pole_loop(100.0, 1e6)
+    faster = measure.closed_loop_tau(*one_pole_loop(201.0, 1e6))
+    assert measure.closed_loop_tau(frequency, loop) / faster == pytest.approx(2.0, rel=0.02)
+
+
+def test_closed_loop_tau_of_a_weak_loop_fails():
+    frequency, loop = one_pole_loop(0.3, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.closed_loop_tau(frequency, loop)
+
+
+def test_closed_loop_tau_without_a_crossing_fails():
+    frequency, loop = one_pole_loop(100.0, 1e6)
+    inside = frequency < 10e6
+    with pytest.raises(measure.MeasureError):
+        measure.closed_loop_tau(frequency[inside], loop[inside])
+
+
+LEVELS = {"vth_load": -0.45, "vcm_ref_b": 1.10, "mix_ip_b": 1.12, "mix_in_b": 1.14,
+          "mix_qp_b": 1.05, "mix_qn_b": 1.07, "pgate_i_b": 0.90, "pgate_q_b": 0.95}
+
+
+def test_loop_operating_point():
+    error_mv, margin = measure.loop_operating_point(LEVELS)
+    assert error_mv == pytest.approx(-40.0, abs=1e-6)
+    assert margin == pytest.approx(0.90 - 1.14 + 0.45, abs=1e-9)
+
+
+def test_loop_operating_point_worst_in_both_orders():
+    swapped = LEVELS | {"mix_ip_b": 1.05, "mix_in_b": 1.07, "mix_qp_b": 1.12, "mix_qn_b": 1.14,
+                        "pgate_i_b": 0.95, "pgate_q_b": 0.90}
+    error_mv, margin = measure.loop_operating_point(swapped)
+    assert error_mv == pytest.approx(-40.0, abs=1e-6)
+    assert margin == pytest.approx(0.90 - 1.14 + 0.45, abs=1e-9)
+
+
+def test_loop_operating_point_missing_level_fails():
+    levels = dict(LEVELS)
+    del levels["pgate_q_b"]
+    with pytest.raises(measure.MeasureError):
+        measure.loop_operating_point(levels)
+
+
+def test_loop_operating_point_garbled_file_fails():
+    folder = os.path.join(CASES, "cmfb_garbled")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "cmfb_stopped.txt")
+    with open(path, "w") as handle:
+        handle.write("vth_load = -0.45\nmix_ip_b = 1.1#3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(path)
+
+
 def test_overshoot_of_a_second_order_step():
     # damping 0.4 overshoots by exp(-pi z / sqrt(1 - z^2)) = 25.4 %
     zeta, natural = 0.4, 2 * math.pi * 100e6
