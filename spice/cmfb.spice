@@ -7,8 +7,8 @@ xbypass_p out_p sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf
 xbypass_n out_n sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xbypass_p
 
 * input pair
-xin_sense mirror sense tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ near weak inversion for loop gain
-xin_ref amp_out vcm_ref tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ as xin_sense
+xin_sense mirror sense tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03 $ moderate inversion, loop gain against phase margin
+xin_ref amp_out vcm_ref tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03 $ as xin_sense
 
 * tail follows the pairs
 xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93 $ 2 x the tail diode, one pair's lo-averaged current
