@@ -65,6 +65,8 @@ repeat 16
 end
 echo "pairs_held_a = $&drawn" >> cmfb_op.txt
 echo "gate_offset_v = $middle" >> cmfb_op.txt
+
+* common mode and load levels, held point
 op
 let vth = @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
 echo "vth_load = $&vth" > cmfb_held.txt
@@ -91,7 +93,7 @@ ac dec 20 10k 10g
 wrdata cmfb_running_q_i.dat v(cmfb_q_b) v(pgate_q_b) i(vprobe_q)
 alter @iprobe_q[acmag] = 0
 
-* the same with the lo stopped, gates at vrep
+* common mode and load levels, lo stopped
 alter vgoff dc = 0
 op
 let vth = @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
@@ -100,6 +102,8 @@ foreach node mix_ip_b mix_in_b mix_qp_b mix_qn_b vcm_ref_b pgate_i_b pgate_q_b
   let level = v($node)
   echo "$node = $&level" >> cmfb_stopped.txt
 end
+
+* the same with the lo stopped, gates at vrep
 alter @vprobe_i[acmag] = 1
 ac dec 20 10k 10g
 wrdata cmfb_stopped_i_v.dat v(cmfb_i_b) v(pgate_i_b) i(vprobe_i)

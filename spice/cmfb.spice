@@ -11,11 +11,11 @@ xin_sense mirror sense tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=4.06 
 xin_ref amp_out vcm_ref tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03 $ as xin_sense
 
 * tail follows the pairs
-xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93 $ 2 x the tail diode, one pair's lo-averaged current
+xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=14.5 as=14.5 pd=107.2 ps=107.2 $ 3 x the tail diode, 1.5 x the lo-averaged pair current
 
 * diode loads
-* xdiode_ref is the mirror master of the output loads (80/40), so at balance each load carries
-* the tail current, which the replicas set to the lo-averaged pair current
-xdiode_sense mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ half the load, 5 um fingers as the load
-xdiode_ref amp_out amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ as xdiode_sense
+* xdiode_ref is the mirror master of the output loads (80/60), so at balance each load
+* carries 4/3 of half the tail, the pair current that the replicas set
+xdiode_sense mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=9.425 as=9.425 pd=68.77 ps=68.77 $ 3/4 of a load, a fast load-gate pole for phase margin
+xdiode_ref amp_out amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=9.425 as=9.425 pd=68.77 ps=68.77 $ as xdiode_sense
 .ends cmfb

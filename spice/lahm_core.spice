@@ -31,9 +31,12 @@ xrep6 replica gate6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.
 xrep7 replica gate7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xrep0
 
 * replica current to the cmfb tails
-xrep_diode replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93 $ half a load's density at 2 x its l, so the replica drains sit near the mixer outputs
-xrep_copy tail_bias replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93 $ as xrep_diode, l = 1 um against the drain step to tail_bias
-xtail_diode tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ half of each cmfb tail
+* xtail_stack copies a cmfb input device, so the tail diode's drain sits at the
+* level of the tails' drains and the tail ratio holds at ss_cold
+xrep_diode replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.93 as=23.93 pd=174.6 ps=174.6 $ the loads' current density, so the replica drains sit near the mixer outputs
+xrep_copy tail_bias replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.93 as=23.93 pd=174.6 ps=174.6 $ 1 x, l = 2 um for its 0.8 v lower drain with the lo stopped
+xtail_stack tail_bias vcm_ref tail_level vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ a cmfb input device's current density
+xtail_diode tail_level tail_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ 1/3 of each cmfb tail
 
 * common-mode feedback
 xcmfb_i mix_ip mix_in vcm_ref cmfb_out_i tail_bias vdd vss cmfb
