@@ -13,12 +13,13 @@ xadc_i out_ip out_in adc_load
 xadc_q out_qp out_qn adc_load
 istep 0 loop_i dc 0 pulse(0 10u 300n 1n 1n 1 2)
 
-* core alone, gates held at vrep plus goff, each loop broken by a tian probe
+* core alone, gates held at vrep plus goff, each loop broken by a tian probe, the
+* tail bias loop too
 xbias_b vrep_b vbias_lo_b vbn_b vcm_ref_b vdd 0 bias
 egate gate_ref 0 vrep_b 0 1
 vgoff gate_b gate_ref dc 0
 xcore_b gate_b gate_b gate_b gate_b gate_b gate_b gate_b gate_b src_b mix_ip_b mix_in_b mix_qp_b mix_qn_b
-+ vcm_ref_b vbn_b cmfb_i_b pgate_i_b cmfb_q_b pgate_q_b vdd 0 lahm_core
++ vcm_ref_b tail_out_b tail_gate_b cmfb_i_b pgate_i_b cmfb_q_b pgate_q_b vdd 0 lahm_core
 vsrc_b src_b 0 dc 0
 xbb_ip mix_ip_b out_ip_b vbn_b vdd 0 bb_buffer
 xbb_in mix_in_b out_in_b vbn_b vdd 0 bb_buffer
@@ -30,11 +31,22 @@ vprobe_i pgate_i_b cmfb_i_b dc 0 ac 0
 iprobe_i 0 cmfb_i_b dc 0 ac 0
 vprobe_q pgate_q_b cmfb_q_b dc 0 ac 0
 iprobe_q 0 cmfb_q_b dc 0 ac 0
+vprobe_t tail_gate_b tail_out_b dc 0 ac 0
+iprobe_t 0 tail_out_b dc 0 ac 0
+
+* load threshold from a copy on the load's terminal voltages, since the
+* extraction renumbers the core's devices
+xprobe_load load_d load_g load_s load_s sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
++ ad=12.325 as=12.325 pd=89.93 ps=89.93
+eload_s load_s 0 vdd 0 1
+eload_d load_d 0 mix_ip_b 0 1
+eload_g load_g 0 pgate_i_b 0 1
 
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) @l.xdut.xmatch.ls[i]
 .save i(vsrc_b) v(cmfb_i_b) v(pgate_i_b) i(vprobe_i) v(cmfb_q_b) v(pgate_q_b) i(vprobe_q)
 .save v(mix_ip_b) v(mix_in_b) v(mix_qp_b) v(mix_qn_b) v(vcm_ref_b)
-.save @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save v(tail_out_b) v(tail_gate_b) i(vprobe_t)
+.save @m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vth]
 
 .control
 set wr_singlescale
@@ -68,7 +80,7 @@ echo "gate_offset_v = $middle" >> cmfb_op.txt
 
 * common mode and load levels, held point
 op
-let vth = @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
+let vth = @m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vth]
 echo "vth_load = $&vth" > cmfb_held.txt
 foreach node mix_ip_b mix_in_b mix_qp_b mix_qn_b vcm_ref_b pgate_i_b pgate_q_b
   let level = v($node)
@@ -92,11 +104,19 @@ alter @iprobe_q[acmag] = 1
 ac dec 20 10k 10g
 wrdata cmfb_running_q_i.dat v(cmfb_q_b) v(pgate_q_b) i(vprobe_q)
 alter @iprobe_q[acmag] = 0
+alter @vprobe_t[acmag] = 1
+ac dec 20 10k 10g
+wrdata cmfb_running_t_v.dat v(tail_out_b) v(tail_gate_b) i(vprobe_t)
+alter @vprobe_t[acmag] = 0
+alter @iprobe_t[acmag] = 1
+ac dec 20 10k 10g
+wrdata cmfb_running_t_i.dat v(tail_out_b) v(tail_gate_b) i(vprobe_t)
+alter @iprobe_t[acmag] = 0
 
 * common mode and load levels, lo stopped
 alter vgoff dc = 0
 op
-let vth = @m.xcore_b.xload_ip.msky130_fd_pr__pfet_01v8_lvt[vth]
+let vth = @m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vth]
 echo "vth_load = $&vth" > cmfb_stopped.txt
 foreach node mix_ip_b mix_in_b mix_qp_b mix_qn_b vcm_ref_b pgate_i_b pgate_q_b
   let level = v($node)
@@ -119,5 +139,13 @@ alter @vprobe_q[acmag] = 0
 alter @iprobe_q[acmag] = 1
 ac dec 20 10k 10g
 wrdata cmfb_stopped_q_i.dat v(cmfb_q_b) v(pgate_q_b) i(vprobe_q)
+alter @iprobe_q[acmag] = 0
+alter @vprobe_t[acmag] = 1
+ac dec 20 10k 10g
+wrdata cmfb_stopped_t_v.dat v(tail_out_b) v(tail_gate_b) i(vprobe_t)
+alter @vprobe_t[acmag] = 0
+alter @iprobe_t[acmag] = 1
+ac dec 20 10k 10g
+wrdata cmfb_stopped_t_i.dat v(tail_out_b) v(tail_gate_b) i(vprobe_t)
 .endc
 .end

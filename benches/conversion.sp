@@ -21,10 +21,11 @@ xadc_q out_qp out_qn adc_load
 
 * threshold probes for the headroom margins, at the lo-stopped point
 * the extraction renumbers the core's devices, so each threshold comes from a copy of the
-* device on its terminal voltages; the cmfb input copy runs as a follower from vcm_ref at
-* half the tail current, which balances at one pair's current (a quarter of the four)
-xprobe_load load_d load_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
+* device on its terminal voltages. the cmfb input copy runs as a follower from vcm_ref at
+* half a tail's current, which is 1.5 x one pair's current at balance (3/16 of the four)
+xprobe_load load_d load_g load_s load_s sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16
 + ad=12.325 as=12.325 pd=89.93 ps=89.93
+eload_s load_s 0 vdd 0 1
 eload_d load_d 0 xdut.xo.mix_ip 0 1
 eload_g load_g 0 xdut.cmfb_i 0 1
 xprobe_mixer mixer_d mixer_g mixer_s 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8
@@ -46,7 +47,7 @@ iamplifier amplifier_s 0 dc 0
 set wr_singlescale
 set wr_vecnames
 op
-let half_tail = @l.xdut.xo.xmatch.ls[i] / 8
+let half_tail = @l.xdut.xo.xmatch.ls[i] * 3 / 16
 alter iamplifier dc = $&half_tail
 op
 let load = @m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vth]

@@ -476,6 +476,17 @@ def figures_cmfb_loop(run_dir):
                 figures[f"cm_tau_running_{channel}_ns"] = taus[-1] * 1e9
     figures["phase_margin_deg"] = min(margins)
     figures["cm_tau_running_ns"] = worst(taus, max) * 1e9
+    tail_margins = []
+    for state in ("stopped", "running"):
+        voltage_run = read_wrdata(os.path.join(run_dir, f"cmfb_{state}_t_v.dat"))
+        current_run = read_wrdata(os.path.join(run_dir, f"cmfb_{state}_t_i.dat"))
+        frequency, loop = loop_gain(voltage_run, current_run, "tail_out_b", "tail_gate_b", "vprobe_t")
+        margin, crossing = phase_margin(frequency, loop)
+        tail_margins.append(margin)
+        figures[f"tail_pm_{state}_deg"] = margin
+        figures[f"tail_crossover_{state}_mhz"] = crossing / 1e6
+        figures[f"tail_loop_gain_{state}_db"] = 20 * math.log10(abs(loop[0]))
+    figures["tail_phase_margin_deg"] = min(tail_margins)
     for state in ("held", "stopped"):
         error, margin = loop_operating_point(read_figures(os.path.join(run_dir, f"cmfb_{state}.txt")))
         figures[f"mix_cm_error_{state}_mv"] = error

@@ -29,7 +29,7 @@ xlo5_n nlo5 ng5 vbias_lo_n vdd 0 lo_buffer
 xlo6_n nlo6 ng6 vbias_lo_n vdd 0 lo_buffer
 xlo7_n nlo7 ng7 vbias_lo_n vdd 0 lo_buffer
 xcore_n ng0 ng1 ng2 ng3 ng4 ng5 ng6 ng7 core_src_n nmix_ip nmix_in nmix_qp nmix_qn
-+ vcm_ref_n vbn_n ncmfb_i ncmfb_i ncmfb_q ncmfb_q vdd 0 lahm_core
++ vcm_ref_n ntail ntail ncmfb_i ncmfb_i ncmfb_q ncmfb_q vdd 0 lahm_core
 xbb_ip_n nmix_ip nout_ip vbn_n vdd 0 bb_buffer
 xbb_in_n nmix_in nout_in vbn_n vdd 0 bb_buffer
 xbb_qp_n nmix_qp nout_qp vbn_n vdd 0 bb_buffer

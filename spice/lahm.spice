@@ -14,7 +14,7 @@ xlo6 lo6 gate6 vbias_lo vdd vss lo_buffer
 xlo7 lo7 gate7 vbias_lo vdd vss lo_buffer
 
 xcore gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 src mix_ip mix_in mix_qp mix_qn
-+ vcm_ref vbn cmfb_out_i pgate_i cmfb_out_q pgate_q vdd vss lahm_core
++ vcm_ref tail_bias tail_bias cmfb_out_i pgate_i cmfb_out_q pgate_q vdd vss lahm_core
 
 xbb_ip mix_ip out_ip vbn vdd vss bb_buffer
 xbb_in mix_in out_in vbn vdd vss bb_buffer

@@ -1,5 +1,5 @@
 .subckt lahm_core gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 src mix_ip mix_in mix_qp mix_qn
-+ vcm_ref vbn cmfb_out_i pgate_i cmfb_out_q pgate_q vdd vss
++ vcm_ref tail_out tail_gate cmfb_out_i pgate_i cmfb_out_q pgate_q vdd vss
 * mixing pairs
 xpair_ip gate0 gate4 mix_ip src vss mixer_pair
 xpair_in gate2 gate6 mix_in src vss mixer_pair
@@ -32,13 +32,15 @@ xrep7 replica gate7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.
 
 * replica current to the cmfb tails
 * xtail_stack copies a cmfb input device, so the tail diode's drain sits at the
-* level of the tails' drains and the tail ratio holds at ss_cold
+* level of the tails' drains and the tail ratio holds at ss_cold. the stack and
+* the diode form a local loop, broken at tail_out and tail_gate for its bench
+* and joined at the level above
 xrep_diode replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.93 as=23.93 pd=174.6 ps=174.6 $ the loads' current density, so the replica drains sit near the mixer outputs
-xrep_copy tail_bias replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.93 as=23.93 pd=174.6 ps=174.6 $ 1 x, l = 2 um for its 0.8 v lower drain with the lo stopped
-xtail_stack tail_bias vcm_ref tail_level vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ a cmfb input device's current density
-xtail_diode tail_level tail_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ 1/3 of each cmfb tail
+xrep_copy tail_out replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.93 as=23.93 pd=174.6 ps=174.6 $ 1 x, l = 2 um for its 0.8 v lower drain with the lo stopped
+xtail_stack tail_out vcm_ref tail_level vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ a cmfb input device's current density
+xtail_diode tail_level tail_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ 1/3 of each cmfb tail
 
 * common-mode feedback
-xcmfb_i mix_ip mix_in vcm_ref cmfb_out_i tail_bias vdd vss cmfb
-xcmfb_q mix_qp mix_qn vcm_ref cmfb_out_q tail_bias vdd vss cmfb
+xcmfb_i mix_ip mix_in vcm_ref cmfb_out_i tail_gate vdd vss cmfb
+xcmfb_q mix_qp mix_qn vcm_ref cmfb_out_q tail_gate vdd vss cmfb
 .ends lahm_core
