@@ -1,11 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix that is now in the circuit or bench. All figures are from the
-schematic. Each names its source: a project bench run at one corner with
-``signoff sim``, the same deck run by hand with more nodes saved, or a block
-testbench run by hand and not kept in the project.
+Each entry is a failure met while building the circuit, with its cause and
+the fix that is now in the circuit, bench or layout. Each figure names its
+source: a project bench run at one corner with ``signoff sim``, the same deck
+run by hand with more nodes saved, or a block testbench run by hand and not
+kept in the project. Figures are from the schematic unless an entry says that
+they come from the extracted core.
 
 Gate bias settling
 ------------------
@@ -79,6 +80,98 @@ Tail finger width
    In the core testbench a tail with 7 um fingers carried about 7% less than its ratio to the 4 um
    vbn device, and the output common mode at ss_cold sat 110 mV low. The tail
    uses the vbn device's 4 um finger.
+
+Output common mode set by a current ratio
+   The first cut's diode-loaded amplifier gave each load a fixed multiple of
+   its tail, so the output common mode sat where the pair current matched
+   that multiple, not where the loop put it. With the fifth corner,
+   ss_hot_low, the conversion bench gave 8.72 dB of gain, a load margin of
+   0.058 V and a mixer common mode 334 mV above vcm_ref, and the cmfb_loop
+   bench found a loop gain of -2.6 dB at its lowest frequency. The CMFB tails
+   now follow the pair current. A replica finger of a mixing device on each of
+   the eight gates draws one mixing device's LO-averaged current, which is
+   copied into the tails, so the loop corrects only a residue. The same bench
+   at ss_hot_low now gives 13.27 dB, 0.416 V and +6.0 mV.
+
+Replica node with nothing to source it
+   The replicas first drained into an NMOS diode meant to set the tails. Both
+   sank current, so the node sat at 0 V, the tails and loads were off and the
+   mixer outputs collapsed (conversion at tt, -106 dB of gain and a common
+   mode 1169 mV low). The replicas now draw from a PMOS diode whose copy
+   feeds the NMOS tail diode.
+
+Replica copy error with the LO stopped
+   With the replica PMOS diode and its copy at L = 0.5 um, the stopped-state
+   common mode sat 54 mV above vcm_ref at tt (cmfb_loop). A hand-run
+   operating point showed the copy at 10.0 uA against 5.86 uA in its diode,
+   because its drain sat 0.8 V lower and the devices run in weak inversion
+   there. L = 2 um brings the error to +27 mV.
+
+Tail ratio at ss_cold
+   Mirrored from a plain diode, the tails sat at 0.20 to 0.25 V against 0.79 V
+   on the diode and carried 8.7% less than their ratio (hand-run operating
+   point at ss_cold), so the running common mode sat 38 mV low. The tail diode
+   now sits under a copy of a CMFB input device with its gate on vcm_ref
+   (xtail_stack), so its drain follows the tails' drains. The ratio holds
+   within 0.3% and the error is -18.6 mV (conversion at ss_cold).
+
+vcm_ref kicked at LO start
+   Once the tails followed the pair current, the tail node stepped at LO start
+   and the reference-side gates pulled charge from vcm_ref, which recovered
+   through its 190 kohm divider in about 140 ns (estimated). The settle drift
+   rose to 0.60 mV at tt and 0.65 mV at ss_cold (conversion). The divider is
+   now about 38 kohm, and the drift is -0.11 and 0.26 mV.
+
+Load-gate pole with a 2:1 load mirror
+   With a 32 um input pair and loads at twice the amplifier diode, the phase
+   margin was 50.4 degrees at ff_cold and 50.6 degrees at ss_hot_low, because
+   the load-gate pole sat near crossover. The diodes are now 3/4 of a load
+   with a tail of 1.5 times the pair current, and the input pair is 24 um,
+   which gives 61.3 degrees at worst (cmfb_loop at every corner).
+
+A local loop inside the tail bias
+   The stacked tail diode and xtail_stack form a local loop with 44 to 49 dB
+   of gain. Its stability was first shown only by a hand-run Tian analysis on
+   a copy of the core. The loop is now broken at two core ports, tail_out and
+   tail_gate, which the top level joins, and the cmfb_loop bench prints its
+   margin in both LO states beside the common-mode margin (80.5 degrees at
+   tt). This took the place of the vbn port, which no device of the core used
+   any longer.
+
+Layout and extraction
+---------------------
+
+Rule and connection faults while drawing
+   The first drawings of the core failed the kit's checks on: n-wells of
+   neighbouring loads 1.06 um apart (KLayout nwell.2a, load pitch now
+   16.5 um), ring-tie contacts at a 0.34 um pitch (ct.2 and mcon.2, now
+   0.36 um), dummy gate ties within 0.1 um of the gate plate (m1.2), CMFB
+   metal3 stubs 0.2 um apart (m3.2) and a load drain via 0.25 um from a mixer
+   drain via (via2.2). LVS found shorts from the vdd bus over the sense
+   resistors' via stacks, from a tail-source via pad to the out_p track, from
+   two bypass-capacitor metal4 lines on one x, and from a diode drain stub
+   over the pair's drain, and an open where the mix_qn bus ended before its
+   jog. Each was mended in layout/lahm_core.py (``signoff run
+   signoff/lahm_core.toml --only drc,lvs``).
+
+Extracted core five times slower
+   Magic's extraction lists every finger as its own transistor, 208 in the
+   core against 23 multi-finger devices in the schematic. The tt conversion
+   deck took 165 s with it against 31 s on the schematic. The whole-circuit
+   benches simulate the same extraction with each set of parallel fingers
+   joined into one device of nf fingers (layout/merge_fingers.py, every
+   capacitor kept), which took 41 s. An ss_cold rejection run of two samples
+   and the nominal case took 207 s against 180 s on the schematic.
+
+Device probes lost in the extraction
+   The extraction renumbers the core's devices, so the conversion bench's
+   threshold probes (@m...[vth] of a load, a mixing device and a CMFB input
+   device) gave no value on the extracted core, and the noise bench's PMOS
+   load share found no device. The thresholds now come from copies of those
+   devices on their terminal voltages, copied by controlled sources in the
+   bench. The CMFB input copy runs as a follower from vcm_ref at half a
+   tail's current, since its source is inside the core. The noise share counts every PMOS of the core, the loads and the
+   CMFB devices together, since the extraction names them alike.
 
 Bias
 ----
