@@ -12,14 +12,15 @@ xcrf6 rf_gate gate6 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcrf7 rf_gate gate7 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * gate bias from vrep
-* 100 kohm each, the low end of the range, for the fastest gate settling
-xrb0 vrep gate0 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrb1 vrep gate1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrb2 vrep gate2 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrb3 vrep gate3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrb4 vrep gate4 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrb5 vrep gate5 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrb6 vrep gate6 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrb7 vrep gate7 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+* the lo buffers' drain steps when the lo starts and clo passes about half of
+* it to each gate, which recovers only through rb
+xrb0 vrep gate0 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
+xrb1 vrep gate1 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
+xrb2 vrep gate2 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
+xrb3 vrep gate3 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
+xrb4 vrep gate4 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
+xrb5 vrep gate5 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
+xrb6 vrep gate6 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
+xrb7 vrep gate7 vss sky130_fd_pr__res_high_po w=0.35 l=28.7 $ 30 kohm, gate tau under 20 ns at ss_cold
 
 .ends gate_feed
