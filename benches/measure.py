@@ -270,6 +270,55 @@ def figures_rejection(run_dir):
     }
 
 
+# one-sigma steps of the sensitivity deck, with how many such devices feed one output
+SENSITIVITY_COUNTS = {"mixer": 4, "lo_device": 4, "lo_load": 4, "load": 2, "cmfb_input": 2}
+BIAS_NODES = {"vbias_lo": "v(xdut.xo.vbias_lo)", "lo_input": "v(xdut.xo.xlo0.in)", "vrep": "v(xdut.xo.vrep)"}
+
+
+def figures_rejection_sensitivity(run_dir):
+    """Rejection with one device stepped by its one-sigma mismatch, and its share of the residue.
+
+    A step's residue is the change of the 5 MHz image product from the run
+    with no mismatch. Devices mismatch independently, so the share weighs
+    each residue power by the number of such devices that feed one output.
+    """
+    steps = read_figures(os.path.join(run_dir, "sensitivity_steps.txt"))
+    wanted = read_wrdata(os.path.join(run_dir, "sensitivity_wanted.dat"))
+    nominal = read_wrdata(os.path.join(run_dir, "sensitivity_nominal.dat"))
+    drifts = [check_settled(wanted, WINDOW, settle_nodes(wanted)), check_settled(nominal, WINDOW, settle_nodes(nominal))]
+
+    def products(record):
+        time = column(record, "time")
+        return [tone(time, output, BASEBAND_HZ) for output in outputs(record)]
+
+    wanted_out = [abs(value) for value in products(wanted)]
+    base = products(nominal)
+    figures = {"rejection_nominal_db": worst([db(w / abs(b)) for w, b in zip(wanted_out, base)], min)}
+    residues = {}
+    for name, count in SENSITIVITY_COUNTS.items():
+        if name not in steps:
+            raise MeasureError(f"no step for {name} in sensitivity_steps.txt")
+        record = read_wrdata(os.path.join(run_dir, f"sensitivity_{name}.dat"))
+        drifts.append(check_settled(record, WINDOW, settle_nodes(record)))
+        image = products(record)
+        figures[f"rejection_{name}_db"] = worst([db(w / abs(i)) for w, i in zip(wanted_out, image)], min)
+        residue = sum(abs(i - b) ** 2 / w ** 2 for w, i, b in zip(wanted_out, image, base))
+        if residue == 0:
+            raise MeasureError(f"the {name} step did not move the image product")
+        residues[name] = count * residue
+    total = sum(residues.values())
+    for name, residue in residues.items():
+        figures[f"share_{name}_pct"] = 100 * residue / total
+    time = column(wanted, "time")
+    middle = 0.5 * (WINDOW[0] + WINDOW[1])
+    for label, node in BIAS_NODES.items():
+        value = column(wanted, node)
+        figures[f"{label}_drift_mv"] = 1e3 * (mean(time, value, middle, WINDOW[1]) - mean(time, value, WINDOW[0], middle))
+    figures["rejection_rms_db"] = -10 * math.log10(total)
+    figures["settle_drift_mv"] = 1e3 * max(drifts, key=abs)
+    return figures
+
+
 def reflection(record, freq, window=WINDOW):
     """Gamma at the port, from pin voltage and the current through the 50 ohm source."""
     time = column(record, "time")
@@ -555,6 +604,7 @@ BENCHES = {
     "startup": figures_startup,
     "conversion": figures_conversion,
     "rejection": figures_rejection,
+    "rejection_sensitivity": figures_rejection_sensitivity,
     "s11": figures_s11,
     "compression": figures_compression,
     "bandwidth": figures_bandwidth,

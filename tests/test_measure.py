@@ -396,3 +396,58 @@ def test_noise_shares():
     assert total == pytest.approx(1e-12)
     assert rb == pytest.approx(0.26)
     assert load == pytest.approx(0.09)
+
+
+# rejection sensitivity
+
+def sensitivity_case(name, image_db, skip=None):
+    """Records of the sensitivity deck: a wanted gain of 12 dB and an image product per step, in I or Q."""
+    gain = 10 ** (12 / 20)
+    folder = os.path.join(CASES, name)
+    t = timebase()
+    bias = {"v(xdut.xo.vbias_lo)": np.full_like(t, 0.7), "v(xdut.xo.vrep)": np.full_like(t, 0.55),
+            "v(xdut.xo.xlo0.in)": 0.7 + 0.3 * np.cos(2 * math.pi * measure.LO_HZ * t) + 2e-3 * (t > 300e-9)}
+    write_record("sensitivity_wanted", downconverted(t, gain, gain) | bias, folder)
+    write_record("sensitivity_nominal", downconverted(t, gain / 1e4, gain / 1e4, rf_hz=measure.IMAGE_HZ), folder)
+    with open(os.path.join(folder, "sensitivity_steps.txt"), "w") as handle:
+        for step in measure.SENSITIVITY_COUNTS:
+            handle.write(f"{step} = 1e-3\n")
+    for step, (i_db, q_db) in image_db.items():
+        if step != skip:
+            write_record(f"sensitivity_{step}",
+                         downconverted(t, gain / 10 ** (i_db / 20), gain / 10 ** (q_db / 20), rf_hz=measure.IMAGE_HZ),
+                         folder)
+    return folder
+
+
+SENSITIVITY_DB = {"mixer": (40.0, 80.0), "lo_device": (80.0, 34.0), "lo_load": (50.0, 80.0),
+                  "load": (60.0, 80.0), "cmfb_input": (80.0, 70.0)}
+
+
+def test_sensitivity_rejection_and_share():
+    figures = figures_of(run_post("rejection_sensitivity", sensitivity_case("sensitivity", SENSITIVITY_DB)))
+    assert figures["rejection_nominal_db"] == pytest.approx(80.0, abs=0.05)
+    assert figures["rejection_mixer_db"] == pytest.approx(40.0, abs=0.05)
+    assert figures["rejection_lo_device_db"] == pytest.approx(34.0, abs=0.05)
+    # each residue is measured from the 80 dB product with no mismatch, in the same phase
+    powers = {step: measure.SENSITIVITY_COUNTS[step] * sum((10 ** (-x / 20) - 1e-4) ** 2 for x in pair)
+              for step, pair in SENSITIVITY_DB.items()}
+    total = sum(powers.values())
+    assert figures["share_lo_device_pct"] == pytest.approx(100 * powers["lo_device"] / total, rel=0.02)
+    assert figures["share_mixer_pct"] == pytest.approx(100 * powers["mixer"] / total, rel=0.02)
+    assert figures["rejection_rms_db"] == pytest.approx(-10 * math.log10(total), abs=0.05)
+    assert figures["lo_input_drift_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["vbias_lo_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sensitivity_missing_step_fails():
+    result = run_post("rejection_sensitivity", sensitivity_case("sensitivity_missing", SENSITIVITY_DB, skip="load"))
+    assert result.returncode != 0
+    assert "sensitivity_load.dat" in result.stderr
+
+
+def test_sensitivity_step_that_moves_nothing_fails():
+    same = dict(SENSITIVITY_DB, cmfb_input=(80.0, 80.0))
+    result = run_post("rejection_sensitivity", sensitivity_case("sensitivity_still", same))
+    assert result.returncode != 0
+    assert "did not move" in result.stderr
