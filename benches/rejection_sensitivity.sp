@@ -14,15 +14,15 @@ xdut rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 out_ip out_in out_qp out_qn vdd 0 lahm
 xadc_i out_ip out_in adc_load
 xadc_q out_qp out_qn adc_load
 
-* one sigma of each device, from the kit's own mismatch terms
+* one sigma of each device, from the kit's own mismatch terms and the sizes in spice/
 * the nfet_01v8 mismatch is scaled by the same l and w factors as its corner
 * shift, the lvt pfet's is not, and a poly resistor has a body and a head term
 .csparam sigma_mixer = {sw_mm_vth0_sky130_fd_pr__nfet_01v8*(0.008*8/0.5+0.992)*(0.035*7/24+0.965)*(0.001*56/12+0.999)/sqrt(0.5*24)}
-.csparam sigma_lo_device = {sw_mm_vth0_sky130_fd_pr__nfet_01v8*(0.008*8/0.15+0.992)*(0.035*7/12.18+0.965)*(0.001*56/1.827+0.999)/sqrt(0.15*12.18)}
+.csparam sigma_lo_device = {sw_mm_vth0_sky130_fd_pr__nfet_01v8*(0.008*8/0.25+0.992)*(0.035*7/20.3+0.965)*(0.001*56/5.075+0.999)/sqrt(0.25*20.3)}
 .csparam sigma_load = {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt/sqrt(0.5*80)}
 .csparam sigma_cmfb_input = {sw_mm_vth0_sky130_fd_pr__nfet_01v8*(0.008*8/0.5+0.992)*(0.035*7/8+0.965)*(0.001*56/4+0.999)/sqrt(0.5*8)}
-.csparam sigma_lo_load_body = {sw_mm_sky130_fd_pr__res_high_po/sqrt(5.73*10.2)}
-.csparam sigma_lo_load_head = {sw_mm_sky130_fd_pr__res_generic_po_head/sqrt(5.73)}
+.csparam sigma_lo_load_body = {sw_mm_sky130_fd_pr__res_high_po/sqrt(8.1*14.92)}
+.csparam sigma_lo_load_head = {sw_mm_sky130_fd_pr__res_generic_po_head/sqrt(8.1)}
 
 .save v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xo.gate0)
 .save v(xdut.xo.vbias_lo) v(xdut.xo.xlo0.in) v(xdut.xo.vrep)

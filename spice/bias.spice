@@ -16,7 +16,7 @@ xsu_in pg kick ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=
 xp3 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 1 x iref
 xn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn diode, iref probe
 xp4 vbias_lo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93 $ 8 x iref, lo buffers near class a
-xn4 vbias_lo vbias_lo vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.305 as=0.305 pd=3.55 ps=3.55 $ lo buffer diode, four of its 0.42 um fingers for matching
+xn4 vbias_lo vbias_lo vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 nf=4 ad=0.5075 as=0.5075 pd=4.95 ps=4.95 $ lo buffer diode, four of its 0.7 um fingers for matching
 xp5 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 2 x iref, vgs about 50 mv under vth
 xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=64 ad=28.3 as=28.3 pd=211.3 ps=211.3 $ all eight mixing devices' width, so vrep stays stiff while the gates recover from the lo start
 
