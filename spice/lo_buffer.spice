@@ -1,7 +1,7 @@
 .subckt lo_buffer lo gate vbias_lo vdd vss
 
 * input coupling and bias
-xcin lo in sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 95 ff, about 1.3 times the device input with its miller part
+xcin lo in sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 95 ff, about 1.6 times the device input with its miller part, as the 53 ff was for the 0.15 um device
 xrbias vbias_lo in vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, tau about 10 ns at ss_cold, inside the gates' 20 ns
 
 * keep the input swing small: with the device driven hard into cut-off its
