@@ -6,8 +6,9 @@ CORNER ?= tt
 
 CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,tt_low,tt_high
 CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
+OUTSIDE := benches/outside_ci.toml
 
-.PHONY: sim bench test signoff pending deps results crossings
+.PHONY: sim bench test signoff pending deps results crossings sensitivity
 
 # main job: the whole circuit downconverting at typical
 sim: deps extracted
@@ -26,8 +27,13 @@ signoff: deps extracted
 # outside ci: each block's shortest bench at the crossings, the 1 ms ramp, the probe short
 crossings: deps
 	mkdir -p build
-	signoff sim benches/crossings.toml conversion s11 cmfb_loop startup --corner $(CROSSINGS) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
-	signoff sim benches/crossings.toml startup_slow probe_short --corner $(CORNERS) -j 4 --out build/crossings_lock 2>&1 | tee build/crossings_lock.log
+	signoff sim $(OUTSIDE) conversion s11 cmfb_loop startup --corner $(CROSSINGS) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim $(OUTSIDE) startup_slow probe_short --corner $(CORNERS) -j 4 --out build/crossings_lock 2>&1 | tee build/crossings_lock.log
+
+# outside ci: rejection against each device's one-sigma mismatch alone, on the schematic
+sensitivity: deps
+	mkdir -p build
+	signoff sim $(OUTSIDE) rejection_sensitivity --corner tt,ss_cold --schematic -j 2 --out build/sensitivity 2>&1 | tee build/sensitivity.log
 
 pending:
 	@cat signoff/pending
