@@ -38,15 +38,40 @@ LO buffer input swing
    A 200 fF input capacitor passed nearly the whole 0.4 V LO to the buffer
    gate. The average current then doubled against the quiescent current and
    the gate drift reached 2.6 mV at ss_hot in the buffer testbench. The
-   input capacitor is 53 fF, which divides the LO against the device input,
-   and the bias resistor is 50 kohm, for an input corner near 5 ns.
+   input capacitor was cut to 53 fF, which divides the LO against the device
+   input. With the longer buffer device below it is 95 fF, about 1.3 times
+   the device input with its Miller part, and the 50 kohm bias resistor gives
+   an input time constant of about 9 ns at ss_cold.
 
 Single-finger vbias_lo diode
    A 0.42 um diode matched the buffer finger but showed 69 mV of VGS sigma in
    the kit's mismatch model, so the buffer current varied by 32% sigma between
    seeds and one seed gave a gate LO amplitude of 227 mV at tt (eight-buffer
-   testbench with mismatch, eight seeds). The diode now
-   has four such fingers.
+   testbench with mismatch, eight seeds). The diode has four fingers of the
+   buffer's own finger width (0.7 um at L = 0.25 since the change below).
+
+LO kick at the start of the transient
+   A ``dc 0 pulse(-0.4 0.4 ...)`` source uses its dc value for the operating
+   point only and starts the transient at -0.4 V, so every buffer input and
+   mixer gate was kicked at t = 0, and Rb (100 kohm) took 46 to 60 ns to
+   recover. The conversion bench at ss_cold sample 1 drifted 0.83 mV against
+   the 1 mV settle bound. Each LO trapezoid is now scaled by an envelope that
+   rises from 0 V over 20 ns, and Rb is 30 kohm, which gives a gate time
+   constant of 14.9 ns at ss_cold (hand-run operating point). Gate0 then
+   moves at most 0.06 mV, and every settle figure lies between 0.07 and
+   0.33 mV (rejection samples at all five corners).
+
+LO buffer swing mismatch
+   With 0.42 um buffer fingers at L = 0.15, the ss_hot_low rejection samples
+   bottomed at 33.0 dB (sample 4). The sensitivity deck gave the buffer device
+   (3.57 mV sigma) 39% of the residue at ss_cold and its load resistor 17%.
+   The buffer's relative gm error is dVT/Vov, and at fixed current and W/L
+   only a longer L lowers it. The buffer device now has 0.7 um fingers at
+   L = 0.25 with the same W/L, the vbias_lo diode follows it, and the load
+   resistor has twice the area. The worst samples rose from 33.0 to 35.7 dB
+   at ss_hot_low and from 35.6 to 39.9 dB at ss_cold, the gain rose by 0.2
+   to 2.6 dB and the supply power at tt from 24.5 to 25.8 mW (schematic,
+   before the common-mode loop change).
 
 Common-mode feedback
 --------------------
@@ -201,12 +226,16 @@ LO sources stopped at zero amplitude
 Rejection samples unsettled at ss_cold
    The first whole signoff run lost 3 of its 40 rejection samples, all at
    ss_cold, to the settle check (I output common mode moving up to 1.26 mV
-   between the halves). The LO sources sat at -0.4 V in the operating point
-   and then stepped to a 0 V mean, which kicked every buffer input and gate,
-   and Rb was 110 kohm. The LO sources now give the operating point their
-   mean, 0 V, as an LO already running would, and Rb is 100 kohm, the low end
-   of its range. The conversion bench at ss_cold then moved 0.47 mV, and the
-   next whole run kept all 40 samples.
+   between the halves), with Rb at 110 kohm. Rb then went to 100 kohm and the
+   LO sources were given a dc value of 0 V, which the next whole run passed.
+   The dc value reaches the operating point only, so the transient still
+   started from the -0.4 V level. That was mended by the LO envelope above.
+
+Sensitivity deck lost its saved values
+   The first sensitivity deck kept each device's delvto in the current plot,
+   which every tran replaces, so the restore after a step failed. The deck
+   keeps them in the const plot, and the measurement fails a step that does
+   not move the image product.
 
 A stuck reference gave no figure
    The startup bench first printed no settle time when the reference never
