@@ -1,4 +1,5 @@
-"""Layout of lahm_core: the mixing array, the PMOS loads, the output capacitors and two CMFB blocks.
+"""Layout of lahm_core: the mixing array with its current replicas, the PMOS loads, the output
+capacitors, the tail bias copy and two CMFB blocks.
 
 Drawn with the sky130 KLayout PCells (library "skywater130"). Run with the venv that
 `make layout-venv` builds, which has gdsfactory for the PCells:
@@ -10,15 +11,21 @@ import os
 import sys
 import warnings
 
-# mixing devices, loads, output filter
+# mixing devices, replicas, loads, output filter
 MIXER_W, MIXER_L, MIXER_NF = 24.0, 0.5, 8
+REPLICA_W = 3.0
 LOAD_W, LOAD_L, LOAD_NF = 80.0, 0.5, 16
 FILTER_CAP = 14.3
 
+# tail bias copy
+COPY_W, COPY_L, COPY_NF = 160.0, 2.0, 32
+STACK_W, STACK_NF = 16.0, 4
+TAIL_DIODE_W, TAIL_DIODE_NF = 32.0, 8
+
 # cmfb
-CMFB_PAIR_W, CMFB_PAIR_NF = 8.0, 2
-CMFB_TAIL_W, CMFB_TAIL_NF = 64.0, 16
-CMFB_DIODE_W, CMFB_DIODE_NF = 30.0, 6
+CMFB_PAIR_W, CMFB_PAIR_NF = 24.0, 6
+CMFB_TAIL_W, CMFB_TAIL_NF = 96.0, 24
+CMFB_DIODE_W, CMFB_DIODE_NF = 60.0, 12
 CMFB_L = 0.5
 SENSE_RES_W, SENSE_RES_L, SENSE_RES_SEGMENTS = 1.41, 85.6, 4
 BYPASS_CAP = 7.0
@@ -35,18 +42,24 @@ METALS = ["m1", "m2", "m3", "m4"]
 CUTS = {"m1": ("via1", 0.15), "m2": ("via2", 0.2), "m3": ("via3", 0.2)}
 PAD = {"m1": 0.32, "m2": 0.4, "m3": 0.5, "m4": 0.5}
 
+# the PCell guard ring: its outer edge beyond the diffusion, and its width
+RING_INSET, RING_WIDTH = 0.615, 0.17
+
 # floorplan
-SLOT_PITCH = 9.0
+SLOT_PITCH = 11.2
 LOAD_PITCH = 16.5
 PFET_Y = 13.5
 DRAIN_BUS_Y = {"mix_ip": 5.5, "mix_qp": 6.7, "mix_in": 7.9, "mix_qn": 9.1}
 BUS_H = 0.6
-SRC_Y = -3.0
+SRC_Y, REPLICA_Y = -3.0, -4.2
 GATE_PIN_Y = -6.0
-VCM_Y, VBN_Y = -8.2, -9.4
+VCM_Y, TAIL_GATE_Y, TAIL_OUT_Y, VDD_LOW_Y = -8.2, -9.4, -10.6, -11.8
 PGATE_Y = {"pgate_i": 21.5, "pgate_q": 22.7}
 FILTER_Y = 25.5
-CMFB_X = 50.0
+CMFB_X = 65.0
+COPY_Y, COPY_ROW_PITCH = -20.4, 8.5
+BIAS_Y, STACK_X, TAIL_DIODE_X = -19.0, -46.5, -55.5
+VSS_DROP_X, VDD_DROP_X = -58.5, -61.0
 
 # left half, from the array's end to its centre; the right half is its mirror image
 MIXER_SLOTS = [None, ("gate0", "mix_ip"), ("gate1", "mix_qp"), ("gate2", "mix_in"), ("gate3", "mix_qn")]
@@ -140,7 +153,7 @@ class Fet:
     the strips, one near the lower and one near the upper end of the fingers.
     """
 
-    def __init__(self, drawing, cell, kind, w, l, nf, x, y, gate_top=False, source_upper=False):
+    def __init__(self, drawing, cell, kind, w, l, nf, x, y, gate_top=False, source_upper=False, straps=True):
         self.drawing = drawing
         self.cell = cell
         finger = w / nf
@@ -185,8 +198,9 @@ class Fet:
         lower, upper = y + 0.8, y + finger - 0.8
         source_y, drain_y = (upper, lower) if source_upper else (lower, upper)
         self.source_y, self.drain_y = source_y, drain_y
-        self.strap(self.strips[0::2], source_y)
-        self.strap(self.strips[1::2], drain_y)
+        if straps:
+            self.strap(self.strips[0::2], source_y)
+            self.strap(self.strips[1::2], drain_y)
 
     def tie_to_m2(self):
         """Ring tie onto a metal2 rail above it."""
@@ -232,12 +246,17 @@ def stub(drawing, cell, x, y1, y2, bottom_metal="m2", width=0.5):
 
 
 def draw_mixer_half(drawing):
-    """Left half of the mixing array: a dummy and one device of each pair."""
+    """Left half of the mixing array: a dummy and one device of each pair, each with its replica."""
     half = drawing.layout.create_cell("mixer_half")
     taps = []
-    diffusion = 6.7
+    diffusion = MIXER_NF * 0.8 + 0.3
+    replica_diffusion = 1.1
+
+    # the replica's ring shares its inner strip with the mixing device's ring
+    replica_step = replica_diffusion + 2 * RING_INSET - RING_WIDTH
+    span = replica_step + diffusion + 2 * RING_INSET
     for slot, nets in enumerate(MIXER_SLOTS):
-        x = -SLOT_PITCH * (len(MIXER_SLOTS) - slot) + (SLOT_PITCH - diffusion) / 2
+        x = -SLOT_PITCH * (len(MIXER_SLOTS) - slot) + (SLOT_PITCH - span) / 2 + RING_INSET + replica_step
         fet = Fet(drawing, half, NFET, MIXER_W, MIXER_L, MIXER_NF, x, 0.0)
         if nets is None:
             fet.tie_off()
@@ -250,7 +269,15 @@ def draw_mixer_half(drawing):
         gate_x = x + 1.2
         gate_y = fet.gate_via(gate_x)
         drawing.vwire(half, "m3", gate_x, gate_y, GATE_PIN_Y, 0.5)
-        taps.append((centre, x + 5.5, gate_x, nets, fet))
+
+        # replica: gate row joined to the device's, source on the ring tie, drain down to its bus
+        replica = Fet(drawing, half, NFET, REPLICA_W, MIXER_L, 1, x - replica_step, 0.0, straps=False)
+        source_x, drain_x = replica.strips
+        drawing.box(half, "m1", replica.gate[0], replica.gate[1], fet.gate[0] + 0.1, replica.gate[3])
+        drawing.vwire(half, "m1", source_x, REPLICA_W / 2, replica.tie_y, 0.23)
+        replica.strap([drain_x], replica.drain_y)
+        stub(drawing, half, drain_x, replica.drain_y, REPLICA_Y - BUS_H / 2)
+        taps.append((centre, x + 5.5, gate_x, drain_x, nets, fet))
     return half, taps
 
 
@@ -296,15 +323,15 @@ def draw_cmfb(drawing):
     cell = drawing.layout.create_cell("cmfb")
     d = drawing
     track = {"out_p": 5.5, "tail": 6.7, "out_n": 7.9, "sense": 9.1, "mirror": 10.3, "amp_out": 11.5}
-    finger_pair = CMFB_PAIR_W / CMFB_PAIR_NF
-
-    # input pair, ABBA, one finger per device
+    # input pair, ABBA, half of each device in every quarter
     pair_nets = [("mirror", "sense"), ("amp_out", "vcm_ref"), ("amp_out", "vcm_ref"), ("mirror", "sense")]
-    track_left = {}
+    quarter_nf = CMFB_PAIR_NF // 2
+    quarter_diffusion = quarter_nf * 0.8 + 0.3
+    pair_pitch = quarter_diffusion + 2.3
     for index, (drain, gate) in enumerate(pair_nets):
-        x = -4.0 - 3.4 * (len(pair_nets) - index)
-        fet = Fet(d, cell, NFET, finger_pair, CMFB_L, 1, x, 0.0)
-        source_x, drain_x, gate_x = x - 0.7, x + 1.8, x + 0.55
+        x = -4.0 - pair_pitch * (len(pair_nets) - index)
+        fet = Fet(d, cell, NFET, CMFB_PAIR_W / 2, CMFB_L, quarter_nf, x, 0.0)
+        source_x, drain_x, gate_x = x - 0.7, x + quarter_diffusion + 0.7, x + quarter_diffusion / 2
         fet.extend_strap(fet.source_y, source_x)
         fet.extend_strap(fet.drain_y, drain_x)
         stub(d, cell, source_x, fet.source_y, track["tail"])
@@ -318,7 +345,7 @@ def draw_cmfb(drawing):
         else:
             d.vwire(cell, "m3", gate_x, gate_y, VCM_Y, 0.4)
             d.via(cell, gate_x, VCM_Y, "m2", "m3")
-    pair_left = -4.0 - 3.4 * len(pair_nets) - 0.7
+    pair_left = -4.0 - pair_pitch * len(pair_nets) - 0.7
     vss_y = fet.tie_y
 
     # tail
@@ -330,17 +357,17 @@ def draw_cmfb(drawing):
     for source_x in (tail_x + 2.0, tail_x + tail_diffusion - 2.0):
         stub(d, cell, source_x, tail.source_y, tail.tie_y)
         d.via(cell, source_x, tail.tie_y, "m1", "m3")
-    vbn_x = tail_x + 5.0
-    gate_y = tail.gate_via(vbn_x)
-    d.vwire(cell, "m3", vbn_x, gate_y, VBN_Y, 0.5)
-    d.via(cell, vbn_x, VBN_Y, "m2", "m3")
+    bias_x = tail_x + 5.0
+    gate_y = tail.gate_via(bias_x)
+    d.vwire(cell, "m3", bias_x, gate_y, TAIL_GATE_Y, 0.5)
+    d.via(cell, bias_x, TAIL_GATE_Y, "m2", "m3")
     block_left = tail_x - 2.0
     d.hwire(cell, "m1", block_left, 0.5, vss_y, 0.29)
 
     # diode loads, gate joined to drain on the channel track
     diode_diffusion = CMFB_DIODE_NF * 0.8 + 0.3
     for index, net in enumerate(["mirror", "amp_out"]):
-        x = -6.0 - diode_diffusion - 9.0 * index
+        x = -5.0 - diode_diffusion - (diode_diffusion + 4.0) * index
         fet = Fet(d, cell, PFET, CMFB_DIODE_W, CMFB_L, CMFB_DIODE_NF, x, PFET_Y, gate_top=True, source_upper=True)
         drain_x, gate_x = x + diode_diffusion - 0.6, x + 0.8
         stub(d, cell, drain_x, fet.drain_y, track[net])
@@ -400,7 +427,86 @@ def draw_cmfb(drawing):
         start = left if net in ("out_p", "out_n", "sense") else block_left
         d.hwire(cell, "m2", start, 0.0 if net in ("out_p", "out_n") else -5.0, y, BUS_H)
     track["vss"] = vss_y
+    track["bias_x"] = bias_x
     return cell, track
+
+
+def guard_ring(drawing, cell, box, implant):
+    left, bottom, right, top = box
+    ring = drawing.pcell("guard_ring_gen", {"in_w": right - left, "in_l": top - bottom, "grw": 0.5,
+                                            "con_lev": "metal1", "implant_type": implant})
+    drawing.place(cell, ring, left, bottom)
+    if implant == "nsdm":
+        well = 0.5 + 0.4
+        cell.shapes(drawing.layout.layer(64, 20)).insert(
+            drawing.db.DBox(left - well, bottom - well, right + well, top + well))
+
+
+def draw_tail_bias(drawing, top):
+    """The replica PMOS pair, the tail stack and the tail diode, below the bottom buses.
+
+    The pair is two rows, each one PCell with as many fingers as one device, its gates all
+    on replica and its drain strips alternating between replica (xrep_diode) and tail_out
+    (xrep_copy), the order swapped in the second row for a common centroid.
+    """
+    d = drawing
+    finger = COPY_W / COPY_NF
+    diffusion = COPY_NF * (COPY_L + 0.3) + 0.3
+    left = -diffusion / 2
+    straps = {"vdd": 0.8, "replica": finger / 2, "tail_out": finger - 0.8}
+    rows = []
+    for row in range(2):
+        y = COPY_Y - COPY_ROW_PITCH * row
+        fet = Fet(d, top, PFET, COPY_W, COPY_L, COPY_NF, left, y, gate_top=True, straps=False)
+        drains = fet.strips[1::2]
+        diode, copy = (drains[0::2], drains[1::2]) if row == 0 else (drains[1::2], drains[0::2])
+        fet.strap(fet.strips[0::2], y + straps["vdd"])
+        fet.strap(diode, y + straps["replica"])
+        fet.strap(copy, y + straps["tail_out"])
+        fet.tie_to_m2()
+        rows.append(fet)
+    ring = (left - 1.5, rows[1].ring[1] - 0.9, -left + 1.5, rows[0].ring[3] + 0.9)
+    guard_ring(d, top, ring, "nsdm")
+
+    # replica down the centre line, tail_out and vdd on source strips to the left
+    replica_x, tail_out_x, vdd_x = 0.0, rows[0].strips[4], rows[0].strips[2]
+    d.vwire(top, "m3", replica_x, REPLICA_Y, rows[1].y + straps["replica"], 0.5)
+    d.vwire(top, "m3", tail_out_x, TAIL_OUT_Y, rows[1].y + straps["tail_out"], 0.5)
+    d.vwire(top, "m3", vdd_x, VDD_LOW_Y, rows[1].y + straps["vdd"], 0.5)
+    d.via(top, replica_x, REPLICA_Y, "m2", "m3")
+    d.via(top, tail_out_x, TAIL_OUT_Y, "m2", "m3")
+    d.via(top, vdd_x, VDD_LOW_Y, "m2", "m3")
+    d.via(top, vdd_x, ring[3] + 0.25, "m1", "m3")
+    for fet in rows:
+        fet.gate_via(replica_x)
+        d.via(top, replica_x, fet.y + straps["replica"], "m2", "m3")
+        d.via(top, tail_out_x, fet.y + straps["tail_out"], "m2", "m3")
+        d.via(top, vdd_x, fet.y + straps["vdd"], "m2", "m3")
+        d.via(top, vdd_x, fet.tie_y, "m2", "m3")
+
+    # tail stack beside the pair, tail diode beyond it, tail_level on one strap across both
+    stack = Fet(d, top, NFET, STACK_W, CMFB_L, STACK_NF, STACK_X, BIAS_Y, gate_top=True)
+    diode = Fet(d, top, NFET, TAIL_DIODE_W, CMFB_L, TAIL_DIODE_NF, TAIL_DIODE_X, BIAS_Y,
+                gate_top=True, source_upper=True)
+    d.hwire(top, "m2", diode.strips[0], stack.strips[-1], stack.source_y, 0.4)
+    stack_drain_x = stack.strips[-1] + 0.6
+    stack.extend_strap(stack.drain_y, stack_drain_x)
+    stub(d, top, stack_drain_x, stack.drain_y, TAIL_OUT_Y + BUS_H / 2)
+    d.via(top, stack_drain_x, TAIL_OUT_Y, "m2", "m3")
+    d.hwire(top, "m2", stack_drain_x, tail_out_x, TAIL_OUT_Y, BUS_H)
+    for fet, net_y in ((stack, VCM_Y), (diode, TAIL_GATE_Y)):
+        gate_x = (fet.strips[0] + fet.strips[-1]) / 2
+        gate_y = fet.gate_via(gate_x)
+        d.vwire(top, "m3", gate_x, gate_y, net_y, 0.5)
+        d.via(top, gate_x, net_y, "m2", "m3")
+    source_x = diode.strips[0]
+    stub(d, top, source_x, diode.source_y, diode.tie_y)
+    d.via(top, source_x, diode.tie_y, "m1", "m3")
+    if abs(diode.tie_y - stack.tie_y) > 1e-6:
+        fail("the tail stack and the tail diode need the same finger width to share a vss rail")
+    d.hwire(top, "m1", VSS_DROP_X - 0.25, stack.ring[2] - 0.1, diode.tie_y, 0.29)
+    d.label(top, "m2", "tail_out", (stack_drain_x + tail_out_x) / 2, TAIL_OUT_Y)
+    return diode.tie_y, vdd_x
 
 
 def build(db):
@@ -416,30 +522,27 @@ def build(db):
         d.place(top, half, 0.0, 0.0, mirror=True)
 
     # a guard ring round each array, the pmos one in its own well and tied to vdd
-    mixer_ring = (-45.2, -2.4, 45.2, 4.35)
+    array_edge = SLOT_PITCH * len(MIXER_SLOTS)
+    guard_ring(d, top, (-array_edge - 0.2, -2.4, array_edge + 0.2, 4.35), "psdm")
     load_ring = (-32.8, 12.0, 32.8, 21.1)
-    for (left, bottom, right, top_y), implant in ((mixer_ring, "psdm"), (load_ring, "nsdm")):
-        ring = d.pcell("guard_ring_gen", {"in_w": right - left, "in_l": top_y - bottom, "grw": 0.5,
-                                          "con_lev": "metal1", "implant_type": implant})
-        d.place(top, ring, left, bottom)
-    well = 0.5 + 0.4
-    top.shapes(d.layout.layer(64, 20)).insert(db.DBox(load_ring[0] - well, load_ring[1] - well,
-                                                       load_ring[2] + well, load_ring[3] + well))
+    guard_ring(d, top, load_ring, "nsdm")
 
     # mixing array buses and pins
-    for drain_x, source_x, gate_x, (gate, drain), fet in mixer_taps:
+    for drain_x, source_x, gate_x, replica_x, (gate, drain), fet in mixer_taps:
         for x, gate_net in ((gate_x, gate), (-gate_x, MIRROR_GATE[gate])):
             d.label(top, "m3", gate_net, x, GATE_PIN_Y + 0.3)
         for x in (drain_x, -drain_x):
             d.via(top, x, DRAIN_BUS_Y[drain], "m2", "m3")
         for x in (source_x, -source_x):
             d.via(top, x, SRC_Y, "m2", "m3")
-    array_edge = SLOT_PITCH * len(MIXER_SLOTS)
+        for x in (replica_x, -replica_x):
+            d.via(top, x, REPLICA_Y, "m2", "m3")
     d.hwire(top, "m2", -array_edge, array_edge, SRC_Y, BUS_H)
+    d.hwire(top, "m2", -array_edge, array_edge, REPLICA_Y, BUS_H)
     d.label(top, "m2", "src", 0.0, SRC_Y)
 
     # vss rail on the ring ties of the mixing array
-    vss_y = mixer_taps[0][4].tie_y
+    vss_y = mixer_taps[0][5].tie_y
     d.hwire(top, "m1", -CMFB_X + 2.0, CMFB_X - 2.0, vss_y, 0.29)
     d.label(top, "m1", "vss", 0.0, vss_y, size=0.29)
 
@@ -456,11 +559,12 @@ def build(db):
         d.label(top, "m2", net, 0.0, y)
 
     # drain buses, the i pair runs out to the left cmfb and the q pair to the right
+    far = -min(tap[0] for tap in mixer_taps) + 0.5
     for net, y in DRAIN_BUS_Y.items():
         if net in ("mix_ip", "mix_in"):
-            d.hwire(top, "m2", -CMFB_X, 38.0, y, BUS_H)
+            d.hwire(top, "m2", -CMFB_X, far, y, BUS_H)
         else:
-            d.hwire(top, "m2", -38.0, CMFB_X - 4.0 + 1.5 * (net == "mix_qn"), y, BUS_H)
+            d.hwire(top, "m2", -far, CMFB_X - 4.0 + 1.5 * (net == "mix_qn"), y, BUS_H)
         d.label(top, "m2", net, -34.0 if net in ("mix_ip", "mix_in") else 34.0, y)
     for source, target, x in (("mix_qp", "mix_ip", CMFB_X - 4.0), ("mix_qn", "mix_in", CMFB_X - 2.5)):
         d.vwire(top, "m3", x, DRAIN_BUS_Y[source], DRAIN_BUS_Y[target], 0.5)
@@ -492,8 +596,8 @@ def build(db):
     d.label(top, "m2", "cmfb_out_q", CMFB_X + 6.0, track["amp_out"])
 
     # bottom buses shared by both blocks
-    outer = CMFB_X + 45.0
-    for net, y in (("vcm_ref", VCM_Y), ("vbn", VBN_Y)):
+    outer = CMFB_X - track["bias_x"] + 1.0
+    for net, y in (("vcm_ref", VCM_Y), ("tail_gate", TAIL_GATE_Y)):
         d.hwire(top, "m2", -outer, outer, y, BUS_H)
         d.label(top, "m2", net, 0.0, y)
 
@@ -503,6 +607,16 @@ def build(db):
     for x in (load_ring[0] - 0.25, load_ring[2] + 0.25):
         d.box(top, "via1", x - 0.075, vdd_y - 0.075, x + 0.075, vdd_y + 0.075)
     d.label(top, "m2", "vdd", 0.0, vdd_y)
+
+    # tail bias copy, with vdd and vss brought down beside the mixing array
+    bias_vss_y, bias_vdd_x = draw_tail_bias(d, top)
+    d.vwire(top, "m3", VSS_DROP_X, vss_y, bias_vss_y, 0.5)
+    d.via(top, VSS_DROP_X, vss_y, "m1", "m3")
+    d.via(top, VSS_DROP_X, bias_vss_y, "m1", "m3")
+    d.vwire(top, "m3", VDD_DROP_X, vdd_y, VDD_LOW_Y, 0.5)
+    d.via(top, VDD_DROP_X, vdd_y, "m2", "m3")
+    d.via(top, VDD_DROP_X, VDD_LOW_Y, "m2", "m3")
+    d.hwire(top, "m2", VDD_DROP_X, bias_vdd_x, VDD_LOW_Y, BUS_H)
     return drawing, top
 
 
