@@ -1,27 +1,75 @@
 #!/usr/bin/env python3
-"""Copies signoff's results table of a whole run into the README."""
+"""Copies signoff's results tables of the whole runs into the README, with the source of each row."""
 
 import datetime
 import os
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TABLE = os.path.join(ROOT, "build", "signoff", "lahm", "spec", "table.md")
 README = os.path.join(ROOT, "README.md")
-BEGIN = "<!-- results: written by doc/results.py from a whole signoff run -->"
+BEGIN = "<!-- results: written by doc/results.py from the whole signoff runs -->"
 END = "<!-- end of results -->"
+RUNS = ("lahm", "lahm_core")
+SOURCES = {"schematic": "schematic", "extracted": "extracted core"}
+
+
+def rows_by_about(config):
+    """Row names of a configuration and the files it includes, keyed by their about text."""
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        data = tomllib.load(handle)
+    rows = {spec["about"]: spec["name"] for spec in data.get("spec", []) if "about" in spec}
+    if "include" in data:
+        rows |= rows_by_about(data["include"])
+    return rows
+
+
+def sources(values):
+    """Netlists that each row's figures came from."""
+    found = {}
+    with open(values) as handle:
+        header = handle.readline().strip().split(",")
+        if header[:2] != ["row", "where"] or "netlist" not in header:
+            raise ValueError(f"{values}: unexpected header {header}")
+        column = header.index("netlist")
+        for line in handle:
+            fields = line.strip().split(",")
+            if len(fields) != len(header):
+                raise ValueError(f"{values}: unparsed line {line.strip()!r}")
+            netlist = fields[column]
+            if netlist not in SOURCES:
+                raise ValueError(f"{values}: unknown netlist {netlist!r}")
+            found.setdefault(fields[0], set()).add(SOURCES[netlist])
+    return found
+
+
+def table(run):
+    folder = os.path.join(ROOT, "build", "signoff", run, "spec")
+    with open(os.path.join(folder, "table.md")) as handle:
+        lines = handle.read().strip().splitlines()
+    names = rows_by_about(os.path.join("signoff", run + ".toml"))
+    netlists = sources(os.path.join(folder, "values.csv"))
+    out = [lines[0] + " Source |", lines[1] + "---|"]
+    for line in lines[2:]:
+        about = line.split("|")[1].strip()
+        if about not in names:
+            raise ValueError(f"{run}: no row has the about text {about!r}")
+        source = " and ".join(sorted(netlists.get(names[about], ()))) or "no figure"
+        out.append(f"{line} {source} |")
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(folder, "table.md")))
+    return "\n".join(out), stamp.strftime("%Y-%m-%d")
 
 
 def main():
-    if not os.path.isfile(TABLE):
-        print(f"no {TABLE}: run 'make signoff' first", file=sys.stderr)
-        return 1
-    with open(TABLE) as handle:
-        table = handle.read().strip()
-    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(TABLE)).strftime("%Y-%m-%d")
-    block = (f"{BEGIN}\n\nFrom the whole run `signoff run signoff/lahm.toml` of {stamp}, every block simulated "
-             f"from its schematic (no layout is extracted yet). The rejection rows hold over 10 mismatch "
-             f"samples at each corner.\n\n{table}\n\n{END}")
+    blocks = []
+    for run in RUNS:
+        try:
+            text, stamp = table(run)
+        except (OSError, ValueError) as error:
+            print(f"results: {error}; run 'make signoff' first", file=sys.stderr)
+            return 1
+        blocks.append(f"From `signoff run signoff/{run}.toml` of {stamp}:\n\n{text}")
+    block = BEGIN + "\n\n" + "\n\n".join(blocks) + "\n\n" + END
     with open(README) as handle:
         text = handle.read()
     if BEGIN not in text or END not in text:

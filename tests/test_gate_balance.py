@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import gate_balance  # noqa: E402
 
 HEADER = (".subckt lahm_core gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 src mix_ip mix_in mix_qp"
-          " mix_qn vcm_ref vbn cmfb_out_i pgate_i cmfb_out_q pgate_q vdd vss\n")
+          " mix_qn vcm_ref tail_out tail_gate cmfb_out_i pgate_i cmfb_out_q pgate_q vdd vss\n")
 
 
 def write_netlist(name, body, header=HEADER):

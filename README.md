@@ -22,7 +22,7 @@ Each pair has tied drains and takes two LO phases 180 degrees apart, so its tran
 
 ## Results
 
-<!-- results: written by doc/results.py from a whole signoff run -->
+<!-- results: written by doc/results.py from the whole signoff runs -->
 
 From the whole run `signoff run signoff/lahm.toml` of 2026-12-23, every block simulated from its schematic (no layout is extracted yet). The rejection rows hold over 10 mismatch samples at each corner.
 
