@@ -262,10 +262,15 @@ def figures_rejection(run_dir):
         wanted_out = abs(tone(column(wanted, "time"), outputs(wanted)[index], BASEBAND_HZ))
         image_out = abs(tone(column(image, "time"), outputs(image)[index], BASEBAND_HZ))
         rejection.append(db(wanted_out / image_out))
+    time = column(wanted, "time")
+    offsets = [1e3 * mean(time, output, *WINDOW) for output in outputs(wanted)]
     return {
         "rejection_db": worst(rejection, min),
         "rejection_i_db": rejection[0],
         "rejection_q_db": rejection[1],
+        "offset_mv": max(offsets, key=abs),
+        "offset_i_mv": offsets[0],
+        "offset_q_mv": offsets[1],
         "settle_drift_mv": 1e3 * max(drifts, key=abs),
     }
 

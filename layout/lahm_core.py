@@ -1,11 +1,4 @@
-"""Layout of lahm_core: the mixing array with its current replicas, the PMOS loads, the output
-capacitors, the tail bias copy and two CMFB blocks.
-
-Drawn with the sky130 KLayout PCells (library "skywater130"). Run with the venv that
-`make layout-venv` builds, which has gdsfactory for the PCells:
-
-    build/venv/bin/python layout/lahm_core.py build/layout/lahm_core.gds
-"""
+"""Layout of lahm_core, drawn with the sky130 KLayout PCells from the venv of make layout-venv."""
 
 import os
 import sys

@@ -214,6 +214,23 @@ def test_rejection():
     figures = figures_of(run_post("rejection", folder))
     assert figures["rejection_db"] == pytest.approx(32.0, abs=0.05)
     assert figures["rejection_i_db"] == pytest.approx(35.0, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_i, offset_q, expected", [(3e-3, -7e-3, -7.0), (-7e-3, 3e-3, -7.0)])
+def test_rejection_output_offset(offset_i, offset_q, expected):
+    gain = 10 ** (12 / 20)
+    folder = os.path.join(CASES, f"rejection_offset_{expected}_{offset_i}")
+    wanted = downconverted(timebase(), gain, gain)
+    for node, offset in (("v(out_ip)", offset_i), ("v(out_qp)", offset_q)):
+        wanted[node] = wanted[node] + offset
+    write_record("rejection_wanted", wanted, folder)
+    write_record("rejection_image",
+                 downconverted(timebase(), gain / 100, gain / 100, rf_hz=measure.IMAGE_HZ), folder)
+    figures = figures_of(run_post("rejection", folder))
+    # the worst by magnitude keeps its sign, in either order of I and Q
+    assert figures["offset_mv"] == pytest.approx(expected, abs=1e-3)
+    assert figures["offset_i_mv"] == pytest.approx(1e3 * offset_i, abs=1e-3)
 
 
 def test_reflection_of_a_known_load():
