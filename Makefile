@@ -25,13 +25,13 @@ signoff: deps extracted
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # outside ci: each block's shortest bench at the crossings, the 1 ms ramp, the probe short
-crossings: deps
+crossings: deps extracted
 	mkdir -p build
 	signoff sim $(OUTSIDE) conversion s11 cmfb_loop startup --corner $(CROSSINGS) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 	signoff sim $(OUTSIDE) startup_slow probe_short --corner $(CORNERS) -j 4 --out build/crossings_lock 2>&1 | tee build/crossings_lock.log
 
 # outside ci: rejection against each device's one-sigma mismatch alone, on the schematic
-sensitivity: deps
+sensitivity: deps extracted
 	mkdir -p build
 	signoff sim $(OUTSIDE) rejection_sensitivity --corner tt,ss_cold --schematic -j 2 --out build/sensitivity 2>&1 | tee build/sensitivity.log
 
