@@ -2,12 +2,19 @@ Design review
 =============
 
 The plan was reviewed by reading it against the specification, before any
-circuit was simulated. Findings R1 to R8 came from that review. S1 and S2 came
-from a second reading of the plan and the specification. Each row names the
-failing case, its severity, the fix taken and the run that covers it. All
-results below are from the schematic, with every block as transistors, and
-from the whole run ``signoff run signoff/lahm.toml`` unless a row names
-another run. That run ended SIGNOFF OPEN, with only the model row open.
+circuit was simulated. Findings R1 to R8 came from that review, and S1 and S2
+from a second reading of the plan and the specification. Findings R9 to R18
+came from a review of the first cut (its netlists, benches and the records of
+a whole run) and of the revised plan. Each row names the failing case, its
+severity, the fix taken and the run that covers it.
+
+Unless a row names another run, results come from the whole run
+``make signoff`` of 2026-12-23 (``signoff run signoff/lahm.toml`` and
+``signoff run signoff/lahm_core.toml``, 963 s of wall time on 8 cores). In
+that run lahm_core is simulated from its extracted layout (Magic,
+capacitance only, parallel fingers joined) and every other block from its
+schematic. It ended SIGNOFF OPEN for lahm, with only the model row open, and
+SIGNOFF PASS for lahm_core.
 
 Findings
 --------
@@ -31,22 +38,23 @@ Findings
        at a running-equivalent point whose gate level reproduces the
        LO-averaged pair current measured in a transient of the same deck. A
        common-mode step with the LO running is printed beside it.
-     - cmfb_loop at every corner. Worst margin 56.1 degrees (ff_cold, LO
-       stopped). Running-equivalent margins are 60.5 (tt), 72.3 (ss_cold),
-       64.3 (ss_hot) and 59.0 degrees (ff_cold). The held gate level
-       reproduces the running pair current within 1% (checked by the
-       measurement code). The step is run at all four corners, overshoot
-       12 to 21% (20.5% at tt, 19.5% at ff_cold).
+     - cmfb_loop at every corner. Worst margin 59.8 degrees (ff_cold, LO
+       stopped). Running-equivalent margins are 66.6 (tt), 74.5 (ss_cold),
+       68.3 (ss_hot), 61.1 (ss_hot_low) and 64.8 degrees (ff_cold). The held
+       gate level reproduces the running pair current within 1% (checked by
+       the measurement code). The step runs at every corner, with an
+       overshoot of 23 to 30% (27.4% at tt, 29.8% at ff_cold).
    * - R2
      - No place for the loop-gain probe inside lahm_core.
      - serious
      - lahm_core has the ports cmfb_out_i/q and pgate_i/q. spice/lahm.spice
        joins them by a wire. The cmfb_loop bench breaks each loop there with
        its probe.
-     - cmfb_loop on the schematic, through the core's ports. The run on the
-       extracted core waits for the layout (signoff/pending). The comparison
-       of the operating point with the probe shorted against that of
-       spice/lahm.spice was not run.
+     - cmfb_loop on the extracted core at every corner, through the core's
+       separate pins. The probe_short deck (``make crossings``) solves the
+       operating point of spice/lahm.spice and of the same circuit with each
+       loop joined through a zero-valued Tian probe. The outputs and load
+       gates agree within 1.1 uV at all five corners (extracted core).
    * - R3
      - A bandwidth window from 0 ns includes the LO start-up. The gates dip
        and recover through Rb, which moves the bandwidth figure by about
@@ -73,18 +81,21 @@ Findings
        well above the floor. The conversion bench prints each margin at every
        corner.
      - conversion at every corner, worst over the window (tt, ss_cold,
-       ss_hot, ff_cold, in V): load gate above the amplifier floor 0.70,
-       0.52, 0.69, 0.73; loads VSD - VSDsat 0.27, 0.42, 0.18, 0.38; mixing
-       drain above the gate crest less VTN 0.98, 0.77, 1.04, 0.97;
-       follower sinks VDS - VDSsat 0.42, 0.22, 0.40, 0.46. The mixer output
-       common mode sits against vcm_ref at +93, -53, +197 and +2 mV.
+       ss_hot, ss_hot_low, ff_cold, in V): load gate above the amplifier floor
+       0.71, 0.51, 0.70, 0.71, 0.72; loads VSD - VSDsat 0.36, 0.37, 0.37,
+       0.39, 0.36; mixing drain above the gate crest less VTN 0.88, 0.77,
+       0.82, 0.88, 0.95; follower sinks VDS - VDSsat 0.34, 0.25, 0.22, 0.17,
+       0.46. The mixer output common mode sits against vcm_ref at +4.4,
+       -20.4, +3.2, +4.6 and +5.7 mV.
    * - R5
      - Compensation of the CM loop against the output-pole budget.
      - serious
      - Loop gain of about 20 dB from a diode-loaded amplifier, 0.42 pF on
        each output counted in the output pole.
-     - cmfb_loop and bandwidth at ss_hot on the same netlist: 64.3 degrees
-       (running), 75.0 degrees (stopped), bandwidth 17.1 MHz.
+     - cmfb_loop and bandwidth at ss_hot on the same netlist: 68.3 degrees
+       (running), 66.4 degrees (stopped), bandwidth 12.3 MHz on the extracted
+       core (14.1 MHz on the schematic, ``signoff sim ... --schematic`` at
+       all five corners).
    * - R6
      - Model load independent of the LO amplitude.
      - serious
@@ -95,16 +106,14 @@ Findings
    * - R7
      - Rb unbounded above, noise estimated at the wrong bias.
      - minor
-     - Rb is 100 kohm, the low end of the 100 to 120 kohm range. .noise at
-       the running-equivalent bias with the Rb and load shares printed.
+     - Rb was 100 kohm, and is now 30 kohm for settling (R17). .noise at the
+       running-equivalent bias with the Rb and core PMOS shares printed.
      - noise at every corner, both bias points. DSB noise figure estimate
-       43.0 to 45.6 dB running-equivalent, 29.3 to 33.2 dB at the stopped
-       point. At tt the eight Rb give 37% of the output noise and the PMOS
-       loads 0.4%. The LO buffers' 50 kohm input bias resistors, which reach
-       the mixer gates through the buffers and Clo at baseband, give a
-       further 45% at tt (the four I-side resistors, read from the same
-       .noise record). The stretch
-       row stays unmet.
+       40.0 to 42.4 dB running-equivalent, 25.8 to 30.7 dB at the stopped
+       point. At tt the eight Rb give 55% of the output noise and the core's
+       PMOS devices 0.8%. In the first cut the LO buffers' input bias
+       resistors gave a further 45% at tt (read from its .noise record). The
+       stretch row stays unmet.
    * - R8
      - Simulation cost unmeasured.
      - minor
@@ -112,8 +121,7 @@ Findings
        runs before dropping corners or samples.
      - The tt conversion deck took 33 s on one thread
        (``signoff sim signoff/lahm.toml conversion --corner tt``, measured
-       before the other corners were added). A whole signoff run took 548 s
-       of wall time on 8 cores, faults included.
+       before the other corners were added). See R18 for the present cost.
    * - S1
      - The start-up row passes when the bias never starts. A reference held
        at zero carries constant leakage after the ramp, which is already
@@ -126,12 +134,11 @@ Findings
        gets the whole record after the ramp (20 us) as a lower bound of its
        settling time, which fails the 5 us row.
      - startup at every corner: 0 us (the reference is within 5% before the
-       ramp ends), operating point 14.6 to 21.5 uA. The planted fault
+       ramp ends), operating point 14.6 to 27.9 uA. The planted fault
        startup_pullup_off (start-up pull-up gate on vdd) is caught by the
-       bias_startup row. A 1 ms ramp was run once by hand at each corner on
-       the bias block alone (a deck not kept in the project): the reference
-       came within 5% at 869 to 900 us, before the ramp ended. It is not in
-       CI.
+       bias_startup row (20 us at every corner under the fault). The 1 ms
+       ramp runs on the whole circuit in the startup_slow deck
+       (``make crossings``, outside CI): 0 us at all five corners.
    * - S2
      - The bandwidth bench passed a 9.5 MHz baseband as 10.1 MHz, since its
        -3 dB point was taken against the 2.5 MHz gain.
@@ -142,11 +149,195 @@ Findings
      - Measurement tests: a 9.5 MHz one-pole response reads 9.5 MHz and
        misses 10 MHz, and 10.5 and 20 MHz poles read within 0.3%.
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R9
+     - The CMFB set the output common mode by a current ratio, not by its
+       loop. At ss transistors with low-resistance passives, 85 C and 1.7 V
+       the common mode sat 334 mV high, the loads kept 58 mV of margin and
+       the gain fell to 8.72 dB.
+     - serious
+     - Fifth corner ss_hot_low in the lock. A one-finger replica of a mixing
+       device on each gate sets the CMFB tails to 1.5 times the LO-averaged
+       pair current, and the load mirror gives each load the pair current at
+       balance, so the loop corrects only a residue. Project row load_margin
+       (at least 0.1 V).
+     - conversion at all five corners: common-mode error -20.4 to +5.7 mV,
+       load margin 0.359 to 0.393 V, gain 15.07 to 17.47 dB (16.84 dB at tt,
+       15.70 dB at ss_hot_low). cmfb_loop: held running-equivalent error
+       -27.9 to +1.3 mV, stopped +3.0 to +27.2 mV.
+   * - R10
+     - Rejection had no room for asymmetry in the drawn core.
+     - serious
+     - Contributors found by sensitivity (``make sensitivity``, table in
+       doc/design_notes.rst). The LO buffers moved to L = 0.25 with a load
+       resistor of twice the area. The gate nets of each pair are mirror
+       images, and the project row gate_balance bounds their difference at
+       1 fF, guarded by the planted fault gate4_detour.
+     - Schematic, 10 samples at each corner (``signoff sim signoff/lahm.toml
+       rejection --corner tt,ss_cold,ss_hot,ss_hot_low,ff_cold
+       --schematic``): worst sample 35.3 dB (ss_hot_low). Whole run on the
+       extracted core: worst 33.5 dB (ss_hot_low sample 3), 37.2 to 39.1 dB
+       at the other corners. gate_balance 0.0042 fF. The fault's detour reads
+       3.53 fF and is caught.
+   * - R11
+     - The benches kicked the LO at t = 0, since a pulse source starts its
+       transient at its first level.
+     - serious
+     - Each LO trapezoid is scaled by an envelope that rises from 0 V over
+       20 ns. The settle checks keep at least half their 1 mV bound.
+     - Settle figures of every transient bench at every corner and sample:
+       at most 0.12 mV (rejection samples), 0.04 mV (conversion).
+   * - R12
+     - A sine-driven model misses a2 by several dB.
+     - serious
+     - g0 and g2 measured on lahm_core with the LO running, g(t) along the
+       simulated gate waveform.
+     - Not built: the model stands in signoff/pending.
+   * - R13
+     - Noise set by resistor noise at baseband on the gates.
+     - serious for a receiver, on a stretch row
+     - Rb lowered to 30 kohm for settling (R17). 12 dB needs the LNA of a
+       later step.
+     - noise at every corner: 40.0 to 42.4 dB (estimate from .noise,
+       running-equivalent bias), Rb 43 to 69% of the output noise. The
+       stretch row stays unmet.
+   * - R14
+     - Output DC offset with mismatch was not reported.
+     - minor
+     - The rejection bench prints the differential output offset of every
+       sample (offset_mv, offset_i_mv, offset_q_mv).
+     - Whole run: worst offset -70.0 to -80.7 mV over the 10 samples of each
+       corner, with a spread (standard deviation) of 27.5 to 30.1 mV. The
+       model's LO-dependent offset waits for the model.
+   * - R15
+     - Supply power above 28 mW off typical.
+     - minor
+     - None. The row bounds typical only. The LO buffers take about 70% of
+       the power.
+     - conversion at every corner: 26.69 mW at tt, 33.93 mW at ff_cold,
+       21.0 to 27.1 mW at the slow corners. The crossing tt with
+       low-resistance passives gives 30.05 mW.
+   * - R16
+     - A high-gain CMFB with its dominant pole at the load gates cannot be
+       stable with the LO stopped and settled with the LO running.
+     - serious
+     - The first cut's fast structure is kept (loop gain 19 to 23 dB), with a
+       balance point that follows the pair current (R9). The running
+       time constant and the loop gain are printed beside the margin. The
+       local loop that sets the tails is broken at two core ports and its
+       margin is a project row (tail_loop_stability).
+     - cmfb_loop at every corner: margin 59.8 to 74.5 degrees in both states,
+       running time constant 0.82 to 1.99 ns against 40 ns, tail loop
+       80.7 to 82.4 degrees.
+   * - R17
+     - The LO buffers' drain step at LO start settled through Rb too
+       slowly.
+     - serious
+     - Rb 30 kohm. The buffers' input networks are 50 kohm with 95 fF.
+     - Hand-run operating point at ss_cold: gate time constant 14.9 ns,
+       buffer input about 9 ns, vbias_lo 3.1 ns, vrep 3.0 ns. Settle figures
+       as R11.
+   * - R18
+     - Simulation cost not updated for five corners and the extracted core.
+     - minor
+     - Extracted decks timed before the layout key went in. The extraction's
+       per-finger devices are joined before simulation.
+     - tt conversion deck on one thread: 31 s on the schematic, 165 s on
+       Magic's per-finger extraction, 41 s with the fingers joined. An
+       ss_cold rejection run of two samples and the nominal case: 180 s on
+       the schematic, 207 s extracted. Whole ``make signoff``: 963 s of wall
+       time on 8 cores, of which 847 s for the spec rows and 95 s for the
+       faults of lahm.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings that the
+five corners leave out, on the extracted core, outside CI. Results of its run
+of 2026-12-23 follow. All passives vary together (res and cap).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Crossing
+     - Gain (dB)
+     - S11 (dB)
+     - CMFB margin (deg)
+     - Tail loop (deg)
+     - CM error (mV)
+     - Load margin (V)
+     - Power (mW)
+     - Start-up (us)
+   * - ff, 1.7 V, 85 C, low
+     - 16.26
+     - -9.61
+     - 57.0
+     - 80.9
+     - +23.5
+     - 0.320
+     - 27.49
+     - 0
+   * - ff, 1.7 V, 85 C, high
+     - 17.64
+     - -8.65
+     - 61.9
+     - 81.7
+     - +22.0
+     - 0.296
+     - 21.72
+     - 0
+   * - ss, 1.7 V, -40 C, low
+     - 15.54
+     - -10.92
+     - 68.5
+     - 80.4
+     - -18.8
+     - 0.388
+     - 26.58
+     - 0
+   * - tt, 1.8 V, 27 C, low
+     - 15.78
+     - -10.44
+     - 60.3
+     - 80.8
+     - +5.4
+     - 0.375
+     - 30.05
+     - 0
+   * - tt, 1.8 V, 27 C, high
+     - 17.52
+     - -9.14
+     - 64.6
+     - 81.5
+     - +4.0
+     - 0.351
+     - 24.49
+     - 0
+
+The CMFB and tail-loop margins are the worse of the LO stopped and running.
+Every row holds at every crossing. The power row bounds the typical corner
+only, and tt with low-resistance passives draws 30.05 mW, because the beta
+multiplier's current rises as its resistor falls and the LO buffers follow
+it. The same target also runs the 1 ms supply ramp (startup_slow, 0 us at
+all five corners, references 14.6 to 27.9 uA) and the probe-short
+comparison (R2).
+
 Changes to the plan
 -------------------
 
-The first cut departs from the plan in the points below. They have not had a
-review of their own yet.
+The circuit departs from the plan in the points below.
 
 .. list-table::
    :header-rows: 1
@@ -158,18 +349,26 @@ review of their own yet.
        3 um finger), fed 2 x Iref, in place of 1/8 of one device
      - vrep must stay put while the gates recover from the LO start through
        Rb. See doc/design_notes.rst.
-   * - vbias_lo diode of four 0.42 um fingers at 8 x Iref
-     - Matching of the buffer bias, and a quiescent buffer current close to
-       its average with the LO running.
-   * - LO supplies in the benches start from their mean value
-     - The LO sources give the operating point their mean (0 V), as an LO
-       already running would, and switch to the trapezoid at time zero.
+   * - LO buffer device of 0.7 um fingers at L = 0.25, and a vbias_lo diode of
+       four such fingers at 8 x Iref
+     - Swing matching of the buffers, the largest rejection contributor after
+       the mixing devices, and a quiescent buffer current close to its
+       average with the LO running.
    * - Output filter and compensation capacitors (0.42 pF) in lahm_core, and
        0.26 pF filter capacitors in bb_buffer
      - Output pole and CM loop phase margin with the LO running.
-   * - CMFB tail 16 x the vbn device
-     - The loads must reach the pair current at ss_cold.
-   * - Extra project row rejection_nominal and two planted faults
+   * - The CMFB tails follow replicas of the mixing devices, one finger on
+       each gate, through a PMOS copy and a stacked tail diode. This is the
+       first of the plan's two ways.
+     - R9 and R16. The stacked diode holds the tail ratio at ss_cold.
+   * - lahm_core ports tail_out and tail_gate in place of vbn
+     - The tail bias loop is a feedback loop whose stability must be shown,
+       so it is broken at the core's pins like the CM loops. No core device
+       uses vbn.
+   * - vcm_ref divider of about 38 kohm in place of 190 kohm
+     - The CMFB reference gates kick vcm_ref at LO start.
+   * - Extra project rows rejection_nominal, load_margin, tail_loop_stability
+       and gate_balance, and three planted faults
      - The nominal rejection row lets the fault pair_same_phase (one pair's
        gates on the same LO phase) be caught by a single run. The fault
-       startup_pullup_off covers S1.
+       startup_pullup_off covers S1, and gate4_detour the gate balance.

@@ -3,6 +3,7 @@
 
 import datetime
 import os
+import re
 import sys
 import tomllib
 
@@ -11,21 +12,30 @@ README = os.path.join(ROOT, "README.md")
 BEGIN = "<!-- results: written by doc/results.py from the whole signoff runs -->"
 END = "<!-- end of results -->"
 RUNS = ("lahm", "lahm_core")
-SOURCES = {"schematic": "schematic", "extracted": "extracted core"}
 
 
-def rows_by_about(config):
-    """Row names of a configuration and the files it includes, keyed by their about text."""
+def configuration(config):
+    """Row names keyed by their about text, and the cells with a layout, of a configuration and its includes."""
     with open(os.path.join(ROOT, config), "rb") as handle:
         data = tomllib.load(handle)
     rows = {spec["about"]: spec["name"] for spec in data.get("spec", []) if "about" in spec}
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
     if "include" in data:
-        rows |= rows_by_about(data["include"])
-    return rows
+        more_rows, more_drawn = configuration(data["include"])
+        rows |= more_rows
+        drawn |= more_drawn
+    return rows, drawn
 
 
-def sources(values):
-    """Netlists that each row's figures came from."""
+def sources(values, drawn):
+    """Netlists that each row's figures came from.
+
+    signoff calls a netlist schematic while any block in it is, so a run whose
+    drawn cells are extracted and the rest simulated from schematics is named
+    here by both.
+    """
+    names = {"layout": "extracted layout",
+             "schematic": f"extracted {', '.join(sorted(drawn))}, other blocks schematic" if drawn else "schematic"}
     found = {}
     with open(values) as handle:
         header = handle.readline().strip().split(",")
@@ -37,9 +47,9 @@ def sources(values):
             if len(fields) != len(header):
                 raise ValueError(f"{values}: unparsed line {line.strip()!r}")
             netlist = fields[column]
-            if netlist not in SOURCES:
+            if netlist not in names:
                 raise ValueError(f"{values}: unknown netlist {netlist!r}")
-            found.setdefault(fields[0], set()).add(SOURCES[netlist])
+            found.setdefault(fields[0], set()).add(names[netlist])
     return found
 
 
@@ -47,11 +57,11 @@ def table(run):
     folder = os.path.join(ROOT, "build", "signoff", run, "spec")
     with open(os.path.join(folder, "table.md")) as handle:
         lines = handle.read().strip().splitlines()
-    names = rows_by_about(os.path.join("signoff", run + ".toml"))
-    netlists = sources(os.path.join(folder, "values.csv"))
+    names, drawn = configuration(os.path.join("signoff", run + ".toml"))
+    netlists = sources(os.path.join(folder, "values.csv"), drawn)
     out = [lines[0] + " Source |", lines[1] + "---|"]
     for line in lines[2:]:
-        about = line.split("|")[1].strip()
+        about = re.split(r"(?<!\\)\|", line)[1].strip().replace("\\|", "|")
         if about not in names:
             raise ValueError(f"{run}: no row has the about text {about!r}")
         source = " and ".join(sorted(netlists.get(names[about], ()))) or "no figure"

@@ -23,10 +23,10 @@ xbb_qn mix_qn out_qn vbn vdd vss bb_buffer
 
 xbias vrep vbias_lo vbn vcm_ref vdd vss bias
 
-* pad and wire loads, estimated
+* pad and wire loads between blocks, estimated; the core's own wiring, the
+* source net to all eight devices among it, comes with its extraction
 cpad_rf rf vss 100f
 cwire_rf_gate rf_gate vss 30f
-cwire_src src vss 30f
 cwire_gate0 gate0 vss 5f
 cwire_gate1 gate1 vss 5f
 cwire_gate2 gate2 vss 5f

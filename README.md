@@ -7,45 +7,61 @@ LAHM is a 2.44 GHz direct-conversion I/Q downconverter on SKY130 (sky130A, 1.8 V
   rf  o---+---[ coil ]---+---------||------------+-------------------+
           |              |                       |                   |
          pad             |                 Rb x8 to vrep             |     mix_ip mix_in
-                         |                       |              +----+----+  mix_qp mix_qn   +-----------+
-  lo0..lo7 o---[ lo_buffer x8 ]-------||---------+              | lahm_core|----------------->| bb_buffer |---o out_ip out_in
-                                     Clo                        | 4 pairs  |                  |    x4     |   o out_qp out_qn
-                                                                | loads    |                  +-----------+
-                                                        src ----| 2 cmfb   |
-                                                         |      +----------+
-                                                     Ls coil           ^
-                                                         |             | vrep vbias_lo vbn vcm_ref
-                                                        vss        [ bias ]
+                         |                       |              +----+-----+  mix_qp mix_qn  +-----------+
+  lo0..lo7 o---[ lo_buffer x8 ]-------||---------+              | lahm_core |---------------->| bb_buffer |---o out_ip out_in
+                                     Clo                        | 4 pairs   |                 |    x4     |   o out_qp out_qn
+                                                                | replicas  |                 +-----------+
+                                                        src ----| loads     |                       ^ vbn
+                                                         |      | 2 cmfb    |                       |
+                                                     Ls coil    +-----------+                       |
+                                                         |             ^ vcm_ref                    |
+                                                        vss        [ bias ]--- vrep, vbias_lo ------+
 ```
 
 Each pair has tied drains and takes two LO phases 180 degrees apart, so its transconductance has no component at the LO fundamental and converts the RF with twice the LO. The I outputs come from the pairs on lo0/lo4 and lo2/lo6, the Q outputs from lo1/lo5 and lo3/lo7. For an RF tone above 2.44 GHz, Q leads I by 90 degrees.
+
+The gate bias comes from a replica of the mixing device (vrep), so the conduction angle tracks the threshold across corners. PMOS loads with common-mode feedback set the mixer outputs near 0.65 VDD. A one-finger replica of a mixing device on each of the eight gates carries the LO-averaged current of one mixing device, which is copied into the CMFB tails, so each load is biased at the pair current and the loop corrects only a residue.
 
 ## Results
 
 <!-- results: written by doc/results.py from the whole signoff runs -->
 
-From the whole run `signoff run signoff/lahm.toml` of 2026-12-23, every block simulated from its schematic (no layout is extracted yet). The rejection rows hold over 10 mismatch samples at each corner.
+From `signoff run signoff/lahm.toml` of 2026-12-23:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Voltage conversion gain, RF port at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q | at least 10 | 14.257 | dB | ss_hot | 14.257 | 15.986 | met on the schematic |
-| Baseband -3 dB bandwidth of the conversion gain, worse of I and Q | at least 10 | 17.076 | MHz | ss_hot | 17.076 | 33.586 | met on the schematic |
-| Rejection of a 1.225 GHz tone brought to 5 MHz by the LO fundamental, against the 2.445 GHz product, untrimmed, worse of I and Q | at least 30 | 32.428 | dB | ss_cold sample 2 | 32.428 | 45.498 | met on the schematic |
-| Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency | at most -7 | -11.135 | dB | ss_hot | -12.988 | -11.135 | met on the schematic |
-| Gain compression at -25 dBm available input power, against the small-signal gain | at most 1 | 0.086613 | dB | ss_hot | 0.024286 | 0.086613 | met on the schematic |
-| Supply power with the LO running | at most 28 | 24.451 | mW | tt | 24.451 | 24.451 | met on the schematic |
-| Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
-| Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical | at least 10 | 14.486 | dB | tt | 14.486 | 14.486 | met on the schematic |
-| Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.10645 | deg | ss_cold | 0.012946 | 0.10645 | met on the schematic |
-| Phase margin of each common-mode feedback loop, worse of I and Q | at least 45 | 56.11 | deg | ff_cold | 56.11 | 65.413 | met on the schematic |
-| Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 45.563 | dB | ff_cold | 43.025 | 45.563 | missed on the schematic (stretch) |
-| Fundamental rejection against the stretch goal | at least 40 | 32.428 | dB | ss_cold sample 2 | 32.428 | 45.498 | missed on the schematic (stretch) |
-| Rejection of the 1.225 GHz tone at typical with no mismatch | at least 30 | 65.633 | dB | tt | 65.633 | 65.633 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Voltage conversion gain, RF port at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q | at least 10 | 15.072 | dB | ff_cold | 15.072 | 17.469 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Baseband -3 dB bandwidth of the conversion gain, worse of I and Q | at least 10 | 12.322 | MHz | ss_hot | 12.322 | 27.91 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Rejection of a 1.225 GHz tone brought to 5 MHz by the LO fundamental, against the 2.445 GHz product, untrimmed, worse of I and Q | at least 30 | 33.497 | dB | ss_hot_low sample 3 | 33.497 | 52.689 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency | at most -7 | -8.9982 | dB | ss_hot | -11.48 | -8.9982 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Gain compression at -25 dBm available input power, against the small-signal gain | at most 1 | 0.057495 | dB | ss_cold | 0.026089 | 0.057495 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Supply power with the LO running | at most 28 | 26.693 | mW | tt | 26.693 | 26.693 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured | no figure |
+| Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical | at least 10 | 16.837 | dB | tt | 16.837 | 16.837 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.02079 | deg | ff_cold | 0.00060071 | 0.02079 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Phase margin of each common-mode feedback loop, worse of I and Q | at least 45 | 59.771 | deg | ff_cold | 59.771 | 72.399 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic | extracted lahm_core, other blocks schematic |
+| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 42.392 | dB | ff_cold | 40.002 | 42.392 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| Fundamental rejection against the stretch goal | at least 40 | 33.497 | dB | ss_hot_low sample 3 | 33.497 | 52.689 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| Smallest VSD - VSDsat of the PMOS loads over the window with the LO running, VSDsat taken as VSG - \|VTP\| | at least 0.1 | 0.35896 | V | tt | 0.35896 | 0.39348 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Phase margin of the local loop that sets the CMFB tails from the pair-current replicas, worse of the LO stopped and running | at least 45 | 80.651 | deg | ss_hot_low | 80.651 | 81.411 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Rejection of the 1.225 GHz tone at typical with no mismatch | at least 30 | 93.491 | dB | tt | 93.491 | 93.491 | met on the schematic | extracted lahm_core, other blocks schematic |
+
+From `signoff run signoff/lahm_core.toml` of 2026-12-23:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Largest difference in extracted capacitance between the two gate nets of a mixing pair | at most 1 | 0.0042 | fF | tt | 0.0042 | 0.0042 | met | extracted layout |
 
 <!-- end of results -->
 
-The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors and the LO buffers' input bias resistors dominate, see doc/design_review.rst). Parts not built yet, such as the real-number model and the drawn core, are listed in `signoff/pending`.
+In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The runs took 963 s of wall time on 8 cores (`make signoff`, layout and extraction included). The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors and the LO buffers' input bias resistors dominate, see doc/design_review.rst). The real-number model is not built yet and stands in `signoff/pending`.
+
+## Layout
+
+![lahm_core](doc/lahm_core.png)
+
+The drawn core (`layout/lahm_core.py`) holds the eight mixing devices in one row, dummy at each end, with each pair's two devices and gate routes mirror images about the centre and I and Q interleaved. A replica finger sits beside each mixing device inside the same mirror. The four PMOS loads and their output capacitors lie above, the two CMFB blocks at the sides with common-centroid input pairs, and the replica PMOS pair with the tail stack below. Each array has a guard ring. Its KLayout and Magic DRC, LVS and extraction pass in `signoff run signoff/lahm_core.toml`.
 
 ## Pins
 
@@ -63,20 +79,30 @@ The stretch noise row is an estimate from `.noise` on the circuit linearised at 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block; `lahm.spice` only wires them |
-| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, and `measure.py`, which turns the waveform records into figures |
-| signoff/ | the locked limits, the project configuration `lahm.toml` and the pending list |
-| tests/ | tests of the measurement code (inputs written under tests/cases/ by the tests) and the planted faults |
-| doc/ | design review, design notes and the results script |
+| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py`, which reads the extracted core, and `outside_ci.toml` with the crossings and the longer decks |
+| layout/ | `lahm_core.py`, which draws the core, and `merge_fingers.py`, which joins the extraction's parallel fingers for the whole-circuit benches |
+| signoff/ | the locked limits, the configurations `lahm.toml` (whole circuit) and `lahm_core.toml` (drawn core) and the pending list |
+| tests/ | tests of the measurement and layout scripts (inputs written under tests/cases/ by the tests) and the planted faults |
+| doc/ | design review, design notes, the results script, and the core plot with its script |
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (they install the Python packages of `requirements.txt`):
+Two commands do all the set-up on a fresh machine. They install the Python packages of `requirements.txt`, and `make sim` also builds a venv in build/venv with gdsfactory 8.0 for the kit's PCells, draws the core and extracts it:
 
 ```
 make sim     # the whole circuit at typical: conversion gain, I/Q phase error, supply power
-make test    # tests of the measurement code
+make test    # tests of the measurement and layout scripts
 ```
 
-`make bench BENCH=bandwidth CORNER=ss_hot` runs any bench at one corner, and `make signoff` the whole sign-off (548 s of wall time on 8 cores in the run recorded in doc/design_review.rst).
+| Target | Does |
+|---|---|
+| `make bench BENCH=bandwidth CORNER=ss_hot` | one bench at one corner |
+| `make layout` | draws build/layout/lahm_core.gds |
+| `make extracted` | extracts the core and joins its fingers |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison |
+| `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic |
+| `make layout-plot` | doc/lahm_core.png |
+| `make results` | the results table above, from the last `make signoff` |
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults of `signoff/lahm.toml`, and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, KLayout, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction and its gate balance). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
