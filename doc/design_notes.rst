@@ -163,6 +163,76 @@ A local loop inside the tail bias
    tt). This took the place of the vbn port, which no device of the core used
    any longer.
 
+Rejection sensitivity
+---------------------
+
+The deck benches/rejection_sensitivity.sp (``make sensitivity``, on the
+schematic, outside CI) steps one I-channel device at a time by its one-sigma
+mismatch, with no other mismatch, and measures the image product against the
+wanted one. The sigmas come from the kit's own mismatch terms: 3.356 mV over
+the square root of W L (um) for nfet_01v8, with the same L and W factors as
+its corner shift, 10.89 mV for pfet_01v8_lvt, and 2.06% (body) and 6.3%
+(head) for res_high_po. A share weighs each residue's power by the number of
+such devices that feed one output (four mixing devices, four LO buffers and
+their loads, two PMOS loads, two CMFB input devices). MIM capacitors, Rb,
+the buffers' input resistors and the bias devices were not stepped, and the
+buffer row carries its swing and delay together.
+
+.. list-table:: Rejection with one device stepped by one sigma (``make sensitivity`` of 2026-12-23)
+   :header-rows: 1
+
+   * - Contributor
+     - One sigma
+     - tt (dB)
+     - ss_cold (dB)
+     - Share, tt
+     - Share, ss_cold
+   * - Mixing device VT (24/0.5)
+     - 1.06 mV
+     - 53.2
+     - 54.3
+     - 82%
+     - 82%
+   * - LO buffer device VT (20.3/0.25)
+     - 1.83 mV
+     - 61.7
+     - 64.0
+     - 12%
+     - 9%
+   * - LO buffer load Rlo (650 ohm)
+     - 0.23%
+     - 64.1
+     - 63.9
+     - 7%
+     - 9%
+   * - PMOS load VT (80/0.5)
+     - 1.72 mV
+     - 114.3
+     - 79.0
+     - under 0.01%
+     - under 0.01%
+   * - CMFB input device VT (24/0.5)
+     - 1.06 mV
+     - 114.4
+     - 78.4
+     - under 0.01%
+     - under 0.01%
+   * - None
+     -
+     - 114.4
+     - 78.3
+     -
+     -
+
+The expected rejection with every contributor at one sigma together is
+46.3 dB at tt and 47.5 dB at ss_cold. With the first cut's LO buffers (0.42 um
+fingers at L = 0.15, 3.57 mV sigma) the same deck gave the buffer device 27%
+(tt) and 39% (ss_cold) of the residue and its load resistor 17%, which led to
+the change in the entry on LO buffer swing mismatch. The mixing devices now
+dominate. Doubling their area would cost gate capacitance in the input match
+and the LO share of the gate, and the worst extracted sample keeps 3.5 dB
+above the row, so they were left as drawn.
+
 Layout and extraction
 ---------------------
 

@@ -10,7 +10,7 @@ severity, the fix taken and the run that covers it.
 
 Unless a row names another run, results come from the whole run
 ``make signoff`` of 2026-12-23 (``signoff run signoff/lahm.toml`` and
-``signoff run signoff/lahm_core.toml``, 963 s of wall time on 8 cores). In
+``signoff run signoff/lahm_core.toml``). In
 that run lahm_core is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers joined) and every other block from its
 schematic. It ended SIGNOFF OPEN for lahm, with only the model row open, and
@@ -85,8 +85,8 @@ Findings
        0.71, 0.51, 0.70, 0.71, 0.72; loads VSD - VSDsat 0.36, 0.37, 0.37,
        0.39, 0.36; mixing drain above the gate crest less VTN 0.88, 0.77,
        0.82, 0.88, 0.95; follower sinks VDS - VDSsat 0.34, 0.25, 0.22, 0.17,
-       0.46. The mixer output common mode sits against vcm_ref at +4.4,
-       -20.4, +3.2, +4.6 and +5.7 mV.
+       0.46. The mixer output common mode sits against vcm_ref at +4.3,
+       -20.5, +3.2, +4.7 and +5.7 mV.
    * - R5
      - Compensation of the CM loop against the output-pole budget.
      - serious
@@ -109,7 +109,7 @@ Findings
      - Rb was 100 kohm, and is now 30 kohm for settling (R17). .noise at the
        running-equivalent bias with the Rb and core PMOS shares printed.
      - noise at every corner, both bias points. DSB noise figure estimate
-       40.0 to 42.4 dB running-equivalent, 25.8 to 30.7 dB at the stopped
+       40.1 to 42.4 dB running-equivalent, 25.9 to 30.7 dB at the stopped
        point. At tt the eight Rb give 55% of the output noise and the core's
        PMOS devices 0.8%. In the first cut the LO buffers' input bias
        resistors gave a further 45% at tt (read from its .noise record). The
@@ -172,10 +172,10 @@ Review of the first cut
        pair current, and the load mirror gives each load the pair current at
        balance, so the loop corrects only a residue. Project row load_margin
        (at least 0.1 V).
-     - conversion at all five corners: common-mode error -20.4 to +5.7 mV,
-       load margin 0.359 to 0.393 V, gain 15.07 to 17.47 dB (16.84 dB at tt,
+     - conversion at all five corners: common-mode error -20.5 to +5.7 mV,
+       load margin 0.359 to 0.393 V, gain 15.08 to 17.46 dB (16.84 dB at tt,
        15.70 dB at ss_hot_low). cmfb_loop: held running-equivalent error
-       -27.9 to +1.3 mV, stopped +3.0 to +27.2 mV.
+       -28.0 to +1.3 mV, stopped +3.0 to +27.2 mV.
    * - R10
      - Rejection had no room for asymmetry in the drawn core.
      - serious
@@ -187,7 +187,7 @@ Review of the first cut
      - Schematic, 10 samples at each corner (``signoff sim signoff/lahm.toml
        rejection --corner tt,ss_cold,ss_hot,ss_hot_low,ff_cold
        --schematic``): worst sample 35.3 dB (ss_hot_low). Whole run on the
-       extracted core: worst 33.5 dB (ss_hot_low sample 3), 37.2 to 39.1 dB
+       extracted core: worst 33.2 dB (ss_hot_low sample 3), 37.3 to 39.0 dB
        at the other corners. gate_balance 0.0042 fF. The fault's detour reads
        3.53 fF and is caught.
    * - R11
@@ -209,7 +209,7 @@ Review of the first cut
      - serious for a receiver, on a stretch row
      - Rb lowered to 30 kohm for settling (R17). 12 dB needs the LNA of a
        later step.
-     - noise at every corner: 40.0 to 42.4 dB (estimate from .noise,
+     - noise at every corner: 40.1 to 42.4 dB (estimate from .noise,
        running-equivalent bias), Rb 43 to 69% of the output noise. The
        stretch row stays unmet.
    * - R14
@@ -217,7 +217,7 @@ Review of the first cut
      - minor
      - The rejection bench prints the differential output offset of every
        sample (offset_mv, offset_i_mv, offset_q_mv).
-     - Whole run: worst offset -70.0 to -80.7 mV over the 10 samples of each
+     - Whole run: worst offset -70.1 to -80.8 mV over the 10 samples of each
        corner, with a spread (standard deviation) of 27.5 to 30.1 mV. The
        model's LO-dependent offset waits for the model.
    * - R15
@@ -256,9 +256,11 @@ Review of the first cut
      - tt conversion deck on one thread: 31 s on the schematic, 165 s on
        Magic's per-finger extraction, 41 s with the fingers joined. An
        ss_cold rejection run of two samples and the nominal case: 180 s on
-       the schematic, 207 s extracted. Whole ``make signoff``: 963 s of wall
-       time on 8 cores, of which 847 s for the spec rows and 95 s for the
-       faults of lahm.
+       the schematic, 207 s extracted. ``make signoff`` took 963 s of wall
+       time on 8 cores (847 s for the spec rows of lahm, 95 s for its faults)
+       before the source wiring estimate left the top level, and 1163 s
+       (1048 s and 94 s) in the whole run, which shared the machine with the
+       sensitivity deck for its first 10 minutes.
 
 Crossings
 ---------

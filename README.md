@@ -30,22 +30,22 @@ From `signoff run signoff/lahm.toml` of 2026-12-23:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Voltage conversion gain, RF port at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q | at least 10 | 15.072 | dB | ff_cold | 15.072 | 17.469 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Baseband -3 dB bandwidth of the conversion gain, worse of I and Q | at least 10 | 12.322 | MHz | ss_hot | 12.322 | 27.91 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Rejection of a 1.225 GHz tone brought to 5 MHz by the LO fundamental, against the 2.445 GHz product, untrimmed, worse of I and Q | at least 30 | 33.497 | dB | ss_hot_low sample 3 | 33.497 | 52.689 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency | at most -7 | -8.9982 | dB | ss_hot | -11.48 | -8.9982 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Gain compression at -25 dBm available input power, against the small-signal gain | at most 1 | 0.057495 | dB | ss_cold | 0.026089 | 0.057495 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Supply power with the LO running | at most 28 | 26.693 | mW | tt | 26.693 | 26.693 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Voltage conversion gain, RF port at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q | at least 10 | 15.082 | dB | ff_cold | 15.082 | 17.462 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Baseband -3 dB bandwidth of the conversion gain, worse of I and Q | at least 10 | 12.318 | MHz | ss_hot | 12.318 | 27.901 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Rejection of a 1.225 GHz tone brought to 5 MHz by the LO fundamental, against the 2.445 GHz product, untrimmed, worse of I and Q | at least 30 | 33.193 | dB | ss_hot_low sample 3 | 33.193 | 51.778 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency | at most -7 | -8.9985 | dB | ss_hot | -11.475 | -8.9985 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Gain compression at -25 dBm available input power, against the small-signal gain | at most 1 | 0.065706 | dB | ss_cold | 0.030183 | 0.065706 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Supply power with the LO running | at most 28 | 26.694 | mW | tt | 26.694 | 26.694 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured | no figure |
-| Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical | at least 10 | 16.837 | dB | tt | 16.837 | 16.837 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.02079 | deg | ff_cold | 0.00060071 | 0.02079 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical | at least 10 | 16.836 | dB | tt | 16.836 | 16.836 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.017016 | deg | ss_cold | 0.0081857 | 0.017016 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Phase margin of each common-mode feedback loop, worse of I and Q | at least 45 | 59.771 | deg | ff_cold | 59.771 | 72.399 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic | extracted lahm_core, other blocks schematic |
-| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 42.392 | dB | ff_cold | 40.002 | 42.392 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
-| Fundamental rejection against the stretch goal | at least 40 | 33.497 | dB | ss_hot_low sample 3 | 33.497 | 52.689 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
-| Smallest VSD - VSDsat of the PMOS loads over the window with the LO running, VSDsat taken as VSG - \|VTP\| | at least 0.1 | 0.35896 | V | tt | 0.35896 | 0.39348 | met on the schematic | extracted lahm_core, other blocks schematic |
+| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 42.379 | dB | ff_cold | 40.084 | 42.379 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| Fundamental rejection against the stretch goal | at least 40 | 33.193 | dB | ss_hot_low sample 3 | 33.193 | 51.778 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| Smallest VSD - VSDsat of the PMOS loads over the window with the LO running, VSDsat taken as VSG - \|VTP\| | at least 0.1 | 0.35909 | V | tt | 0.35909 | 0.39342 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Phase margin of the local loop that sets the CMFB tails from the pair-current replicas, worse of the LO stopped and running | at least 45 | 80.651 | deg | ss_hot_low | 80.651 | 81.411 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Rejection of the 1.225 GHz tone at typical with no mismatch | at least 30 | 93.491 | dB | tt | 93.491 | 93.491 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Rejection of the 1.225 GHz tone at typical with no mismatch | at least 30 | 84.248 | dB | tt | 84.248 | 84.248 | met on the schematic | extracted lahm_core, other blocks schematic |
 
 From `signoff run signoff/lahm_core.toml` of 2026-12-23:
 
@@ -55,7 +55,7 @@ From `signoff run signoff/lahm_core.toml` of 2026-12-23:
 
 <!-- end of results -->
 
-In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The runs took 963 s of wall time on 8 cores (`make signoff`, layout and extraction included). The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors and the LO buffers' input bias resistors dominate, see doc/design_review.rst). The real-number model is not built yet and stands in `signoff/pending`.
+In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors and the LO buffers' input bias resistors dominate, see doc/design_review.rst). The real-number model is not built yet and stands in `signoff/pending`.
 
 ## Layout
 
