@@ -55,13 +55,13 @@ From `signoff run signoff/lahm_core.toml` of 2026-12-23:
 
 <!-- end of results -->
 
-In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors and the LO buffers' input bias resistors dominate, see doc/design_review.rst). The real-number model is not built yet and stands in `signoff/pending`.
+In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors give about half of the output noise, see doc/design_review.rst). The real-number model is not built yet and stands in `signoff/pending`.
 
 ## Layout
 
 ![lahm_core](doc/lahm_core.png)
 
-The drawn core (`layout/lahm_core.py`) holds the eight mixing devices in one row, dummy at each end, with each pair's two devices and gate routes mirror images about the centre and I and Q interleaved. A replica finger sits beside each mixing device inside the same mirror. The four PMOS loads and their output capacitors lie above, the two CMFB blocks at the sides with common-centroid input pairs, and the replica PMOS pair with the tail stack below. Each array has a guard ring. Its KLayout and Magic DRC, LVS and extraction pass in `signoff run signoff/lahm_core.toml`.
+The drawn core (`layout/lahm_core.py`) holds the eight mixing devices in one row, dummy at each end, with each pair's two devices and gate routes mirror images about the centre and I and Q interleaved. A replica finger sits beside each mixing device inside the same mirror. The four PMOS loads and their output capacitors lie above, the two CMFB blocks at the sides with common-centroid input pairs, and the replica PMOS pair with the tail stack below. Each array has a guard ring. The core measures 311.4 x 73.6 um (22,931 um²), and in its extraction the two gate nets of each pair differ by at most 0.0042 fF. Its KLayout and Magic DRC, LVS and extraction pass in `signoff run signoff/lahm_core.toml`.
 
 ## Pins
 
