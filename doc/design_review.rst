@@ -292,8 +292,8 @@ of 2026-12-23 follow. All passives vary together (res and cap).
      - 27.49
      - 0
    * - ff, 1.7 V, 85 C, high
-     - 17.64
-     - -8.65
+     - 17.63
+     - -8.64
      - 61.9
      - 81.7
      - +22.0
@@ -319,11 +319,11 @@ of 2026-12-23 follow. All passives vary together (res and cap).
      - 30.05
      - 0
    * - tt, 1.8 V, 27 C, high
-     - 17.52
+     - 17.51
      - -9.14
      - 64.6
      - 81.5
-     - +4.0
+     - +3.9
      - 0.351
      - 24.49
      - 0
