@@ -260,7 +260,9 @@ Review of the first cut
        time on 8 cores (847 s for the spec rows of lahm, 95 s for its faults)
        before the source wiring estimate left the top level, and 1163 s
        (1048 s and 94 s) in the whole run, which shared the machine with the
-       sensitivity deck for its first 10 minutes.
+       sensitivity deck for its first 10 minutes. ``.ci/run`` on a clean
+       clone took 998 s (816 s for the spec rows of lahm, 87 s for its
+       faults).
 
 Crossings
 ---------

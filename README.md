@@ -106,3 +106,5 @@ make test    # tests of the measurement and layout scripts
 | `make results` | the results table above, from the last `make signoff` |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, KLayout, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction and its gate balance). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+
+CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 998 s of wall time on 2026-12-23, with SIGNOFF OPEN for lahm (only the model's items pending) and SIGNOFF PASS for lahm_core.
