@@ -383,6 +383,11 @@ def corner_frequency(freqs, gains):
     return math.sqrt(f2), True
 
 
+def tone_label(offset_hz):
+    """Figure-name form of a baseband tone in MHz: 2.5 MHz is 2p5."""
+    return f"{offset_hz / 1e6:g}".replace(".", "p")
+
+
 def figures_bandwidth(run_dir, window=BANDWIDTH_WINDOW):
     record = read_wrdata(os.path.join(run_dir, "bandwidth.dat"))
     check_settled(record, window, settle_nodes(record))
@@ -396,6 +401,7 @@ def figures_bandwidth(run_dir, window=BANDWIDTH_WINDOW):
         for offset in BANDWIDTH_OFFSETS_HZ:
             pin = abs(tone(time, rf, PUMP_HZ + offset, window))
             gains.append(abs(tone(time, out, offset, window)) / pin)
+            figures[f"response_{label}_{tone_label(offset)}_db"] = db(gains[-1])
         corner, crossed = corner_frequency(BANDWIDTH_OFFSETS_HZ, gains)
         corners.append(corner / 1e6)
         figures[f"bw_{label}_mhz"] = corner / 1e6

@@ -265,7 +265,7 @@ def test_compression():
 
 # bandwidth
 
-def one_pole_record(pole_hz, start=199e-9, envelope_ns=None):
+def one_pole_record(pole_hz, start=199e-9, envelope_ns=None, q_scale=1.0):
     t = timebase(start=start, stop=600e-9, step=10e-12)
     gain_dc = 4.0
     rf = np.zeros_like(t)
@@ -274,6 +274,7 @@ def one_pole_record(pole_hz, start=199e-9, envelope_ns=None):
         response = gain_dc / (1 + 1j * offset / pole_hz)
         rf += RF_AMPLITUDE * np.cos(2 * math.pi * (measure.PUMP_HZ + offset) * t)
         i += abs(response) * RF_AMPLITUDE * np.cos(2 * math.pi * offset * t + np.angle(response))
+    q = q_scale * i
     cm = np.full_like(t, CM)
     gate = np.full_like(t, GATE)
     if envelope_ns is not None:
@@ -286,8 +287,8 @@ def one_pole_record(pole_hz, start=199e-9, envelope_ns=None):
         "v(rf)": rf,
         "v(out_ip)": cm + i / 2,
         "v(out_in)": cm - i / 2,
-        "v(out_qp)": cm + i / 2,
-        "v(out_qn)": cm - i / 2,
+        "v(out_qp)": cm + q / 2,
+        "v(out_qn)": cm - q / 2,
         "v(xdut.gate0)": gate,
     }
 
@@ -298,6 +299,20 @@ def test_one_pole_corner(pole_mhz):
                              os.path.join(CASES, f"one_pole_{pole_mhz:g}"))
     figures = figures_of(run_post("bandwidth", folder))
     assert figures["bw_mhz"] == pytest.approx(pole_mhz, rel=0.003)
+
+
+def test_response_of_each_tone():
+    # q at half the gain of i, so a swap of the two or a factor of 2 shows
+    folder, _ = write_record("bandwidth", one_pole_record(15e6, q_scale=0.5), os.path.join(CASES, "one_pole_response"))
+    figures = figures_of(run_post("bandwidth", folder))
+    names = {2.5e6: "2p5", 7.5e6: "7p5", 12.5e6: "12p5", 22.5e6: "22p5", 42.5e6: "42p5", 82.5e6: "82p5"}
+    assert set(names) == set(measure.BANDWIDTH_OFFSETS_HZ)
+    for offset, label in names.items():
+        expected = 20 * math.log10(4.0 / math.sqrt(1 + (offset / 15e6) ** 2))
+        assert figures[f"response_i_{label}_db"] == pytest.approx(expected, abs=0.01)
+        assert figures[f"response_q_{label}_db"] == pytest.approx(expected - 20 * math.log10(2), abs=0.01)
+    assert figures["bw_i_mhz"] == pytest.approx(15.0, rel=0.003)
+    assert figures["bw_q_mhz"] == pytest.approx(15.0, rel=0.003)
 
 
 def test_nine_and_a_half_megahertz_misses_ten():
