@@ -14,43 +14,73 @@ END = "<!-- end of results -->"
 RUNS = ("lahm", "lahm_core")
 
 
-def configuration(config):
-    """Row names keyed by their about text, and the cells with a layout, of a configuration and its includes."""
+def load(config):
+    """Spec rows, cells and corners of a configuration and its includes."""
     with open(os.path.join(ROOT, config), "rb") as handle:
         data = tomllib.load(handle)
-    rows = {spec["about"]: spec["name"] for spec in data.get("spec", []) if "about" in spec}
-    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    specs, cells, corners = data.get("spec", []), data.get("cell", []), data.get("corner", [])
     if "include" in data:
-        more_rows, more_drawn = configuration(data["include"])
-        rows |= more_rows
-        drawn |= more_drawn
+        more_specs, more_cells, more_corners = load(data["include"])
+        specs, cells, corners = specs + more_specs, cells + more_cells, corners + more_corners
+    return specs, cells, corners
+
+
+def configuration(config):
+    """Row names keyed by their about text, and the cells with a layout, of a configuration and its includes."""
+    specs, cells, _ = load(config)
+    rows = {spec["about"]: spec["name"] for spec in specs if "about" in spec}
+    drawn = {cell["name"] for cell in cells if cell.get("layout")}
     return rows, drawn
 
 
-def sources(values, drawn):
-    """Netlists that each row's figures came from.
+def read_values(values):
+    """Rows of signoff's values.csv, each with its row, where, value, unit and netlist."""
+    with open(values) as handle:
+        header = handle.readline().strip().split(",")
+        if header[:2] != ["row", "where"] or not {"value", "unit", "netlist"} <= set(header):
+            raise ValueError(f"{values}: unexpected header {header}")
+        found = []
+        for line in handle:
+            if not line.strip():
+                continue
+            fields = line.strip().split(",")
+            if len(fields) != len(header):
+                raise ValueError(f"{values}: unparsed line {line.strip()!r}")
+            entry = dict(zip(header, fields))
+            try:
+                entry["value"] = float(entry["value"])
+            except ValueError:
+                raise ValueError(f"{values}: unparsed value in {line.strip()!r}") from None
+            found.append(entry)
+    return found
+
+
+def netlist_names(drawn):
+    """Words for signoff's netlist labels.
 
     signoff calls a netlist schematic while any block in it is, so a run whose
     drawn cells are extracted and the rest simulated from schematics is named
     here by both.
     """
-    names = {"layout": "extracted layout",
-             "schematic": f"extracted {', '.join(sorted(drawn))}, other blocks schematic" if drawn else "schematic"}
+    return {"layout": "extracted layout",
+            "schematic": f"extracted {', '.join(sorted(drawn))}, other blocks schematic" if drawn else "schematic"}
+
+
+def sources(values, drawn):
+    """Netlists that each row's figures came from."""
+    names = netlist_names(drawn)
     found = {}
-    with open(values) as handle:
-        header = handle.readline().strip().split(",")
-        if header[:2] != ["row", "where"] or "netlist" not in header:
-            raise ValueError(f"{values}: unexpected header {header}")
-        column = header.index("netlist")
-        for line in handle:
-            fields = line.strip().split(",")
-            if len(fields) != len(header):
-                raise ValueError(f"{values}: unparsed line {line.strip()!r}")
-            netlist = fields[column]
-            if netlist not in names:
-                raise ValueError(f"{values}: unknown netlist {netlist!r}")
-            found.setdefault(fields[0], set()).add(names[netlist])
+    for entry in read_values(values):
+        if entry["netlist"] not in names:
+            raise ValueError(f"{values}: unknown netlist {entry['netlist']!r}")
+        found.setdefault(entry["row"], set()).add(names[entry["netlist"]])
     return found
+
+
+def run_date(spec_folder):
+    """Date of a whole run, taken from its table."""
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(spec_folder, "table.md")))
+    return stamp.strftime("%Y-%m-%d")
 
 
 def table(run):
@@ -66,8 +96,7 @@ def table(run):
             raise ValueError(f"{run}: no row has the about text {about!r}")
         source = " and ".join(sorted(netlists.get(names[about], ()))) or "no figure"
         out.append(f"{line} {source} |")
-    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(folder, "table.md")))
-    return "\n".join(out), stamp.strftime("%Y-%m-%d")
+    return "\n".join(out), run_date(folder)
 
 
 def main():

@@ -1,0 +1,670 @@
+#!/usr/bin/env python3
+"""Writes the generated parts of doc/datasheet.rst and doc/records/transistor_curves.csv from a whole signoff run."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import results  # noqa: E402
+
+ROOT = results.ROOT
+RUN = os.path.join(ROOT, "build", "signoff")
+DATASHEET = os.path.join(ROOT, "doc", "datasheet.rst")
+RECORDS = os.path.join(ROOT, "doc", "records")
+MAIN, CORE = results.RUNS
+PARTS = ("figures", "stretch", "curves", "offset", "model")
+CURVES = "transistor_curves.csv"
+CURVE_COLUMNS = ("corner", "curve", "frequency_hz", "db")
+
+MODEL_RECORDS = {
+    "multitone": ("model's multitone record", ("baseband_hz", "out_i_dbv", "out_q_dbv")),
+    "lo_sweep": ("model's LO sweep record", ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "offset_i_mv", "offset_q_mv",
+                              "pair_current_ua")),
+    "model_vs_transistors": ("record of the model against the transistors", ("lo_drive_v", "gate_h1_v", "model_gain_db",
+                                                                 "transistor_gain_db", "error_db")),
+}
+
+FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
+SIMULATOR_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:from|to|at)\s*=.*)?")
+SAMPLE = re.compile(r"(\S+) sample (\d+)")
+RESPONSE = re.compile(r"response_([iq])_(\d+(?:p\d+)?)_db")
+S11_TONE = re.compile(r"s11_(\d+)_db")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# printed figures
+
+def finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: unparsed value {text!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: value {text!r} is not finite")
+    return value
+
+
+def read_printed(folder):
+    """Every figure that a run printed, each name with its values.
+
+    post.log holds the measurement script's output alone, so any other line
+    in it fails. run.log and command.log also hold the simulator's own output,
+    so only their figure lines are read.
+    """
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: no such run folder")
+    logs = [name for name in ("post.log", "command.log", "run.log") if os.path.isfile(os.path.join(folder, name))]
+    if not logs:
+        raise DatasheetError(f"{folder}: no post.log, command.log or run.log")
+    printed = {}
+    for log in logs:
+        path = os.path.join(folder, log)
+        with open(path, errors="replace") as handle:
+            for number, line in enumerate(handle, start=1):
+                text = line.strip()
+                if log == "post.log":
+                    if not text or text.startswith("note:"):
+                        continue
+                    match = FIGURE_LINE.fullmatch(text)
+                    if not match:
+                        raise DatasheetError(f"{path}:{number}: unparsed line {text!r}")
+                else:
+                    match = SIMULATOR_LINE.fullmatch(line.rstrip("\n"))
+                    if not match:
+                        continue
+                printed.setdefault(match.group(1), []).append(finite(match.group(2), f"{path}:{number}"))
+    return printed
+
+
+def single(printed, name):
+    values = printed.get(name, [])
+    if len(values) != 1:
+        raise DatasheetError(f"figure {name} printed {len(values)} times, expected once")
+    return values[0]
+
+
+def first(name):
+    return lambda printed: single(printed, name)
+
+
+def lower(*names):
+    return lambda printed: min(single(printed, name) for name in names)
+
+
+def worst_s11_tone(printed):
+    """Frequency in MHz of the tone with the highest S11."""
+    tones = {int(match.group(1)): single(printed, name)
+             for name in printed if (match := S11_TONE.fullmatch(name))}
+    if not tones:
+        raise DatasheetError("no S11 tone figures")
+    return float(max(tones, key=tones.get))
+
+
+# printed figures of the table: name, parameter, unit, bench, value
+FIGURES = (
+    ("conversion.gain_i_db", "Conversion gain, I", "dB", "conversion", first("gain_i_db")),
+    ("conversion.gain_q_db", "Conversion gain, Q", "dB", "conversion", first("gain_q_db")),
+    ("conversion.power_mw", "Supply power with the LO running, every corner", "mW", "conversion",
+     first("power_mw")),
+    ("conversion.out_cm_i_v", "Output common mode, I", "V", "conversion", first("out_cm_i_v")),
+    ("conversion.out_cm_q_v", "Output common mode, Q", "V", "conversion", first("out_cm_q_v")),
+    ("conversion.mix_cm_error_mv", "Mixer output common mode against vcm_ref, worse channel", "mV", "conversion",
+     first("mix_cm_error_mv")),
+    ("conversion.offset_mv", "Output DC offset with no mismatch, worse of I and Q", "mV", "conversion",
+     first("offset_mv")),
+    ("conversion.mixer_margin_v", "Mixing device drain above its gate crest less VTN", "V", "conversion",
+     first("mixer_margin_v")),
+    ("conversion.cmfb_floor_margin_v", "PMOS load gates above the CMFB amplifier's output floor", "V", "conversion",
+     first("cmfb_floor_margin_v")),
+    ("conversion.sink_margin_v", "Follower sinks, VDS - VDSsat", "V", "conversion", first("sink_margin_v")),
+    ("bandwidth.bw_i_mhz", "Baseband -3 dB bandwidth, I", "MHz", "bandwidth", first("bw_i_mhz")),
+    ("bandwidth.bw_q_mhz", "Baseband -3 dB bandwidth, Q", "MHz", "bandwidth", first("bw_q_mhz")),
+    ("compression.gain_large_db", "Conversion gain at -25 dBm available, worse of I and Q", "dB", "compression",
+     first("gain_large_db")),
+    ("s11.s11_*_db", "Frequency of the worst S11 tone", "MHz", "s11", worst_s11_tone),
+    ("cmfb_loop.pm_stopped_*_deg", "CMFB phase margin, LO stopped, worse of I and Q", "deg", "cmfb_loop",
+     lower("pm_stopped_i_deg", "pm_stopped_q_deg")),
+    ("cmfb_loop.pm_running_*_deg", "CMFB phase margin, LO running, worse of I and Q", "deg", "cmfb_loop",
+     lower("pm_running_i_deg", "pm_running_q_deg")),
+    ("cmfb_loop.crossover_stopped_*_mhz", "CMFB crossover, LO stopped, lower of I and Q", "MHz", "cmfb_loop",
+     lower("crossover_stopped_i_mhz", "crossover_stopped_q_mhz")),
+    ("cmfb_loop.crossover_running_*_mhz", "CMFB crossover, LO running, lower of I and Q", "MHz", "cmfb_loop",
+     lower("crossover_running_i_mhz", "crossover_running_q_mhz")),
+    ("cmfb_loop.cm_tau_running_ns", "Common-mode time constant with the LO running, worse of I and Q", "ns",
+     "cmfb_loop", first("cm_tau_running_ns")),
+    ("cmfb_loop.tail_pm_stopped_deg", "Tail loop phase margin, LO stopped", "deg", "cmfb_loop",
+     first("tail_pm_stopped_deg")),
+    ("cmfb_loop.tail_pm_running_deg", "Tail loop phase margin, LO running", "deg", "cmfb_loop",
+     first("tail_pm_running_deg")),
+    ("cmfb_loop.tail_crossover_stopped_mhz", "Tail loop crossover, LO stopped", "MHz", "cmfb_loop",
+     first("tail_crossover_stopped_mhz")),
+    ("cmfb_loop.tail_crossover_running_mhz", "Tail loop crossover, LO running", "MHz", "cmfb_loop",
+     first("tail_crossover_running_mhz")),
+    ("startup.iref_op_ua", "Bias reference current", "uA", "startup", first("iref_op_ua")),
+    ("noise.rb_share_running_pct", "Gate-bias resistors' share of the output noise (noise estimate)", "%", "noise",
+     first("rb_share_running_pct")),
+    ("noise.pmos_share_running_pct", "Core PMOS devices' share of the output noise (noise estimate)", "%", "noise",
+     first("pmos_share_running_pct")),
+)
+
+
+# runs
+
+def read_table(path):
+    """Rows of signoff's table.md, each as its cells keyed by the header."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no table")
+
+    def cells(line):
+        if not (line.startswith("|") and line.endswith("|")):
+            raise DatasheetError(f"{path}: unparsed line {line!r}")
+        return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+
+    header = cells(lines[0])
+    if header[:2] != ["Row", "Limit"] or "Unit" not in header:
+        raise DatasheetError(f"{path}: unexpected header {header}")
+    rows = []
+    for line in lines[2:]:
+        fields = cells(line)
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}: unparsed line {line!r}")
+        rows.append(dict(zip(header, fields)))
+    return rows
+
+
+def corner_of(where):
+    match = SAMPLE.fullmatch(where)
+    return (match.group(1), int(match.group(2))) if match else (where, None)
+
+
+def read_run(top, name):
+    """Rows, values and printed figures of one whole run of signoff/NAME.toml."""
+    folder = os.path.join(top, name)
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: no such run")
+    spec = os.path.join(folder, "spec")
+    table = read_table(os.path.join(spec, "table.md"))
+    values_path = os.path.join(spec, "values.csv")
+    if not os.path.isfile(values_path):
+        raise DatasheetError(f"{values_path}: no such values file")
+    config = os.path.join("signoff", name + ".toml")
+    specs, cells, corners = results.load(config)
+    specs = {entry["name"]: entry for entry in specs}
+    by_about = {entry["about"]: entry["name"] for entry in specs.values() if "about" in entry}
+    drawn = {cell["name"] for cell in cells if cell.get("layout")}
+    try:
+        values = results.read_values(values_path)
+        sources = results.sources(values_path, drawn)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
+    order = [corner["name"] for corner in corners]
+
+    rows = []
+    for entry in table:
+        if entry["Row"] not in by_about:
+            raise DatasheetError(f"{name}: no row has the about text {entry['Row']!r}")
+        rows.append(by_about[entry["Row"]])
+
+    # every value is checked against the figure that its run folder printed
+    printed = {}
+    for entry in values:
+        if entry["row"] not in specs:
+            raise DatasheetError(f"{values_path}: unknown row {entry['row']!r}")
+        corner, sample = corner_of(entry["where"])
+        if corner not in order:
+            raise DatasheetError(f"{values_path}: unknown corner {corner!r}")
+        bench, figure = specs[entry["row"]]["figure"].split(".", 1)
+        key = (bench, entry["where"])
+        if key not in printed:
+            printed[key] = read_printed(os.path.join(spec, bench, entry["where"].replace(" ", "_")))
+        if not any(math.isclose(value, entry["value"], rel_tol=1e-4, abs_tol=1e-9)
+                   for value in printed[key].get(figure, [])):
+            raise DatasheetError(f"{name}: {entry['row']} at {entry['where']} is {entry['value']:g} in values.csv, "
+                                 f"but {bench}/{entry['where']} printed no such {figure}")
+    return {
+        "name": name,
+        "date": results.run_date(spec),
+        "rows": rows,
+        "specs": specs,
+        "values": values,
+        "sources": sources,
+        "printed": printed,
+        "corners": order,
+        "limits": {by_about[entry["Row"]]: entry["Limit"] for entry in table},
+    }
+
+
+def bench_corners(run, bench):
+    """Corners, in the configuration's order, at which a bench ran with no mismatch sample."""
+    found = {where for (name, where) in run["printed"] if name == bench and corner_of(where)[1] is None}
+    if not found:
+        raise DatasheetError(f"{run['name']}: no row comes from the {bench} bench")
+    return [corner for corner in run["corners"] if corner in found]
+
+
+def bench_source(run, bench):
+    rows = [name for name, entry in run["specs"].items() if entry["figure"].split(".")[0] == bench]
+    return " and ".join(sorted(set().union(*(run["sources"].get(row, set()) for row in rows))))
+
+
+def samples(run, bench):
+    """Sample folders of a bench, corner by corner, in sample order."""
+    found = {}
+    for name, where in run["printed"]:
+        corner, sample = corner_of(where)
+        if name == bench and sample is not None:
+            found.setdefault(corner, []).append((sample, where))
+    return {corner: [where for _, where in sorted(found[corner])] for corner in run["corners"] if corner in found}
+
+
+# numbers and tables
+
+def number(value, digits=4):
+    if value == 0:
+        return "0"
+    text = f"{value:.{digits}g}"
+    return f"{value:.0f}" if "e+" in text else text
+
+
+def escape(text):
+    return re.sub(r"([\\|*`])", r"\\\1", text)
+
+
+def list_table(header, rows, widths=None, caption=""):
+    lines = [f".. list-table:: {caption}".rstrip(), "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        for index, cell in enumerate(row):
+            lead = "   * -" if index == 0 else "     -"
+            lines.append(f"{lead} {cell}" if cell else lead)
+    return "\n".join(lines)
+
+
+def run_words(run):
+    return f"``signoff run signoff/{run['name']}.toml`` of {run['date']}"
+
+
+def spread(values, typical):
+    return [number(min(values)), number(typical) if typical is not None else "no tt run", number(max(values))]
+
+
+def row_line(run, name):
+    entry = run["specs"][name]
+    found = [(item["where"], item["value"]) for item in run["values"] if item["row"] == name]
+    limit = run["limits"][name] + (", stretch" if entry.get("stretch") else "")
+    if not found:
+        return [f"``{name}``", escape(entry["about"]), limit, "", "", "", entry.get("unit", ""),
+                "no figure in this run", f"{run['name']}, {run['date']}"]
+    values = [value for _, value in found]
+    at_tt = [value for where, value in found if corner_of(where)[0] == "tt"]
+    pick = max if "max" in entry else min
+    typical = pick(at_tt) if at_tt else None
+    source = " and ".join(sorted(run["sources"][name]))
+    return ([f"``{name}``", escape(entry["about"]), limit] + spread(values, typical)
+            + [entry.get("unit", ""), source, f"{run['name']}, {run['date']}"])
+
+
+def figure_line(run, figure):
+    label, parameter, unit, bench, value_of = figure
+    values, typical = [], None
+    for corner in bench_corners(run, bench):
+        try:
+            value = value_of(run["printed"][(bench, corner)])
+        except DatasheetError as error:
+            raise DatasheetError(f"{run['name']}: {bench}/{corner}: {error}") from None
+        values.append(value)
+        if corner == "tt":
+            typical = value
+    return ([f"``{label}``", escape(parameter), ""] + spread(values, typical)
+            + [unit, bench_source(run, bench), f"{run['name']}, {run['date']}"])
+
+
+# generated parts
+
+def part_figures(main, core):
+    lines = [row_line(main, name) for name in main["rows"]]
+    lines += [row_line(core, name) for name in core["rows"]]
+    lines += [figure_line(main, figure) for figure in FIGURES]
+    intro = (f"Generated by doc/datasheet.py from the whole runs {run_words(main)} and {run_words(core)}. "
+             "The first rows are the specification's and the project's rows, with their limits. The rest are "
+             "figures that the benches print at every corner. Minimum and maximum run over the corners, and over "
+             "every mismatch sample for the rejection rows, whose typical column holds the worst tt sample. "
+             "The Source column names the netlist of each figure.")
+    table = list_table(["Name", "Parameter", "Limit", "Min", "Typ (tt)", "Max", "Unit", "Source", "Run"], lines,
+                       widths=[14, 30, 9, 7, 7, 7, 5, 14, 9])
+    return intro + "\n\n" + table
+
+
+def part_stretch(main):
+    lines = []
+    for name in main["rows"]:
+        entry = main["specs"][name]
+        if not entry.get("stretch"):
+            continue
+        found = [(item["value"], item["where"]) for item in main["values"] if item["row"] == name]
+        if not found:
+            raise DatasheetError(f"{main['name']}: no figure for the stretch row {name}")
+        if "max" in entry:
+            goal, meets = entry["max"], [value <= entry["max"] for value, _ in found]
+            worst, best = max(found, key=lambda item: item[0]), min(found, key=lambda item: item[0])
+        else:
+            goal, meets = entry["min"], [value >= entry["min"] for value, _ in found]
+            worst, best = min(found, key=lambda item: item[0]), max(found, key=lambda item: item[0])
+        counted = "samples" if any(corner_of(where)[1] for _, where in found) else "corners"
+        unit = entry.get("unit", "")
+        lines.append([f"``{name}``", f"{main['limits'][name]} {unit}", f"{number(worst[0])} {unit}", worst[1],
+                      f"{number(best[0])} {unit}", best[1], f"{sum(meets)} of {len(found)} {counted}"])
+    if not lines:
+        raise DatasheetError(f"{main['name']}: no stretch rows")
+    intro = f"Generated by doc/datasheet.py from {run_words(main)}, on the same netlist as the table above."
+    table = list_table(["Row", "Goal", "Worst", "Where", "Best", "Where", "Meeting the goal"], lines)
+    return intro + "\n\n" + table
+
+
+def curves(main):
+    """Per-tone response and S11 of every corner, as rows of the curves record."""
+    rows = []
+    with_response = []
+    for corner in bench_corners(main, "bandwidth"):
+        tones = {}
+        for name, values in main["printed"][("bandwidth", corner)].items():
+            if match := RESPONSE.fullmatch(name):
+                frequency = float(match.group(2).replace("p", ".")) * 1e6
+                tones[(match.group(1), frequency)] = single(main["printed"][("bandwidth", corner)], name)
+        with_response.append(bool(tones))
+        if tones and {frequency for channel, frequency in tones if channel == "i"} != \
+                {frequency for channel, frequency in tones if channel == "q"}:
+            raise DatasheetError(f"{main['name']}: bandwidth/{corner} has different I and Q tones")
+        for (channel, frequency), value in sorted(tones.items(), key=lambda item: (item[0][0], item[0][1])):
+            rows.append((corner, f"response_{channel}", frequency, value))
+    if any(with_response) and not all(with_response):
+        raise DatasheetError(f"{main['name']}: the per-tone response is printed at some corners only")
+    for corner in bench_corners(main, "s11"):
+        printed = main["printed"][("s11", corner)]
+        tones = sorted((int(match.group(1)), single(printed, name))
+                       for name in printed if (match := S11_TONE.fullmatch(name)))
+        if not tones:
+            raise DatasheetError(f"{main['name']}: s11/{corner} printed no S11 tone")
+        rows.extend((corner, "s11", frequency * 1e6, value) for frequency, value in tones)
+    return rows, all(with_response)
+
+
+def write_curves(path, main, rows, with_response):
+    comments = [f"written by doc/datasheet.py from signoff run signoff/{main['name']}.toml of {main['date']}",
+                f"source: {bench_source(main, 'bandwidth')}",
+                "response: gain from the RF pin to the differential output at each baseband tone; "
+                "s11: reflection at the RF port with the LO running"]
+    if not with_response:
+        comments.append(f"the run of {main['date']} printed no per-tone baseband response, "
+                        "so this record holds S11 alone")
+    with open(path, "w") as handle:
+        for comment in comments:
+            handle.write(f"# {comment}\n")
+        handle.write(",".join(CURVE_COLUMNS) + "\n")
+        for corner, curve, frequency, value in rows:
+            handle.write(f"{corner},{curve},{frequency:.0f},{value:.6g}\n")
+
+
+def part_curves(main, with_response):
+    source = bench_source(main, "bandwidth")
+    text = [f"Generated by doc/datasheet.py from {run_words(main)}, on the transistors ({source}). "
+            "It copies the figures into doc/records/transistor_curves.csv, from which doc/plot_datasheet.py "
+            "draws the plots."]
+    if with_response:
+        text.append(".. figure:: datasheet_response.png\n   :alt: baseband response at each corner\n\n"
+                    "   Conversion gain at each tone of the bandwidth bench, from the RF pin to the "
+                    "differential output, I solid and Q dashed.")
+    else:
+        text.append(f"The run of {main['date']} printed no per-tone baseband response, so the response curves "
+                    "are not drawn. The bandwidth rows and figures in the table come from the same tones.")
+    text.append(".. figure:: datasheet_s11.png\n   :alt: S11 at each corner\n\n"
+                "   Input reflection at the RF port with the LO running, at each tone of the s11 bench.")
+    return "\n\n".join(text)
+
+
+def offsets(main):
+    """Worst output offset, sign kept, and the mean and standard deviation of I and Q, at each corner."""
+    lines = []
+    for corner, wheres in samples(main, "rejection").items():
+        if len(wheres) < 2:
+            raise DatasheetError(f"{main['name']}: rejection at {corner} has fewer than two samples")
+        figures = []
+        for where in wheres:
+            printed = main["printed"][("rejection", where)]
+            try:
+                figures.append([single(printed, name) for name in ("offset_mv", "offset_i_mv", "offset_q_mv")])
+            except DatasheetError as error:
+                raise DatasheetError(f"{main['name']}: rejection/{where}: {error}") from None
+        figures = np.array(figures)
+        worst = int(np.argmax(np.abs(figures[:, 0])))
+        lines.append({
+            "corner": corner,
+            "samples": len(wheres),
+            "worst_mv": figures[worst, 0],
+            "worst_sample": corner_of(wheres[worst])[1],
+            "mean_i_mv": figures[:, 1].mean(),
+            "sigma_i_mv": figures[:, 1].std(ddof=1),
+            "mean_q_mv": figures[:, 2].mean(),
+            "sigma_q_mv": figures[:, 2].std(ddof=1),
+        })
+    if not lines:
+        raise DatasheetError(f"{main['name']}: no rejection samples")
+    return lines
+
+
+def part_offset(main):
+    lines = offsets(main)
+    counts = sorted({line["samples"] for line in lines})
+    count = str(counts[0]) if len(counts) == 1 else " to ".join(str(value) for value in (counts[0], counts[-1]))
+    intro = (f"Generated by doc/datasheet.py from the rejection samples of {run_words(main)}, {count} fixed-seed "
+             f"mismatch samples at each corner ({bench_source(main, 'rejection')}). The offset is the mean "
+             "differential output over the 200 ns window with the 2.445 GHz tone applied. The worst column gives "
+             "the largest offset of either output over the samples, with its sign, and the sample that gave it. "
+             "The standard deviation is taken over the samples with n - 1.")
+    table = list_table(
+        ["Corner", "Worst (mV)", "Sample", "Mean I (mV)", "Std. dev. I (mV)", "Mean Q (mV)", "Std. dev. Q (mV)"],
+        [[line["corner"], f"{line['worst_mv']:.1f}", str(line["worst_sample"]), f"{line['mean_i_mv']:.1f}",
+          f"{line['sigma_i_mv']:.1f}", f"{line['mean_q_mv']:.1f}", f"{line['sigma_q_mv']:.1f}"] for line in lines])
+    return intro + "\n\n" + table
+
+
+# model records
+
+def read_record(path, columns, text=()):
+    """Comment lines, their key = value entries and the columns of a record."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    comments, meta, rows = [], {}, []
+    with open(path) as handle:
+        lines = list(enumerate(handle, start=1))
+    index = 0
+    while index < len(lines) and lines[index][1].startswith("#"):
+        comment = lines[index][1][1:].strip()
+        comments.append(comment)
+        key, equals, value = comment.partition(" = ")
+        if equals and re.fullmatch(r"\w+", key):
+            meta[key] = value.strip()
+        index += 1
+    if not comments:
+        raise DatasheetError(f"{path}: no comment lines naming its command, date and source")
+    if index == len(lines) or tuple(lines[index][1].strip().split(",")) != tuple(columns):
+        raise DatasheetError(f"{path}: header is not {','.join(columns)}")
+    for number, line in lines[index + 1:]:
+        if not line.strip():
+            continue
+        fields = line.strip().split(",")
+        if len(fields) != len(columns):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
+        rows.append([field if name in text else finite(field, f"{path}:{number}")
+                     for name, field in zip(columns, fields)])
+    if not rows:
+        raise DatasheetError(f"{path}: no data rows")
+    data = {name: [row[position] for row in rows] for position, name in enumerate(columns)}
+    data = {name: (values if name in text else np.array(values)) for name, values in data.items()}
+    return comments, meta, data
+
+
+def read_models(folder):
+    """Model records found in the folder, and the names of those missing."""
+    found, missing = {}, []
+    for name, (_, columns) in MODEL_RECORDS.items():
+        try:
+            found[name] = read_record(os.path.join(folder, name + ".csv"), columns)
+        except FileNotFoundError:
+            missing.append(name)
+    if "model_vs_transistors" in found:
+        data = found["model_vs_transistors"][2]
+        difference = np.abs(data["model_gain_db"] - data["transistor_gain_db"])
+        if np.any(np.abs(np.abs(data["error_db"]) - difference) > 0.011):
+            raise DatasheetError(f"{folder}/model_vs_transistors.csv: error_db is not the model less the transistors")
+    if "multitone" in found:
+        meta = found["multitone"][1]
+        for key in ("tones_hz", "flatness_db", "largest_product_dbc"):
+            if key not in meta:
+                raise DatasheetError(f"{folder}/multitone.csv: no '# {key} = ...' line")
+        tones = [finite(value, f"{folder}/multitone.csv: tones_hz") for value in re.split(r"[,\s]+", meta["tones_hz"])
+                 if value]
+        if not tones:
+            raise DatasheetError(f"{folder}/multitone.csv: tones_hz lists no tone")
+        meta["tones"] = tones
+        for key in ("flatness_db", "largest_product_dbc"):
+            meta[key] = finite(meta[key], f"{folder}/multitone.csv: {key}")
+    if "lo_sweep" in found and not any(re.search(r"dvt|delta.?vt", comment, re.IGNORECASE)
+                                       for comment in found["lo_sweep"][0]):
+        raise DatasheetError(f"{folder}/lo_sweep.csv: no comment line states the dvt values")
+    return found, missing
+
+
+def header_block(name, comments):
+    return (f"The first lines of doc/records/{name}.csv read::\n\n"
+            + "\n".join(f"   # {comment}" for comment in comments))
+
+
+def part_model(found, missing):
+    text = ["Generated by doc/datasheet.py from the model's records in doc/records/. Every figure here comes "
+            "from the model, except the transistor column of the comparison, and each record names the command "
+            "and date that made it."]
+    for name in missing:
+        text.append(f"The {MODEL_RECORDS[name][0]} (doc/records/{name}.csv) has not been made.")
+
+    if "multitone" in found:
+        comments, meta, _ = found["multitone"]
+        tones = [number(tone / 1e6) for tone in meta["tones"]]
+        tones = tones[0] if len(tones) == 1 else ", ".join(tones[:-1]) + " and " + tones[-1]
+        text.append(f"With tones at {tones} MHz, the model's multitone spectrum is flat within "
+                    f"{number(meta['flatness_db'])} dB, and its largest product lies at "
+                    f"{number(meta['largest_product_dbc'])} dBc.")
+        text.append(header_block("multitone", comments))
+        text.append(".. figure:: datasheet_multitone.png\n   :alt: multitone spectrum of the model\n\n"
+                    "   Output spectrum of the model with the multitone input, I and Q.")
+
+    if "lo_sweep" in found:
+        comments, _, data = found["lo_sweep"]
+        rows = [["LO scale", number(data["lo_scale"].min()), number(data["lo_scale"].max()), "ratio"],
+                ["Gate LO amplitude, first harmonic", number(data["gate_h1_v"].min()),
+                 number(data["gate_h1_v"].max()), "V"],
+                ["Conversion gain, I", number(data["gain_i_db"].min()), number(data["gain_i_db"].max()), "dB"],
+                ["Conversion gain, Q", number(data["gain_q_db"].min()), number(data["gain_q_db"].max()), "dB"],
+                ["Output offset, I", number(data["offset_i_mv"].min()), number(data["offset_i_mv"].max()), "mV"],
+                ["Output offset, Q", number(data["offset_q_mv"].min()), number(data["offset_q_mv"].max()), "mV"],
+                ["Pair current", number(data["pair_current_ua"].min()), number(data["pair_current_ua"].max()),
+                 "uA"]]
+        text.append(f"The LO sweep runs the model at {len(data['lo_scale'])} LO amplitudes, with the dvt values "
+                    "stated in its first lines.")
+        text.append(list_table(["Quantity", "Least", "Greatest", "Unit"], rows))
+        text.append(header_block("lo_sweep", comments))
+
+    if "model_vs_transistors" in found:
+        comments, _, data = found["model_vs_transistors"]
+        rows = [[number(drive), number(gate), number(model), number(transistor), number(error)]
+                for drive, gate, model, transistor, error in zip(
+                    data["lo_drive_v"], data["gate_h1_v"], data["model_gain_db"], data["transistor_gain_db"],
+                    data["error_db"])]
+        text.append(f"At the {len(rows)} LO drives where the model was compared with the transistors, the largest "
+                    f"difference in gain is {number(float(np.max(np.abs(data['error_db']))))} dB.")
+        text.append(list_table(["LO drive (V)", "Gate LO, first harmonic (V)", "Model gain (dB)",
+                                "Transistor gain (dB)", "Difference (dB)"], rows))
+        text.append(header_block("model_vs_transistors", comments))
+
+    if "lo_sweep" in found and "model_vs_transistors" in found:
+        text.append(".. figure:: datasheet_lo_sweep.png\n   :alt: gain and offset against the LO amplitude\n\n"
+                    "   Conversion gain and output offset of the model against the gate LO amplitude, with the "
+                    "transistors' gain at the compared drives.")
+    return "\n\n".join(text)
+
+
+# datasheet
+
+def markers(part):
+    return f".. generated {part}: doc/datasheet.py", f".. end of generated {part}"
+
+
+def fill(text, parts):
+    for part, body in parts.items():
+        begin, end = markers(part)
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+            raise DatasheetError(f"the datasheet has no single pair of markers for {part}")
+        head, rest = text.split(begin, 1)
+        _, tail = rest.split(end, 1)
+        text = f"{head}{begin}\n\n{body}\n\n{end}{tail}"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default=RUN, help="folder of the whole run (default build/signoff)")
+    parser.add_argument("--records", default=RECORDS, help="folder of the records (default doc/records)")
+    parser.add_argument("--datasheet", default=DATASHEET, help="datasheet to fill (default doc/datasheet.rst)")
+    parser.add_argument("--require-records", action="store_true", help="fail when a model record is missing")
+    args = parser.parse_args(argv)
+
+    try:
+        main_run = read_run(args.run, MAIN)
+        core_run = read_run(args.run, CORE)
+        found, missing = read_models(args.records)
+        if missing and args.require_records:
+            raise DatasheetError("no model record " + ", ".join(f"{name}.csv" for name in missing)
+                                 + f" in {args.records}")
+        rows, with_response = curves(main_run)
+        parts = {
+            "figures": part_figures(main_run, core_run),
+            "stretch": part_stretch(main_run),
+            "curves": part_curves(main_run, with_response),
+            "offset": part_offset(main_run),
+            "model": part_model(found, missing),
+        }
+        if not os.path.isfile(args.datasheet):
+            raise DatasheetError(f"{args.datasheet}: no such datasheet")
+        with open(args.datasheet) as handle:
+            text = fill(handle.read(), parts)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    os.makedirs(args.records, exist_ok=True)
+    write_curves(os.path.join(args.records, CURVES), main_run, rows, with_response)
+    with open(args.datasheet, "w") as handle:
+        handle.write(text)
+    for name in missing:
+        print(f"datasheet: no {name}.csv in {args.records}, so the datasheet says that it has not been made")
+    if not with_response:
+        print(f"datasheet: the run of {main_run['date']} printed no per-tone baseband response")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
