@@ -8,7 +8,7 @@ CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,tt_low,tt_high
 CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
 OUTSIDE := benches/outside_ci.toml
 
-.PHONY: sim bench test signoff pending deps results crossings sensitivity
+.PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity
 
 # main job: the whole circuit downconverting at typical
 sim: deps extracted
@@ -44,6 +44,11 @@ deps:
 # README results table from the last whole run
 results:
 	$(PYTHON) doc/results.py
+
+# datasheet from the last whole run and the records, then the plots that the records allow
+datasheet: deps
+	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/plot_datasheet.py --available-only
 
 # drawn core
 PYTHON_EXE ?= python3

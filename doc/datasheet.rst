@@ -1,0 +1,897 @@
+LAHM datasheet
+==============
+
+LAHM is a 2.44 GHz direct-conversion I/Q downconverter for the radio of a
+wireless microcontroller, built on SKY130 (sky130A, 1.8 V devices). It
+converts a 50 ohm single-ended RF input between 2.40 and 2.48 GHz to
+differential I and Q baseband outputs that drive an ADC, with at least 10 dB
+of voltage conversion gain over a 10 MHz baseband. The mixer is pumped at the
+second harmonic by a 1.22 GHz LO in eight phases, so no LO tone at the RF
+frequency exists on chip to self-mix into a DC offset.
+
+Block diagram
+-------------
+
+::
+
+                       Lg          rf_gate      Crf x8          gate0..gate7
+     rf  o---+---[ coil ]---+---------||------------+-------------------+
+             |              |                       |                   |
+            pad             |                 Rb x8 to vrep             |     mix_ip mix_in
+                            |                       |              +----+-----+  mix_qp mix_qn  +-----------+
+     lo0..lo7 o---[ lo_buffer x8 ]-------||---------+              | lahm_core |---------------->| bb_buffer |---o out_ip out_in
+                                        Clo                        | 4 pairs   |                 |    x4     |   o out_qp out_qn
+                                                                   | replicas  |                 +-----------+
+                                                           src ----| loads     |                       ^ vbn
+                                                            |      | 2 cmfb    |                       |
+                                                        Ls coil    +-----------+                       |
+                                                            |             ^ vcm_ref                    |
+                                                           vss        [ bias ]--- vrep, vbias_lo ------+
+
+The RF input passes a series gate coil (Lg, 7 nH) and reaches the gates of
+the eight mixing devices through one MIM capacitor each (Crf, 150 fF). A
+shared coil (Ls, 1 nH) degenerates their common source. Both coils are lumped
+with a Q of 10. Each gate also receives one LO phase from its own
+resistor-loaded common-source buffer through a second capacitor (Clo,
+200 fF), and its bias from vrep through a poly resistor (Rb, 30 kohm).
+lahm_core holds the four mixing pairs, their PMOS loads and output filter
+capacitors, the pair-current replicas and the two common-mode feedback (CMFB)
+amplifiers. Four source followers drive the ADC, and a constant-gm reference
+with start-up biases every block.
+
+Principle of operation
+----------------------
+
+Second-harmonic pumping
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The LO drives each mixing device on and off once per cycle, so its
+transconductance is a periodic function with a mean g0, a component a1 at
+the LO frequency and a component a2 at twice it. The two devices of a pair take the same RF at their gates and LO
+phases 180 degrees apart. Their a1 terms cancel in the tied drains and their
+a2 terms add, so the pair converts the RF with twice the LO, 2.44 GHz, down
+to baseband. The conversion depends on the conduction angle set by the gate
+bias against the threshold. For a clipped-cosine transconductance, a2 is
+proportional to the cube of the sine of the conduction half-angle and peaks
+near 90 degrees, while a2/g0 rises as the angle narrows. The gate bias
+therefore trades gain against the DC current of the pairs.
+
+Mixing pairs
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - LO phases at its gates
+     - Phase at twice the LO
+     - Mixer node
+     - Output
+   * - I+
+     - lo0 (0 deg), lo4 (180 deg)
+     - 0 deg
+     - mix_ip
+     - out_ip
+   * - I-
+     - lo2 (90 deg), lo6 (270 deg)
+     - 180 deg
+     - mix_in
+     - out_in
+   * - Q+
+     - lo1 (45 deg), lo5 (225 deg)
+     - 90 deg
+     - mix_qp
+     - out_qp
+   * - Q-
+     - lo3 (135 deg), lo7 (315 deg)
+     - 270 deg
+     - mix_qn
+     - out_qn
+
+Two pairs whose LO phases differ by 90 degrees convert with opposite signs,
+so each channel is one differential output. For an RF tone above 2.44 GHz, Q
+leads I by 90 degrees. Summed over the eight devices, every LO harmonic below
+the eighth cancels at the shared source and in the LO coupled back to
+rf_gate, as far as the devices and buffers match. A mismatch between the two
+devices of a pair leaves a residue of a1, which brings an RF tone near the LO
+frequency (1.225 GHz) to baseband. The rejection rows bound it.
+
+Replica bias
+~~~~~~~~~~~~
+
+The gate bias vrep is the gate voltage of a replica of the mixing devices,
+as wide as all eight together with their finger and length, fed at the
+current density that puts it about 50 mV below threshold. The conduction
+angle therefore tracks the threshold across process and temperature. The
+replica is wide so that vrep holds still while the gates recover through Rb
+from the step that the LO buffers pass to them when the LO starts.
+
+Common-mode feedback
+~~~~~~~~~~~~~~~~~~~~
+
+Each channel senses the common mode of its two mixer nodes with two 20 kohm
+poly resistors and compares it with vcm_ref (0.65 VDD, from a divider) in a
+single-stage amplifier with an NMOS input pair and PMOS diode loads, which
+sets the gates of the channel's two PMOS loads. The pair current rises many
+times when the LO starts and varies with corner, so the amplifier's balance
+point follows it. A one-finger replica of a mixing device on each of the
+eight gates sees the same LO and bias as the mixing devices, and together the
+eight draw the LO-averaged current of one mixing device. A PMOS mirror copies
+this current into the amplifier tails at 1.5 times the pair current, and the
+load mirror then gives each load the pair current at balance, so the loop
+corrects only a residue. The copy into the tails is a local feedback loop of
+its own. Like each common-mode loop, it is broken at two core pins
+(tail_out and tail_gate, cmfb_out and pgate), which the top level joins, so
+that its stability can be measured on the extracted core.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf
+     - input
+     - 50 ohm single-ended RF, 2.40 to 2.48 GHz
+   * - lo0 to lo7
+     - input
+     - 1.22 GHz LO, phase k delayed by k/8 of a period, each from 50 ohm
+   * - out_ip, out_in
+     - output
+     - I baseband, differential
+   * - out_qp, out_qn
+     - output
+     - Q baseband, differential
+   * - vdd
+     - supply
+     - 1.7 to 1.9 V
+   * - vss
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply (vdd)
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -40 to 85 C
+   * - LO
+     - Eight phases at 1.22 GHz, phase k delayed by k/8 of a period, each a
+       trapezoid of 0.4 V amplitude with 60 ps edges through 50 ohm
+   * - RF input
+     - 2.40 to 2.48 GHz, -40 dBm available from 50 ohm (-25 dBm for
+       compression)
+   * - Load
+     - 2 pF from each output to vss, and a 10 kohm differential ADC input
+       across each output pair
+
+Every row holds at five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7
+     - -40
+     - high
+   * - ss_hot
+     - ss
+     - 1.7
+     - 85
+     - high
+   * - ss_hot_low
+     - ss
+     - 1.7
+     - 85
+     - low
+   * - ff_cold
+     - ff
+     - 1.9
+     - -40
+     - low
+
+SKY130's resistors and capacitors vary apart from its transistors, so both
+passive extremes are run with slow, hot transistors. Conversion gain is the
+differential 5 MHz output amplitude over the 2.445 GHz amplitude at the rf
+pin. Each transient bench ramps the LO up from zero over 20 ns and measures
+a 200 ns window that starts at 200 ns (200 to 600 ns for bandwidth). The
+measurement fails a window whose output common mode or gate bias moves by
+more than 1 mV between its halves.
+
+Characteristics
+---------------
+
+The table holds every row of the specification and of the project with its
+limit, then the main figures that the benches print. In the whole-circuit
+run, lahm_core is simulated from its extracted layout (Magic, capacitance
+only, parallel fingers joined) and every other block from its schematic with
+estimated pad and wire loads. signoff labels such a netlist schematic, and
+the Source column names it in full.
+
+.. generated figures: doc/datasheet.py
+
+Generated by doc/datasheet.py from the whole runs ``signoff run
+signoff/lahm.toml`` of 2026-12-23, which ended SIGNOFF OPEN, and ``signoff run
+signoff/lahm_core.toml`` of 2026-12-23, which ended SIGNOFF PASS. The first
+rows are the specification's and the project's rows, with their limits. The
+rest are figures that the benches print at every corner. Minimum and maximum
+run over the corners, and over every mismatch sample for the rejection rows,
+whose typical column holds the worst tt sample. The Source column names the
+netlist of each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 7 7 7 5 14 9
+
+   * - Name
+     - Parameter
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - ``gain``
+     - Voltage conversion gain, RF port at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q
+     - at least 10
+     - 15.08
+     - 16.84
+     - 17.46
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``bandwidth``
+     - Baseband -3 dB bandwidth of the conversion gain, worse of I and Q
+     - at least 10
+     - 12.32
+     - 18.16
+     - 27.9
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``rejection``
+     - Rejection of a 1.225 GHz tone brought to 5 MHz by the LO fundamental, against the 2.445 GHz product, untrimmed, worse of I and Q
+     - at least 30
+     - 33.19
+     - 37.87
+     - 51.78
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``s11``
+     - Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency
+     - at most -7
+     - -11.47
+     - -9.924
+     - -8.999
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``compression``
+     - Gain compression at -25 dBm available input power, against the small-signal gain
+     - at most 1
+     - 0.03018
+     - 0.04039
+     - 0.06571
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``power``
+     - Supply power with the LO running
+     - at most 28
+     - 26.69
+     - 26.69
+     - 26.69
+     - mW
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``model_agreement``
+     - Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference
+     - at most 1
+     -
+     -
+     -
+     - dB
+     - no figure in this run
+     - lahm, 2026-12-23
+   * - ``function_tt``
+     - Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical
+     - at least 10
+     - 16.84
+     - 16.84
+     - 16.84
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``quadrature``
+     - Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO)
+     - at most 5
+     - 0.008186
+     - 0.008186
+     - 0.01702
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_stability``
+     - Phase margin of each common-mode feedback loop, worse of I and Q
+     - at least 45
+     - 59.77
+     - 62.57
+     - 72.4
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``bias_startup``
+     - Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value
+     - at most 5
+     - 0
+     - 0
+     - 0
+     - us
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``noise_figure``
+     - DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias
+     - at most 12, stretch
+     - 40.08
+     - 41.03
+     - 42.38
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``rejection_stretch``
+     - Fundamental rejection against the stretch goal
+     - at least 40, stretch
+     - 33.19
+     - 37.87
+     - 51.78
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``load_margin``
+     - Smallest VSD - VSDsat of the PMOS loads over the window with the LO running, VSDsat taken as VSG - \|VTP\|
+     - at least 0.1
+     - 0.3591
+     - 0.3591
+     - 0.3934
+     - V
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``tail_loop_stability``
+     - Phase margin of the local loop that sets the CMFB tails from the pair-current replicas, worse of the LO stopped and running
+     - at least 45
+     - 80.65
+     - 81.21
+     - 81.41
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``rejection_nominal``
+     - Rejection of the 1.225 GHz tone at typical with no mismatch
+     - at least 30
+     - 84.25
+     - 84.25
+     - 84.25
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``gate_balance``
+     - Largest difference in extracted capacitance between the two gate nets of a mixing pair
+     - at most 1
+     - 0.0042
+     - 0.0042
+     - 0.0042
+     - fF
+     - extracted layout
+     - lahm_core, 2026-12-23
+   * - ``conversion.gain_i_db``
+     - Conversion gain, I
+     -
+     - 15.08
+     - 16.84
+     - 17.46
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.gain_q_db``
+     - Conversion gain, Q
+     -
+     - 15.09
+     - 16.84
+     - 17.47
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.power_mw``
+     - Supply power with the LO running, every corner
+     -
+     - 21.03
+     - 26.69
+     - 33.93
+     - mW
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.out_cm_i_v``
+     - Output common mode, I
+     -
+     - 0.3397
+     - 0.4802
+     - 0.5688
+     - V
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.out_cm_q_v``
+     - Output common mode, Q
+     -
+     - 0.3397
+     - 0.4802
+     - 0.5688
+     - V
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.mix_cm_error_mv``
+     - Mixer output common mode against vcm_ref, worse channel
+     -
+     - -20.47
+     - 4.337
+     - 5.691
+     - mV
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.offset_mv``
+     - Output DC offset with no mismatch, worse of I and Q
+     -
+     - -0.2701
+     - -0.215
+     - -0.1418
+     - mV
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.mixer_margin_v``
+     - Mixing device drain above its gate crest less VTN
+     -
+     - 0.7734
+     - 0.8766
+     - 0.9462
+     - V
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.cmfb_floor_margin_v``
+     - PMOS load gates above the CMFB amplifier's output floor
+     -
+     - 0.513
+     - 0.7058
+     - 0.7173
+     - V
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``conversion.sink_margin_v``
+     - Follower sinks, VDS - VDSsat
+     -
+     - 0.1713
+     - 0.3429
+     - 0.463
+     - V
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``bandwidth.bw_i_mhz``
+     - Baseband -3 dB bandwidth, I
+     -
+     - 12.32
+     - 18.16
+     - 27.9
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``bandwidth.bw_q_mhz``
+     - Baseband -3 dB bandwidth, Q
+     -
+     - 12.37
+     - 18.25
+     - 28.09
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``compression.gain_large_db``
+     - Conversion gain at -25 dBm available, worse of I and Q
+     -
+     - 15.05
+     - 16.8
+     - 17.4
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``s11.s11_*_db``
+     - Frequency of the worst S11 tone
+     -
+     - 2480
+     - 2480
+     - 2480
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.pm_stopped_*_deg``
+     - CMFB phase margin, LO stopped, worse of I and Q
+     -
+     - 59.77
+     - 62.57
+     - 72.4
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.pm_running_*_deg``
+     - CMFB phase margin, LO running, worse of I and Q
+     -
+     - 61.14
+     - 66.63
+     - 74.49
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.crossover_stopped_*_mhz``
+     - CMFB crossover, LO stopped, lower of I and Q
+     -
+     - 15
+     - 22.54
+     - 30.87
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.crossover_running_*_mhz``
+     - CMFB crossover, LO running, lower of I and Q
+     -
+     - 101.2
+     - 158.1
+     - 252.1
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.cm_tau_running_ns``
+     - Common-mode time constant with the LO running, worse of I and Q
+     -
+     - 0.8191
+     - 1.291
+     - 1.993
+     - ns
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.tail_pm_stopped_deg``
+     - Tail loop phase margin, LO stopped
+     -
+     - 81.3
+     - 81.84
+     - 82.4
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.tail_pm_running_deg``
+     - Tail loop phase margin, LO running
+     -
+     - 80.65
+     - 81.21
+     - 81.41
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.tail_crossover_stopped_mhz``
+     - Tail loop crossover, LO stopped
+     -
+     - 21.52
+     - 28.16
+     - 35.99
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``cmfb_loop.tail_crossover_running_mhz``
+     - Tail loop crossover, LO running
+     -
+     - 175
+     - 297.1
+     - 452.9
+     - MHz
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``startup.iref_op_ua``
+     - Bias reference current
+     -
+     - 14.57
+     - 20.55
+     - 27.88
+     - uA
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``noise.rb_share_running_pct``
+     - Gate-bias resistors' share of the output noise (noise estimate)
+     -
+     - 43.31
+     - 54.56
+     - 68.9
+     - %
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+   * - ``noise.pmos_share_running_pct``
+     - Core PMOS devices' share of the output noise (noise estimate)
+     -
+     - 0.53
+     - 0.774
+     - 1.856
+     - %
+     - extracted lahm_core, other blocks schematic
+     - lahm, 2026-12-23
+
+.. end of generated figures
+
+Baseband response and input match
+---------------------------------
+
+The bandwidth bench applies six RF tones at once, 2.5, 7.5, 12.5, 22.5, 42.5
+and 82.5 MHz above 2.44 GHz, and the s11 bench applies five tones from 2.40
+to 2.48 GHz with the LO running.
+
+.. generated curves: doc/datasheet.py
+
+Generated by doc/datasheet.py from ``signoff run signoff/lahm.toml`` of
+2026-12-23, on the transistors (extracted lahm_core, other blocks schematic).
+It copies the figures into doc/records/transistor_curves.csv, from which
+doc/plot_datasheet.py draws the plots.
+
+The run of 2026-12-23 printed no per-tone baseband response, so the response
+curves are not drawn. The bandwidth rows and figures in the table come from the
+same tones.
+
+.. figure:: datasheet_s11.png
+   :alt: S11 at each corner
+
+   Input reflection at the RF port with the LO running, at each tone of the s11 bench.
+
+.. end of generated curves
+
+Output offset
+-------------
+
+Mismatch offsets the differential outputs at DC, and LAHM passes this offset
+to the ADC untrimmed. The rejection bench prints it for every mismatch
+sample.
+
+.. generated offset: doc/datasheet.py
+
+Generated by doc/datasheet.py from the rejection samples of ``signoff run
+signoff/lahm.toml`` of 2026-12-23, 10 fixed-seed mismatch samples at each
+corner (extracted lahm_core, other blocks schematic). The offset is the mean
+differential output over the 200 ns window with the 2.445 GHz tone applied. The
+worst column gives the largest offset of either output over the samples, with
+its sign, and the sample that gave it. The standard deviation is taken over the
+samples with n - 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst (mV)
+     - Sample
+     - Mean I (mV)
+     - Std. dev. I (mV)
+     - Mean Q (mV)
+     - Std. dev. Q (mV)
+   * - tt
+     - -77.4
+     - 7
+     - 4.3
+     - 15.5
+     - -5.7
+     - 28.4
+   * - ss_cold
+     - -80.8
+     - 7
+     - 4.9
+     - 15.2
+     - -6.1
+     - 29.1
+   * - ss_hot
+     - -75.6
+     - 7
+     - 4.0
+     - 16.4
+     - -5.1
+     - 28.3
+   * - ss_hot_low
+     - -70.1
+     - 7
+     - 3.4
+     - 15.9
+     - -4.6
+     - 26.4
+   * - ff_cold
+     - -76.8
+     - 7
+     - 4.9
+     - 14.2
+     - -6.7
+     - 27.4
+
+.. end of generated offset
+
+What is not met
+---------------
+
+The rows that the run did not meet are listed below with their worst and
+best figures. The stretch rows of the specification are printed and gate
+nothing. The model_agreement row has no figure until the model's bench is
+part of the run.
+
+.. generated unmet: doc/datasheet.py
+
+Generated by doc/datasheet.py from ``signoff run signoff/lahm.toml`` of
+2026-12-23, on the same netlist as the table above. The Status column is
+signoff's wording, which calls a figure schematic while any block of its
+netlist is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Best
+     - Where
+     - Meeting the limit
+     - Status
+   * - ``model_agreement``
+     - at most 1 dB
+     - no figure
+     -
+     -
+     -
+     -
+     - not measured
+   * - ``noise_figure``
+     - at most 12 dB
+     - 42.38 dB
+     - ff_cold
+     - 40.08 dB
+     - ss_cold
+     - 0 of 5 corners
+     - missed on the schematic (stretch)
+   * - ``rejection_stretch``
+     - at least 40 dB
+     - 33.19 dB
+     - ss_hot_low sample 3
+     - 51.78 dB
+     - ss_hot sample 1
+     - 43 of 50 samples
+     - missed on the schematic (stretch)
+
+.. end of generated unmet
+
+The noise figure is an estimate from .noise on the circuit linearised at its
+running bias. The noise bench holds the gates at the DC level that draws the
+LO-averaged pair current measured in a transient of the same deck, since
+ngspice has no periodic noise analysis. The estimate therefore leaves out
+the noise near the LO that one device converts through its own first
+harmonic. Baseband noise on each gate reaches the output through that
+device's LO-averaged transconductance, with no cancellation between the
+gates, and the eight gate-bias resistors give about half of the output noise
+(their share is in the table). Rb is bounded above by the gates' settling
+after the LO starts. A noise figure of 12 dB needs gain ahead of the mixing
+devices, which the low-noise amplifier of a later step will provide.
+
+The rejection is set by random mismatch, and every sample is untrimmed. In
+the rejection sensitivity deck (Design notes, Rejection sensitivity, run on
+the schematic with ``make sensitivity`` of 2026-12-23) the threshold
+mismatch of the mixing devices gave 82% of the residue at tt and at ss_cold.
+A larger device area would lower it at the cost of gate capacitance in the
+input match and of the LO share at the gate. The binding 30 dB row is met on
+every sample, so the devices were left as drawn.
+
+Model
+-----
+
+The real-number SystemVerilog model represents each mixing pair by its
+LO-averaged transconductance g0 and its transconductance g2 at twice the LO,
+with the load, all taken from block simulations at the same corner. It runs
+the records too long for the transistors: a multitone baseband spectrum, and
+the conversion gain and output offset against the LO amplitude. The LO sweep
+uses the model's device-law mode, which computes the transconductance along
+the gate waveform, and takes its offset from the threshold mismatches (dvt)
+that the record states. The model is compared with the transistors on the
+conversion gain at typical (the model_agreement row) and at three LO drives.
+Its figures come from its records in doc/records/, each of which names the
+command and the date that made it.
+
+.. generated model: doc/datasheet.py
+
+Generated by doc/datasheet.py from the model's records in doc/records/. Every
+figure here comes from the model, except the transistor column of the
+comparison, and each record names the command and date that made it.
+
+The model's multitone record (doc/records/multitone.csv) has not been made.
+
+The model's LO sweep record (doc/records/lo_sweep.csv) has not been made.
+
+The record of the model against the transistors
+(doc/records/model_vs_transistors.csv) has not been made.
+
+.. end of generated model
+
+Drawn core
+----------
+
+.. figure:: lahm_core.png
+   :alt: drawn lahm_core
+
+   The drawn core, from layout/lahm_core.py.
+
+The core holds the eight mixing devices in one row with a dummy at each end.
+Each pair's two devices and gate routes are mirror images about the centre,
+and I and Q are interleaved. A replica finger sits beside each mixing device
+inside the same mirror. The four PMOS loads and their output capacitors lie
+above, the two CMFB blocks at the sides with common-centroid input pairs, and
+the replica PMOS pair with the tail stack below. Each array has a guard ring.
+The drawn core measures 311.4 by 73.6 um (22,931 um2, the bounding box of
+the layout that ``make layout`` draws). The gate_balance row of the table
+bounds the difference in extracted capacitance between the two gate nets of
+each pair.
+
+.. generated core: doc/datasheet.py
+
+Generated by doc/datasheet.py from ``signoff run signoff/lahm_core.toml`` of
+2026-12-23, which ended SIGNOFF PASS. Its checks of the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Status
+     - Result
+   * - drc
+     - pass
+     - lahm_core: no violation
+   * - lvs
+     - pass
+     - lahm_core: 46 devices and 22 ports match
+   * - pex
+     - pass
+     - lahm_core: 1188 fF and 0 resistors of wiring in build/signoff/lahm_core/netlists/lahm_core.spice
+   * - faults
+     - pass
+     - gate4_detour: caught by spec:gate_balance: 3.5326 fF (at most 1) at tt; 5 values from 3.5326 to 3.5326, 5 outside
+
+The run left out the following:
+
+- density rules run only on cells with density = true
+- antenna rules are not run
+- wire resistance is extracted only where parasitics = "rc"
+
+.. end of generated core
+
+Logic
+-----
+
+LAHM contains no logic. The eight LO phases come from outside the block, so
+nothing on chip divides, counts or holds state, and the specification's
+logic checks (a self-checking bench, a reset test, the OpenROAD flow and a
+planted logic fault) do not apply. The lahm configuration gives signoff no
+timing view, and signoff reports its logic, liberty, arcs and reference
+checks as not applicable.

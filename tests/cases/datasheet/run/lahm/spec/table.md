@@ -14,5 +14,5 @@
 | Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.02 | deg | ss_cold | 0.01 | 0.02 | met on the schematic |
 | Phase margin of each common-mode feedback loop, worse of I and Q | at least 45 | 62 | deg | tt | 62 | 70 | met on the schematic |
 | Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 41 | dB | tt | 40 | 41 | met on the schematic |
-| Fundamental rejection against the stretch goal | at least 40 | 36 | dB | ss_cold sample 1 | 36 | 45 | met on the schematic |
+| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 41 | dB | tt | 40 | 41 | missed on the schematic (stretch) |
+| Fundamental rejection against the stretch goal | at least 40 | 36 | dB | ss_cold sample 1 | 36 | 45 | missed on the schematic (stretch) |
