@@ -149,8 +149,8 @@ Pins
      - supply
      - 1.7 to 1.9 V
    * - vss
+     - supply
      - ground
-     -
 
 Operating conditions
 --------------------
@@ -174,7 +174,7 @@ Operating conditions
      - 2 pF from each output to vss, and a 10 kohm differential ADC input
        across each output pair
 
-Every row holds at five corners:
+The benches run at five corners:
 
 .. list-table::
    :header-rows: 1
@@ -792,8 +792,8 @@ ngspice has no periodic noise analysis. The estimate therefore leaves out
 the noise near the LO that one device converts through its own first
 harmonic. Baseband noise on each gate reaches the output through that
 device's LO-averaged transconductance, with no cancellation between the
-gates, and the eight gate-bias resistors give about half of the output noise
-(their share is in the table). Rb is bounded above by the gates' settling
+gates, and the eight gate-bias resistors give the largest share of the output
+noise (the table gives it at each corner). Rb is bounded above by the gates' settling
 after the LO starts. A noise figure of 12 dB needs gain ahead of the mixing
 devices, which the low-noise amplifier of a later step will provide.
 
@@ -802,8 +802,9 @@ the rejection sensitivity deck (Design notes, Rejection sensitivity, run on
 the schematic with ``make sensitivity`` of 2026-12-23) the threshold
 mismatch of the mixing devices gave 82% of the residue at tt and at ss_cold.
 A larger device area would lower it at the cost of gate capacitance in the
-input match and of the LO share at the gate. The binding 30 dB row is met on
-every sample, so the devices were left as drawn.
+input match and of the LO share at the gate. That section weighs this
+against the margin of the binding 30 dB row, and the devices were left as
+drawn.
 
 Model
 -----
@@ -817,8 +818,7 @@ uses the model's device-law mode, which computes the transconductance along
 the gate waveform, and takes its offset from the threshold mismatches (dvt)
 that the record states. The model is compared with the transistors on the
 conversion gain at typical (the model_agreement row) and at three LO drives.
-Its figures come from its records in doc/records/, each of which names the
-command and the date that made it.
+Its figures come from its records in doc/records/.
 
 .. generated model: doc/datasheet.py
 
