@@ -217,6 +217,7 @@ def test_garbled_report_fails(case):
 def test_core_checks(case):
     text = datasheet.part_core(datasheet.read_run(str(case / "run"), "lahm_core"))
     assert "which ended SIGNOFF PASS" in text
+    assert "Its row gate_balance gives 0.004 fF at worst, against the limit of at most 1 fF." in " ".join(text.split())
     assert "\n     - lahm_core: 46 devices and 22 ports match\n" in text
     assert "- antenna rules are not run" in text
 
