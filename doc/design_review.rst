@@ -180,7 +180,7 @@ Review of the first cut
      - Rejection had no room for asymmetry in the drawn core.
      - serious
      - Contributors found by sensitivity (``make sensitivity``, table in
-       doc/design_notes.rst). The LO buffers moved to L = 0.25 with a load
+       the design notes, Rejection sensitivity). The LO buffers moved to L = 0.25 with a load
        resistor of twice the area. The gate nets of each pair are mirror
        images, and the project row gate_balance bounds their difference at
        1 fF, guarded by the planted fault gate4_detour.
@@ -218,8 +218,9 @@ Review of the first cut
      - The rejection bench prints the differential output offset of every
        sample (offset_mv, offset_i_mv, offset_q_mv).
      - Whole run: worst offset -70.1 to -80.8 mV over the 10 samples of each
-       corner, with a spread (standard deviation) of 27.5 to 30.1 mV. The
-       model's LO-dependent offset waits for the model.
+       corner, with a sample standard deviation of 14.2 to 16.4 mV on I and
+       26.4 to 29.1 mV on Q. The datasheet gives each corner apart, and the
+       model's LO-dependent offset beside it.
    * - R15
      - Supply power above 28 mW off typical.
      - minor
@@ -352,7 +353,7 @@ The circuit departs from the plan in the points below.
    * - Replica as wide as the eight mixing devices together (192 um, the same
        3 um finger), fed 2 x Iref, in place of 1/8 of one device
      - vrep must stay put while the gates recover from the LO start through
-       Rb. See doc/design_notes.rst.
+       Rb. See the design notes, Gate bias settling.
    * - LO buffer device of 0.7 um fingers at L = 0.25, and a vbias_lo diode of
        four such fingers at 8 x Iref
      - Swing matching of the buffers, the largest rejection contributor after

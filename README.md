@@ -55,7 +55,7 @@ From `signoff run signoff/lahm_core.toml` of 2026-12-23:
 
 <!-- end of results -->
 
-In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors give about half of the output noise, see doc/design_review.rst). The real-number model is not built yet and stands in `signoff/pending`.
+In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors give about half of the output noise, as the design review's noise row shows). The real-number model is not built yet and stands in `signoff/pending`.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds every row and main figure of the whole run over the corners, the baseband response and S11 curves, the output offset over the mismatch samples and the model's figures, each with its source.
 
