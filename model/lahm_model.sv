@@ -1,0 +1,438 @@
+// Real-number model of the LAHM mixing core, its drain nodes and its followers
+
+module lahm_model;
+
+  localparam int DEVICES = 8;
+  localparam int PAIRS = 4;
+  localparam int HARMONICS = 3;
+  localparam int TONES = 64;
+  localparam int TABLE = 4096;
+  localparam real PI = 3.14159265358979323846;
+
+  // fitted
+  real lo_hz;
+  real law_is, law_vt, law_n, law_theta, law_ut;
+  real src_dc;
+  real gate_dc [DEVICES];
+  real gate_amp [DEVICES][1:HARMONICS];
+  real gate_phase [DEVICES][1:HARMONICS];
+  real pair_g0 [PAIRS];
+  real pair_gc_mag [PAIRS];
+  real pair_gc_phase [PAIRS];
+  real pair_idc [PAIRS];
+  real rl_ohm, cout_f, rsense_ohm, ro_i0_v;
+  real follower_gain;
+  real match_gain, match_phase, rf_divider, rf_divider_phase;
+
+  // stimulus
+  int mode;
+  real lo_scale;
+  real dvt [DEVICES];
+  int tone_count;
+  real tone_hz [TONES];
+  real tone_amp [TONES];
+  real tone_phase [TONES];
+  real t_stop, dt;
+  int sample_every;
+
+  // state
+  real rl;
+  real load_current [PAIRS];
+  real pump_current [PAIRS][TABLE + 1];
+  real pump_slope [PAIRS][TABLE + 1];
+  real drain [PAIRS];
+
+  // pairs ip, in, qp, qn hold devices 0 and 4, 2 and 6, 1 and 5, 3 and 7
+  function automatic int device(input int p, input int side);
+    case (p)
+      0: return 0 + 4 * side;
+      1: return 2 + 4 * side;
+      2: return 1 + 4 * side;
+      default: return 3 + 4 * side;
+    endcase
+  endfunction
+
+  function automatic int channel(input int p);
+    return p / 2;
+  endfunction
+
+  // drain current law and its slope
+  function automatic real softplus(input real x);
+    if (x > 0.0)
+      return x + $ln(1.0 + $exp(-x));
+    return $ln(1.0 + $exp(x));
+  endfunction
+
+  function automatic real logistic(input real x);
+    if (x > 0.0)
+      return 1.0 / (1.0 + $exp(-x));
+    return $exp(x) / (1.0 + $exp(x));
+  endfunction
+
+  function automatic real law_current(input real vgs, input real shift);
+    real u, q;
+    u = 2.0 * law_n * law_ut;
+    q = softplus((vgs - law_vt - shift) / u);
+    return law_is * q * q / (1.0 + law_theta * u * q);
+  endfunction
+
+  function automatic real law_slope(input real vgs, input real shift);
+    real u, x, q, d;
+    u = 2.0 * law_n * law_ut;
+    x = (vgs - law_vt - shift) / u;
+    q = softplus(x);
+    d = 1.0 + law_theta * u * q;
+    return law_is * q * (2.0 + law_theta * u * q) / (d * d) * logistic(x) / u;
+  endfunction
+
+  // gate k's LO waveform at LO phase theta
+  function automatic real gate_voltage(input int k, input real theta);
+    real v;
+    v = gate_dc[k];
+    for (int h = 1; h <= HARMONICS; h++)
+      v += lo_scale * gate_amp[k][h] * $cos(h * theta + gate_phase[k][h]);
+    return v;
+  endfunction
+
+  // rf at every gate
+  function automatic real rf_gate_voltage(input real t);
+    real v;
+    v = 0.0;
+    for (int n = 0; n < tone_count; n++)
+      v += match_gain * rf_divider * tone_amp[n]
+           * $cos(2.0 * PI * tone_hz[n] * t + tone_phase[n] + match_phase + rf_divider_phase);
+    return v;
+  endfunction
+
+  function automatic real parallel(input real a, input real b);
+    return a * b / (a + b);
+  endfunction
+
+  function automatic string pair_name(input int p);
+    case (p)
+      0: return "ip";
+      1: return "in";
+      2: return "qp";
+      default: return "qn";
+    endcase
+  endfunction
+
+  // Each pair's current and g(t) are tabulated over one LO period and interpolated in the time
+  // loop, since evaluating the law at every step made a run about four times slower.
+  task automatic pump;
+    real theta, vgs, i, g, gc_re, gc_im;
+    real device_idc [DEVICES];
+    real device_g0 [DEVICES];
+    real device_gc_re [DEVICES];
+    real device_gc_im [DEVICES];
+    real conducting [DEVICES];
+    int k;
+
+    for (int p = 0; p < PAIRS; p++)
+      for (int m = 0; m <= TABLE; m++) begin
+        pump_current[p][m] = 0.0;
+        pump_slope[p][m] = 0.0;
+      end
+
+    for (k = 0; k < DEVICES; k++) begin
+      device_idc[k] = 0.0;
+      device_g0[k] = 0.0;
+      device_gc_re[k] = 0.0;
+      device_gc_im[k] = 0.0;
+      conducting[k] = 0.0;
+    end
+
+    // law along each gate waveform
+    for (int p = 0; p < PAIRS; p++)
+      for (int side = 0; side < 2; side++) begin
+        k = device(p, side);
+        for (int m = 0; m < TABLE; m++) begin
+          theta = 2.0 * PI * m / TABLE;
+          vgs = gate_voltage(k, theta) - src_dc;
+          if (vgs - dvt[k] > law_vt)
+            conducting[k] += 1.0 / TABLE;
+          if (mode == 1) begin
+            i = law_current(vgs, dvt[k]);
+            g = law_slope(vgs, dvt[k]);
+            pump_current[p][m] += i;
+            pump_slope[p][m] += g;
+            device_idc[k] += i / TABLE;
+            device_g0[k] += g / TABLE;
+            device_gc_re[k] += g * $cos(2.0 * theta) / TABLE;
+            device_gc_im[k] += g * $sin(2.0 * theta) / TABLE;
+          end
+        end
+      end
+
+    for (k = 0; k < DEVICES; k++)
+      $display("device%0d_conduction_deg = %.9g", k, 180.0 * conducting[k]);
+
+    for (int p = 0; p < PAIRS; p++) begin
+      if (mode == 1) begin
+        pair_idc[p] = device_idc[device(p, 0)] + device_idc[device(p, 1)];
+        pair_g0[p] = 0.5 * (device_g0[device(p, 0)] + device_g0[device(p, 1)]);
+        gc_re = device_gc_re[device(p, 0)] + device_gc_re[device(p, 1)];
+        gc_im = device_gc_im[device(p, 0)] + device_gc_im[device(p, 1)];
+        pair_gc_mag[p] = $sqrt(gc_re * gc_re + gc_im * gc_im);
+        pair_gc_phase[p] = $atan2(gc_im, gc_re);
+        $display("pair_%s_g0 = %.9g", pair_name(p), pair_g0[p]);
+        $display("pair_%s_gc_mag = %.9g", pair_name(p), pair_gc_mag[p]);
+        $display("pair_%s_gc_phase = %.9g", pair_name(p), pair_gc_phase[p]);
+      end else
+        for (int m = 0; m < TABLE; m++) begin
+          theta = 2.0 * PI * m / TABLE;
+          pump_current[p][m] = pair_idc[p];
+          pump_slope[p][m] = 2.0 * pair_g0[p] + 2.0 * pair_gc_mag[p] * $cos(2.0 * theta - pair_gc_phase[p]);
+        end
+      pump_current[p][TABLE] = pump_current[p][0];
+      pump_slope[p][TABLE] = pump_slope[p][0];
+      $display("pair_%s_idc = %.9g", pair_name(p), pair_idc[p]);
+    end
+  endtask
+
+  // I_pair(t) + g_pair(t) v_rf, between the LO-period points m and m + 1
+  function automatic real pair_current(input int p, input int m, input real w, input real v_rf);
+    real i, g;
+    i = pump_current[p][m] + w * (pump_current[p][m + 1] - pump_current[p][m]);
+    g = pump_slope[p][m] + w * (pump_slope[p][m + 1] - pump_slope[p][m]);
+    return i + g * v_rf;
+  endfunction
+
+  // load, each pair's load current and the drain nodes at their DC solution
+  task automatic bias;
+    real mean_idc;
+    mean_idc = 0.25 * (pair_idc[0] + pair_idc[1] + pair_idc[2] + pair_idc[3]);
+    if (mode == 1)
+      rl = parallel(ro_i0_v / mean_idc, rsense_ohm);
+    else
+      rl = rl_ohm;
+    $display("rl_ohm = %.9g", rl);
+    if (!(rl > 0.0) || !(cout_f > 0.0))
+      $fatal(1, "the drain node needs a positive load, rl_ohm = %g and cout_f = %g", rl, cout_f);
+    for (int p = 0; p < PAIRS; p++)
+      load_current[p] = 0.5 * (pair_idc[2 * channel(p)] + pair_idc[2 * channel(p) + 1]);
+    for (int p = 0; p < PAIRS; p++)
+      drain[p] = -rl * (pair_idc[p] - load_current[p]);
+  endtask
+
+  task automatic run(input int out);
+    real t, cycles, position, w, v_rf, decay, settle, out_i, out_q;
+    int steps, samples, m, next_sample;
+
+    pump();
+    bias();
+
+    // exact update of cout dv/dt = -v/rl - (i_pair - i_load), current held over a step
+    decay = $exp(-dt / (rl * cout_f));
+    settle = (1.0 - decay) * rl;
+
+    steps = $rtoi(t_stop / dt + 0.5);
+    samples = 0;
+    next_sample = 0;
+    $fwrite(out, "t out_i out_q v_ip v_in v_qp v_qn\n");
+    for (int step = 0; step <= steps; step++) begin
+      t = step * dt;
+      if (step == next_sample) begin
+        out_i = follower_gain * (drain[0] - drain[1]);
+        out_q = follower_gain * (drain[2] - drain[3]);
+        $fwrite(out, "%.12e %.12e %.12e %.12e %.12e %.12e %.12e\n",
+                t, out_i, out_q, drain[0], drain[1], drain[2], drain[3]);
+        samples++;
+        next_sample += sample_every;
+      end
+
+      cycles = lo_hz * t;
+      position = (cycles - $floor(cycles)) * TABLE;
+      m = $rtoi(position);
+      w = position - m;
+      v_rf = rf_gate_voltage(t);
+      for (int p = 0; p < PAIRS; p++)
+        drain[p] = decay * drain[p] - settle * (pair_current(p, m, w, v_rf) - load_current[p]);
+    end
+    $display("samples = %0d", samples);
+  endtask
+
+endmodule
+
+
+module lahm_top;
+
+  localparam int ENTRIES = 512;
+
+  lahm_model model ();
+
+  string names [ENTRIES];
+  real values [ENTRIES];
+  bit taken [ENTRIES];
+  int count;
+
+  function automatic int find(input string name);
+    for (int i = 0; i < count; i++)
+      if (names[i] == name)
+        return i;
+    return -1;
+  endfunction
+
+  function automatic real take(input string name);
+    int i;
+    i = find(name);
+    if (i < 0)
+      $fatal(1, "parameter %s is missing", name);
+    taken[i] = 1;
+    return values[i];
+  endfunction
+
+  function automatic int take_count(input string name, input int least, input int most);
+    real value;
+    value = take(name);
+    if (value != $rtoi(value) || value < least || value > most)
+      $fatal(1, "parameter %s = %g is not a whole number from %0d to %0d", name, value, least, most);
+    return $rtoi(value);
+  endfunction
+
+  // a known name that this mode leaves unused
+  function automatic void allow(input string name);
+    int i;
+    i = find(name);
+    if (i >= 0)
+      taken[i] = 1;
+  endfunction
+
+  // a law-mode stimulus, which measured mode accepts only at its neutral value
+  function automatic void allow_neutral(input string name, input real neutral);
+    int i;
+    i = find(name);
+    if (i < 0)
+      return;
+    if (values[i] != neutral)
+      $fatal(1, "parameter %s = %g acts only in law mode (mode 1)", name, values[i]);
+    taken[i] = 1;
+  endfunction
+
+  function automatic void read_parameters(input string path);
+    int file, got;
+    string name;
+    real value;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "cannot open parameter file %s", path);
+    count = 0;
+    while (!$feof(file)) begin
+      got = $fscanf(file, "%s %f", name, value);
+      if (got == 2) begin
+        if (find(name) >= 0)
+          $fatal(1, "parameter %s is given twice", name);
+        if (count == ENTRIES)
+          $fatal(1, "more than %0d parameters in %s", ENTRIES, path);
+        names[count] = name;
+        values[count] = value;
+        taken[count] = 0;
+        count++;
+      end else if (got == 1)
+        $fatal(1, "parameter %s has no numeric value in %s", name, path);
+    end
+    $fclose(file);
+  endfunction
+
+  function automatic void set_parameters;
+    string pair;
+    bit law;
+
+    model.mode = take_count("mode", 0, 1);
+    law = model.mode == 1;
+
+    model.lo_hz = take("lo_hz");
+    model.law_vt = take("law_vt");
+    model.src_dc = take("src_dc");
+    for (int k = 0; k < model.DEVICES; k++) begin
+      model.gate_dc[k] = take($sformatf("gate%0d_dc", k));
+      for (int h = 1; h <= model.HARMONICS; h++) begin
+        model.gate_amp[k][h] = take($sformatf("gate%0d_h%0d_amp", k, h));
+        model.gate_phase[k][h] = take($sformatf("gate%0d_h%0d_phase", k, h));
+      end
+    end
+    model.cout_f = take("cout_f");
+    model.follower_gain = take("follower_gain");
+    model.match_gain = take("match_gain");
+    model.match_phase = take("match_phase");
+    model.rf_divider = take("rf_divider");
+    model.rf_divider_phase = take("rf_divider_phase");
+    allow("lo_divider");
+
+    if (law) begin
+      model.law_is = take("law_is");
+      model.law_n = take("law_n");
+      model.law_theta = take("law_theta");
+      model.law_ut = take("law_ut");
+      model.rsense_ohm = take("rsense_ohm");
+      model.ro_i0_v = take("ro_i0_v");
+      model.lo_scale = take("lo_scale");
+      for (int k = 0; k < model.DEVICES; k++)
+        model.dvt[k] = take($sformatf("dvt%0d", k));
+      allow("rl_ohm");
+    end else begin
+      model.rl_ohm = take("rl_ohm");
+      model.lo_scale = 1.0;
+      for (int k = 0; k < model.DEVICES; k++)
+        model.dvt[k] = 0.0;
+      allow("law_is");
+      allow("law_n");
+      allow("law_theta");
+      allow("law_ut");
+      allow("rsense_ohm");
+      allow("ro_i0_v");
+      allow_neutral("lo_scale", 1.0);
+      for (int k = 0; k < model.DEVICES; k++)
+        allow_neutral($sformatf("dvt%0d", k), 0.0);
+    end
+
+    for (int p = 0; p < model.PAIRS; p++) begin
+      pair = model.pair_name(p);
+      if (law) begin
+        allow($sformatf("pair_%s_g0", pair));
+        allow($sformatf("pair_%s_gc_mag", pair));
+        allow($sformatf("pair_%s_gc_phase", pair));
+        allow($sformatf("pair_%s_idc", pair));
+      end else begin
+        model.pair_g0[p] = take($sformatf("pair_%s_g0", pair));
+        model.pair_gc_mag[p] = take($sformatf("pair_%s_gc_mag", pair));
+        model.pair_gc_phase[p] = take($sformatf("pair_%s_gc_phase", pair));
+        model.pair_idc[p] = take($sformatf("pair_%s_idc", pair));
+      end
+    end
+
+    model.tone_count = take_count("tone_count", 0, model.TONES);
+    for (int n = 0; n < model.tone_count; n++) begin
+      model.tone_hz[n] = take($sformatf("tone%0d_hz", n));
+      model.tone_amp[n] = take($sformatf("tone%0d_amp", n));
+      model.tone_phase[n] = take($sformatf("tone%0d_phase", n));
+    end
+
+    model.t_stop = take("t_stop");
+    model.dt = take("dt");
+    model.sample_every = take_count("sample_every", 1, 1000000);
+    if (model.dt <= 0.0 || model.t_stop < model.dt)
+      $fatal(1, "t_stop = %g and dt = %g give no steps", model.t_stop, model.dt);
+
+    for (int i = 0; i < count; i++)
+      if (!taken[i])
+        $fatal(1, "unknown parameter %s", names[i]);
+  endfunction
+
+  initial begin
+    string params, samples;
+    int out;
+    if (!$value$plusargs("params=%s", params))
+      $fatal(1, "no +params=PATH");
+    if (!$value$plusargs("out=%s", samples))
+      $fatal(1, "no +out=PATH");
+    read_parameters(params);
+    set_parameters();
+    out = $fopen(samples, "w");
+    if (out == 0)
+      $fatal(1, "cannot open sample file %s", samples);
+    model.run(out);
+    $fclose(out);
+  end
+
+endmodule
