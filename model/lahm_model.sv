@@ -40,6 +40,8 @@ module lahm_model;
   real load_current [PAIRS];
   real pump_current [PAIRS][TABLE + 1];
   real pump_slope [PAIRS][TABLE + 1];
+  real pump_curvature [PAIRS][TABLE + 1];
+  real pump_cubic [PAIRS][TABLE + 1];
   real drain [PAIRS];
 
   // pairs ip, in, qp, qn hold devices 0 and 4, 2 and 6, 1 and 5, 3 and 7
@@ -120,7 +122,7 @@ module lahm_model;
   // Each pair's current and g(t) are tabulated over one LO period and interpolated in the time
   // loop, since evaluating the law at every step made a run about four times slower.
   task automatic pump;
-    real theta, vgs, i, g, gc_re, gc_im;
+    real theta, vgs, i, g, g_up, g_down, gc_re, gc_im;
     real device_idc [DEVICES];
     real device_g0 [DEVICES];
     real device_gc_re [DEVICES];
@@ -132,6 +134,8 @@ module lahm_model;
       for (int m = 0; m <= TABLE; m++) begin
         pump_current[p][m] = 0.0;
         pump_slope[p][m] = 0.0;
+        pump_curvature[p][m] = 0.0;
+        pump_cubic[p][m] = 0.0;
       end
 
     for (k = 0; k < DEVICES; k++) begin
@@ -156,6 +160,12 @@ module lahm_model;
             g = law_slope(vgs, dvt[k]);
             pump_current[p][m] += i;
             pump_slope[p][m] += g;
+
+            // second and third derivatives by central difference of the slope, 1 mV apart
+            g_up = law_slope(vgs + 1e-3, dvt[k]);
+            g_down = law_slope(vgs - 1e-3, dvt[k]);
+            pump_curvature[p][m] += (g_up - g_down) / 2e-3;
+            pump_cubic[p][m] += (g_up - 2.0 * g + g_down) / 1e-6;
             device_idc[k] += i / TABLE;
             device_g0[k] += g / TABLE;
             device_gc_re[k] += g * $cos(2.0 * theta) / TABLE;
@@ -186,16 +196,21 @@ module lahm_model;
         end
       pump_current[p][TABLE] = pump_current[p][0];
       pump_slope[p][TABLE] = pump_slope[p][0];
+      pump_curvature[p][TABLE] = pump_curvature[p][0];
+      pump_cubic[p][TABLE] = pump_cubic[p][0];
       $display("pair_%s_idc = %.9g", pair_name(p), pair_idc[p]);
     end
   endtask
 
-  // I_pair(t) + g_pair(t) v_rf, between the LO-period points m and m + 1
+  // I_pair(t) + g v_rf + g' v_rf^2 / 2 + g'' v_rf^3 / 6, between the LO-period points m and m + 1;
+  // the two curvature terms are zero in measured mode
   function automatic real pair_current(input int p, input int m, input real w, input real v_rf);
-    real i, g;
+    real i, g, c, d;
     i = pump_current[p][m] + w * (pump_current[p][m + 1] - pump_current[p][m]);
     g = pump_slope[p][m] + w * (pump_slope[p][m + 1] - pump_slope[p][m]);
-    return i + g * v_rf;
+    c = pump_curvature[p][m] + w * (pump_curvature[p][m + 1] - pump_curvature[p][m]);
+    d = pump_cubic[p][m] + w * (pump_cubic[p][m + 1] - pump_cubic[p][m]);
+    return i + v_rf * (g + v_rf * (c / 2.0 + v_rf * d / 6.0));
   endfunction
 
   // load, each pair's load current and the drain nodes at their DC solution

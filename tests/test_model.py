@@ -191,6 +191,22 @@ def test_law_mode_gain():
     assert gain.iq_phase_deg == pytest.approx(90.0, abs=0.5)
 
 
+def third_order_product(amp):
+    """Level at 5 MHz of the product 2 f1 - f2 of tones landing at 10 and 15 MHz."""
+    tones = ((2 * LO_HZ + 10e6, amp, 0.0), (2 * LO_HZ + 15e6, amp, 0.0))
+    record = run.simulate(fitted(), stimulus(1, tones), folder(f"third_order_{amp * 1e3:g}mv"))
+    time = record.time
+    return abs(run.measure.tone(time, record.out_i, 5e6)), abs(run.measure.tone(time, record.out_i, 10e6))
+
+
+def test_third_order_product_grows_as_the_cube():
+    product, wanted = third_order_product(5e-3)
+    product_doubled, wanted_doubled = third_order_product(10e-3)
+    assert db(wanted_doubled / wanted) == pytest.approx(6.02, abs=0.1)
+    assert db(product_doubled / product) == pytest.approx(18.06, abs=0.5)
+    assert product < 0.1 * wanted
+
+
 def law(vgs, values):
     u = 2 * values["law_n"] * values["law_ut"]
     x = (vgs - values["law_vt"]) / u
