@@ -4,9 +4,10 @@ lahm conversion at 2.445 ghz
 
 * -40 dbm available from 50 ohm
 .param rf_amp = {2*sqrt(2*50*1e-7)}
+.param lo_amp = 0.4
 
 vdd vdd 0 {vdd}
-xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive
+xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive amp={lo_amp}
 vrf rf_src 0 dc 0 sin(0 {rf_amp} 2.445g)
 rrf rf_src rf 50
 xdut rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 out_ip out_in out_qp out_qn vdd 0 lahm

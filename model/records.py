@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Long records of the LAHM model: multitone spectrum, LO sweep, model against transistors at three drives."""
+
+import argparse
+import datetime
+import glob
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import run  # noqa: E402
+from run import measure  # noqa: E402
+
+RECORDS = os.path.join(ROOT, "doc", "records")
+PUMP_HZ = 2 * 1.22e9
+WANTED_HZ = 2.445e9
+SMALL_AMP = 1e-3
+
+# one-sigma threshold difference of a pair of 12 um2 devices, on device 0 alone
+DVT = {0: 2e-3}
+
+# baseband tones on a 0.25 MHz grid, none on a second- or third-order product of the others
+MULTITONE_HZ = (1.0e6, 4.0e6, 5.5e6, 7.25e6, 9.75e6)
+MULTITONE_WINDOW = (200e-9, 4.2e-6)
+MULTITONE_DBM = -30.0
+SPECTRUM_TOP_HZ = 12e6
+BIN_HZ = 0.25e6
+
+LO_SCALES = [round(0.5 + 0.1 * step, 2) for step in range(11)]
+
+
+class RecordError(Exception):
+    pass
+
+
+def pin_amplitude(dbm):
+    """Peak voltage at a matched 50 ohm pin for an available power."""
+    return math.sqrt(2 * 50 * 10 ** (dbm / 10) * 1e-3)
+
+
+def stimulus(mode, tones, t_stop=400e-9, lo_scale=1.0, dvt=None, sample_every=10):
+    values = {"mode": mode, "lo_scale": lo_scale, "tone_count": len(tones), "t_stop": t_stop, "dt": 5e-12,
+              "sample_every": sample_every}
+    for n, (hz, amp) in enumerate(tones):
+        values |= {f"tone{n}_hz": hz, f"tone{n}_amp": amp, f"tone{n}_phase": 0.0}
+    values |= {f"dvt{k}": (dvt or {}).get(k, 0.0) for k in range(8)}
+    return values
+
+
+def fitted_parameters(folder):
+    """Fitted parameters of the model bench's run at tt."""
+    found = glob.glob(os.path.join(folder, "spec", "model", "tt", "model_fitted.txt"))
+    if len(found) != 1:
+        raise RecordError(f"{folder}: no model bench run at tt (spec/model/tt/model_fitted.txt)")
+    return run.read_parameters(found[0])
+
+
+def gate_harmonics(record, window=measure.WINDOW):
+    """DC and the first three LO harmonics of each gate of a transistor run, as fitted parameters."""
+    time = measure.column(record, "time")
+    values = {}
+    for k in range(8):
+        gate = measure.column(record, f"v(xdut.xo.gate{k})")
+        values[f"gate{k}_dc"] = measure.mean(time, gate, *window)
+        for h in (1, 2, 3):
+            phasor = measure.tone(time, gate, h * PUMP_HZ / 2, window)
+            values[f"gate{k}_h{h}_amp"] = abs(phasor)
+            values[f"gate{k}_h{h}_phase"] = float(np.angle(phasor))
+    return values
+
+
+def drive_runs(folder):
+    """Transistor conversion runs at tt for each LO drive, keyed by the drive in volts."""
+    runs = {}
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "conversion", "tt_lo_amp_*"))):
+        match = re.fullmatch(r"tt_lo_amp_([0-9.]+)", os.path.basename(path))
+        if not match:
+            raise RecordError(f"{path}: not a run named by its LO drive")
+        runs[float(match.group(1))] = path
+    if len(runs) != 3:
+        raise RecordError(f"{folder}: expected conversion runs at three LO drives, found {len(runs)}")
+    return runs
+
+
+def printed_figure(path, name):
+    log = os.path.join(path, "post.log")
+    if not os.path.isfile(log):
+        raise RecordError(f"{path}: no post.log")
+    with open(log) as handle:
+        for line in handle:
+            key, equals, value = line.partition(" = ")
+            if equals and key.strip() == name:
+                return float(value)
+    raise RecordError(f"{log}: no {name}")
+
+
+def write_record(name, comments, columns, rows):
+    os.makedirs(RECORDS, exist_ok=True)
+    path = os.path.join(RECORDS, name + ".csv")
+    with open(path, "w") as handle:
+        for comment in comments:
+            handle.write(f"# {comment}\n")
+        handle.write(",".join(columns) + "\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+def lo_sweep(fitted, work):
+    rows = []
+    for scale in LO_SCALES:
+        record = run.simulate(fitted, stimulus(1, [(WANTED_HZ, SMALL_AMP)], lo_scale=scale, dvt=DVT),
+                              os.path.join(work, f"lo_sweep_{scale:g}"))
+        gain = run.conversion_gain(record, WANTED_HZ, SMALL_AMP, fitted["lo_hz"])
+        offset = run.output_offset(record)
+        current = np.mean([record.printed[f"pair_{pair}_idc"] for pair in ("ip", "in", "qp", "qn")])
+        rows.append((scale, scale * fitted["gate0_h1_amp"], gain.gain_i_db, gain.gain_q_db,
+                     offset.i_v * 1e3, offset.q_v * 1e3, current * 1e6))
+    return rows
+
+
+def model_against_transistors(fitted, runs, work):
+    rows = []
+    for drive, path in runs.items():
+        record = measure.read_wrdata(os.path.join(path, "conversion.dat"))
+        gates = gate_harmonics(record)
+        model = run.simulate(fitted | gates, stimulus(1, [(WANTED_HZ, SMALL_AMP)]),
+                             os.path.join(work, f"drive_{drive:g}"))
+        model_db = run.conversion_gain(model, WANTED_HZ, SMALL_AMP, fitted["lo_hz"]).gain_db
+        transistor_db = printed_figure(path, "gain_db")
+        level = np.mean([gates[f"gate{k}_h1_amp"] for k in range(8)])
+        rows.append((drive, level, model_db, transistor_db, model_db - transistor_db))
+    return rows
+
+
+def multitone(fitted, work):
+    amp = pin_amplitude(MULTITONE_DBM)
+    tones = [(PUMP_HZ + hz, amp) for hz in MULTITONE_HZ]
+    record = run.simulate(fitted, stimulus(1, tones, t_stop=MULTITONE_WINDOW[1], sample_every=20),
+                          os.path.join(work, "multitone"))
+    bins = np.arange(BIN_HZ, SPECTRUM_TOP_HZ + BIN_HZ / 2, BIN_HZ)
+    levels = {}
+    for label, out in (("i", record.out_i), ("q", record.out_q)):
+        levels[label] = np.array([abs(measure.tone(record.time, out, hz, MULTITONE_WINDOW)) for hz in bins])
+
+    is_tone = np.isin(np.round(bins / BIN_HZ), np.round(np.array(MULTITONE_HZ) / BIN_HZ))
+    gains = 20 * np.log10(np.concatenate([levels[label][is_tone] for label in "iq"]) / amp)
+    flatness = float(gains.max() - gains.min())
+    tone_level = np.mean(np.concatenate([levels[label][is_tone] for label in "iq"]))
+    product = max(levels[label][~is_tone].max() for label in "iq")
+    rows = [(hz, 20 * np.log10(levels["i"][n]), 20 * np.log10(levels["q"][n])) for n, hz in enumerate(bins)]
+    return rows, flatness, 20 * np.log10(product / tone_level)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("model_run", help="signoff sim output folder of the model bench at tt")
+    parser.add_argument("drive_runs", help="signoff sim output folder of the conversion bench at three LO drives")
+    parser.add_argument("--work", default=os.path.join(ROOT, "build", "records_model"))
+    args = parser.parse_args(argv[1:])
+
+    try:
+        fitted = fitted_parameters(args.model_run)
+        runs = drive_runs(args.drive_runs)
+        today = datetime.date.today().isoformat()
+        made = f"made by model/records.py (make records) on {today}"
+        source = "model in law mode, fitted at tt by the model bench (extracted lahm_core, other blocks schematic)"
+
+        rows, flatness, product = multitone(fitted, args.work)
+        write_record("multitone", [
+            made, source,
+            f"five RF tones at 2.44 GHz plus the baseband tones, {MULTITONE_DBM:g} dBm available each, "
+            f"window {MULTITONE_WINDOW[0] * 1e9:g} ns to {MULTITONE_WINDOW[1] * 1e6:g} us",
+            "tones_hz = " + ", ".join(f"{hz:g}" for hz in MULTITONE_HZ),
+            f"flatness_db = {flatness:.3f}",
+            f"largest_product_dbc = {product:.1f}"],
+            ("baseband_hz", "out_i_dbv", "out_q_dbv"), rows)
+
+        write_record("lo_sweep", [
+            made, source,
+            "dvt_mv = " + ", ".join(f"{DVT.get(k, 0.0) * 1e3:g}" for k in range(8)) +
+            " (threshold shift of each device; the offset comes from it)",
+            f"gain of a {WANTED_HZ / 1e9:g} GHz tone, lo_scale multiplies the gate waveform's harmonics at tt"],
+            ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "offset_i_mv", "offset_q_mv", "pair_current_ua"),
+            lo_sweep(fitted, args.work))
+
+        write_record("model_vs_transistors", [
+            made, source + ", each drive with the gate waveform of its own transistor run",
+            f"transistors: signoff sim signoff/lahm.toml conversion --corner tt --at lo_amp=... "
+            f"in {os.path.relpath(args.drive_runs, ROOT)} (extracted lahm_core, other blocks schematic)"],
+            ("lo_drive_v", "gate_h1_v", "model_gain_db", "transistor_gain_db", "error_db"),
+            model_against_transistors(fitted, runs, args.work))
+    except (RecordError, run.ModelError, measure.MeasureError, OSError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
