@@ -31,12 +31,13 @@ def read_wrdata(path):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
 
     An ac record names each complex vector twice (real, then imaginary part).
+    A dc sweep's scale is v-sweep.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such record")
     with open(path) as handle:
         header = handle.readline().split()
-        if len(header) < 2 or header[0] not in ("time", "frequency"):
+        if len(header) < 2 or header[0] not in ("time", "frequency", "v-sweep"):
             raise MeasureError(f"{path}: no wrdata header")
         rows = []
         for number, line in enumerate(handle, start=2):
