@@ -206,10 +206,11 @@ def run_model(fitted, pin, folder):
         except model_run.ModelError as error:
             raise BenchError(f"model: {error}") from None
     try:
-        gain = model_run.conversion_gain(records["measured"], fit.WANTED_HZ, abs(pin), fit.LO_HZ)
+        gains = {label: model_run.conversion_gain(record, fit.WANTED_HZ, abs(pin), fit.LO_HZ).gain_db
+                 for label, record in records.items()}
     except model_run.ModelError as error:
         raise BenchError(f"model: {error}") from None
-    return gain.gain_db, records["measured"].printed, records["law"].printed
+    return gains, records["law"].printed
 
 
 def printed(values, name):
@@ -260,7 +261,8 @@ def main():
 
     # model and transistors
     transistor_db = transistor_gain(conversion_folder)
-    model_db, measured, law = run_model(fitted, report["pin_phasor"], folder)
+    gains, law = run_model(fitted, report["pin_phasor"], folder)
+    model_db = gains["measured"]
     gc_error_db, g0_error_pct = law_errors(fitted, law)
 
     gc = [fitted[f"pair_{p}_gc_mag"] for p in fit.PAIRS]
@@ -268,6 +270,7 @@ def main():
         "model_gain_db": model_db,
         "transistor_gain_db": transistor_db,
         "gain_error_db": abs(model_db - transistor_db),
+        "law_gain_db": gains["law"],
         "law_gc_error_db": gc_error_db,
         "law_g0_error_pct": g0_error_pct,
         "conduction_angle_deg": printed(law, "device0_conduction_deg"),

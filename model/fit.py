@@ -24,6 +24,7 @@ HARMONICS = 3
 DRIVE_OHMS = 1e6
 DRAIN_PROBE_HZ = (15e6, 25e6, 50e6)
 SINGULAR_RATIO = 1e-6
+SWEEP_V = (0.0, 1.3)
 
 # pair: its two devices and its drain
 PAIRS = {
@@ -69,7 +70,6 @@ PROBE_COLUMNS = OUTPUTS + ["i(vshort_i)", "i(vshort_q)", COIL] + GATES + MIX + [
 FREE_COLUMNS = (["v(rf)"] + OUTPUTS + [COIL, node("rf_gate")] + GATES
                 + [node(f"xlo{k}.drain") for k in range(DEVICES)] + MIX + [node("src")]
                 + ["v(drive_ip)", "v(drive_in)", "v(drive_qp)", "v(drive_qn)"])
-SWEEP_COLUMNS = ["i(vdrain)"]
 
 
 # readers
@@ -103,8 +103,9 @@ def read_sweep(path):
         current = -measure.column(record, "i(vdrain)")
     except measure.MeasureError as error:
         raise FitError(str(error)) from None
-    if len(gate) < 20:
-        raise FitError(f"{path}: {len(gate)} sweep points, too few for the law")
+    if gate[0] > SWEEP_V[0] + 1e-9 or gate[-1] < SWEEP_V[1] - 1e-9:
+        raise FitError(f"{path}: the sweep covers {gate[0]:.4f} to {gate[-1]:.4f} V, "
+                       f"not {SWEEP_V[0]:g} to {SWEEP_V[1]:g} V")
     return gate, current
 
 
@@ -232,7 +233,7 @@ def channel_system(pair_voltage, difference, plus, minus, freqs, lo_hz=LO_HZ):
 
     The plus pair's current less the minus pair's, at baseband f, is
     Gc V(2 lo + f) + 2 g0 V(f) of the plus pair less the same of the minus pair,
-    each V the mean of the pair's two gate phasors.
+    each V the pair's gate-source phasor.
     """
     matrix, currents = [], []
     for f in freqs:
@@ -283,7 +284,7 @@ def fit_load_feedback(freqs, voltages, currents, at_hz, taus=np.logspace(-10, -6
     a capacitance below it and a conductance above it:
     Y = g + jwc + jw cm / (1 + jw tau). The fit scans tau and solves for the
     rest. Returns rl and cout that give Y at at_hz, the terms, and the largest
-    relative distance of a measured Z from the fit.
+    relative distance of a measured admittance from the fit.
     """
     freqs = np.asarray(freqs, dtype=float)
     admittance = np.asarray(currents, dtype=complex) / np.asarray(voltages, dtype=complex)
@@ -405,7 +406,7 @@ def free_figures(free):
 
     # drain load
     freqs, voltages, currents = [], [], []
-    for channel, (plus, minus, _) in CHANNELS.items():
+    for plus, minus, _ in CHANNELS.values():
         drain_plus, drain_minus = node(PAIRS[plus][2]), node(PAIRS[minus][2])
         for freq in DRAIN_PROBE_HZ:
             v_plus, v_minus = phasor(free, drain_plus, freq), phasor(free, drain_minus, freq)
@@ -446,7 +447,7 @@ def probe_figures(probe, load):
 
     fitted, report = {}, {}
     residuals = []
-    for channel, (plus, minus, short) in CHANNELS.items():
+    for plus, minus, short in CHANNELS.values():
         difference = {}
         for f in freqs:
             across = phasor(probe, node(PAIRS[plus][2]), f) - phasor(probe, node(PAIRS[minus][2]), f)
