@@ -293,6 +293,8 @@ def main():
         "probe_pair_current_ua": 1e6 * report["pair_current"],
         "gate_dc_v": float(np.mean([fitted[f"gate{k}_dc"] for k in range(fit.DEVICES)])),
         "probe_gate_dc_v": float(np.mean(report["gate_dc"])),
+        "probe_gate_h1_change_pct": 100 * float(np.mean([
+            report["gate_h1"][k] / fitted[f"gate{k}_h1_amp"] - 1 for k in range(fit.DEVICES)])),
         "src_dc_mv": 1e3 * fitted["src_dc"],
         "gate0_h1_v": fitted["gate0_h1_amp"],
         "gate0_h3_ratio": fitted["gate0_h3_amp"] / fitted["gate0_h1_amp"],

@@ -469,6 +469,7 @@ def probe_figures(probe, load):
     report["probe_leak_pct"] = 100 * max(leak)
     report["pair_current"] = pair_current(probe)
     report["gate_dc"] = [average(probe, gate_node(k)) for k in range(DEVICES)]
+    report["gate_h1"] = [abs(phasor(probe, gate_node(k), LO_HZ)) for k in range(DEVICES)]
     return fitted, report
 
 
