@@ -24,11 +24,10 @@ test: deps
 signoff: deps extracted
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# outside ci: the model's long records, fitted at tt, and the transistors at three lo drives
+# outside ci: the model bench at three lo drives, then the model's long records
 records: deps extracted
-	signoff sim $(CONFIG) model --corner tt --out build/records_fit
-	signoff sim $(CONFIG) conversion --corner tt --at lo_amp=0.3,0.4,0.5 -j 3 --out build/records_drives
-	$(PYTHON) model/records.py build/records_fit build/records_drives
+	signoff sim $(CONFIG) model --corner tt --at lo_amp=0.3,0.4,0.5 -j 3 --out build/records
+	$(PYTHON) model/records.py build/records
 
 # outside ci: each block's shortest bench at the crossings, the 1 ms ramp, the probe short
 crossings: deps extracted

@@ -57,9 +57,12 @@ def deck_text(source, header, netlist, params=None):
         lines = handle.read().splitlines()
     if not lines:
         raise BenchError(f"{source}: empty deck")
+    params = dict(params or {})
     body = []
     for line in lines[1:]:
         fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".param" and fields[1] in params:
+            line = f".param {fields[1]} = {float(params.pop(fields[1]))!r}"
         if len(fields) == 2 and fields[0].lower() == ".include" and not os.path.isabs(fields[1]):
             included = os.path.join(ROOT, fields[1])
             if not os.path.isfile(included):
@@ -67,7 +70,7 @@ def deck_text(source, header, netlist, params=None):
             line = f".include {included}"
         body.append(line)
     head = [lines[0], f".include {header}", f".include {netlist}"]
-    head += [f".param {name} = {float(value)!r}" for name, value in (params or {}).items()]
+    head += [f".param {name} = {float(value)!r}" for name, value in params.items()]
     return "\n".join(head + body) + "\n"
 
 
@@ -236,12 +239,15 @@ def main():
     check_same_device("model/rsense.sp", "xsense", "spice/cmfb.spice", "xsense_p")
     conversion_folder = os.path.join(folder, CONVERSION_FOLDER)
 
+    # lo drive of a run at another drive (--at lo_amp=...), the decks' own default otherwise
+    drive = {"lo_amp": float(os.environ["SIGNOFF_LO_AMP"])} if "SIGNOFF_LO_AMP" in os.environ else {}
+
     # three transients, one thread each
     run_all([
-        Run("core_probe", "model/core_probe.sp", folder, header, netlist, ["core_probe.dat"]),
-        Run("core_free", "model/core_free.sp", folder, header, netlist, ["core_free.dat"]),
+        Run("core_probe", "model/core_probe.sp", folder, header, netlist, ["core_probe.dat"], drive),
+        Run("core_free", "model/core_free.sp", folder, header, netlist, ["core_free.dat"], drive),
         Run("conversion", "benches/conversion.sp", conversion_folder, header, netlist,
-            ["conversion.dat", "conversion_op.txt"]),
+            ["conversion.dat", "conversion_op.txt"], drive),
     ])
 
     # device and sense resistor at the running levels

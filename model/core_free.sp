@@ -3,7 +3,8 @@ lahm rf path, gate waveforms and drain load, drains free
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive
+.param lo_amp = 0.4
+xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive amp={lo_amp}
 
 * -40 dbm available at each tone
 .param rf_amp = {2*sqrt(2*50*1e-7)}

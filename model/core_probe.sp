@@ -3,7 +3,8 @@ lahm gate probes at 2 lo + fb and at baseband, drains shorted
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive
+.param lo_amp = 0.4
+xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive amp={lo_amp}
 vrf rf_src 0 dc 0
 rrf rf_src rf 50
 xdut rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 out_ip out_in out_qp out_qn vdd 0 lahm

@@ -53,51 +53,37 @@ def stimulus(mode, tones, t_stop=400e-9, lo_scale=1.0, dvt=None, sample_every=10
     return values
 
 
-def fitted_parameters(folder):
-    """Fitted parameters of the model bench's run at tt."""
-    found = glob.glob(os.path.join(folder, "spec", "model", "tt", "model_fitted.txt"))
-    if len(found) != 1:
-        raise RecordError(f"{folder}: no model bench run at tt (spec/model/tt/model_fitted.txt)")
-    return run.read_parameters(found[0])
-
-
-def gate_harmonics(record, window=measure.WINDOW):
-    """DC and the first three LO harmonics of each gate of a transistor run, as fitted parameters."""
-    time = measure.column(record, "time")
-    values = {}
-    for k in range(8):
-        gate = measure.column(record, f"v(xdut.xo.gate{k})")
-        values[f"gate{k}_dc"] = measure.mean(time, gate, *window)
-        for h in (1, 2, 3):
-            phasor = measure.tone(time, gate, h * PUMP_HZ / 2, window)
-            values[f"gate{k}_h{h}_amp"] = abs(phasor)
-            values[f"gate{k}_h{h}_phase"] = float(np.angle(phasor))
-    return values
-
-
 def drive_runs(folder):
-    """Transistor conversion runs at tt for each LO drive, keyed by the drive in volts."""
+    """Model bench runs at tt for each LO drive, keyed by the drive in volts."""
     runs = {}
-    for path in sorted(glob.glob(os.path.join(folder, "spec", "conversion", "tt_lo_amp_*"))):
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "model", "tt_lo_amp_*"))):
         match = re.fullmatch(r"tt_lo_amp_([0-9.]+)", os.path.basename(path))
         if not match:
             raise RecordError(f"{path}: not a run named by its LO drive")
         runs[float(match.group(1))] = path
     if len(runs) != 3:
-        raise RecordError(f"{folder}: expected conversion runs at three LO drives, found {len(runs)}")
+        raise RecordError(f"{folder}: expected model bench runs at three LO drives, found {len(runs)}")
     return runs
 
 
-def printed_figure(path, name):
-    log = os.path.join(path, "post.log")
+def printed_figures(path):
+    """name = value lines that the model bench printed."""
+    log = os.path.join(path, "command.log")
     if not os.path.isfile(log):
-        raise RecordError(f"{path}: no post.log")
+        raise RecordError(f"{path}: no command.log")
+    figures = {}
     with open(log) as handle:
         for line in handle:
             key, equals, value = line.partition(" = ")
-            if equals and key.strip() == name:
-                return float(value)
-    raise RecordError(f"{log}: no {name}")
+            if equals and re.fullmatch(r"\w+", key.strip()):
+                try:
+                    figures[key.strip()] = float(value)
+                except ValueError:
+                    raise RecordError(f"{log}: {line.strip()!r} is not a figure") from None
+    for name in ("model_gain_db", "transistor_gain_db", "law_gain_db", "gate0_h1_v"):
+        if name not in figures:
+            raise RecordError(f"{log}: no {name}")
+    return figures
 
 
 def write_record(name, comments, columns, rows):
@@ -125,18 +111,15 @@ def lo_sweep(fitted, work):
     return rows
 
 
-def model_against_transistors(fitted, runs, work):
-    rows = []
+def model_against_transistors(runs):
+    """Model refitted at each drive against the transistors, and the law fitted at the nominal drive."""
+    rows, law = [], []
     for drive, path in runs.items():
-        record = measure.read_wrdata(os.path.join(path, "conversion.dat"))
-        gates = gate_harmonics(record)
-        model = run.simulate(fitted | gates, stimulus(1, [(WANTED_HZ, SMALL_AMP)]),
-                             os.path.join(work, f"drive_{drive:g}"))
-        model_db = run.conversion_gain(model, WANTED_HZ, SMALL_AMP, fitted["lo_hz"]).gain_db
-        transistor_db = printed_figure(path, "gain_db")
-        level = np.mean([gates[f"gate{k}_h1_amp"] for k in range(8)])
-        rows.append((drive, level, model_db, transistor_db, model_db - transistor_db))
-    return rows
+        figures = printed_figures(path)
+        model_db, transistor_db = figures["model_gain_db"], figures["transistor_gain_db"]
+        rows.append((drive, figures["gate0_h1_v"], model_db, transistor_db, model_db - transistor_db))
+        law.append((drive, figures["law_gain_db"] - transistor_db))
+    return rows, law
 
 
 def multitone(fitted, work):
@@ -160,17 +143,21 @@ def multitone(fitted, work):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("model_run", help="signoff sim output folder of the model bench at tt")
-    parser.add_argument("drive_runs", help="signoff sim output folder of the conversion bench at three LO drives")
+    parser.add_argument("drive_runs", help="signoff sim output folder of the model bench at tt and three LO drives")
+    parser.add_argument("--nominal", type=float, default=0.4, help="LO drive whose fit the long records use")
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "records_model"))
     args = parser.parse_args(argv[1:])
 
     try:
-        fitted = fitted_parameters(args.model_run)
         runs = drive_runs(args.drive_runs)
+        if args.nominal not in runs:
+            raise RecordError(f"{args.drive_runs}: no run at the nominal drive {args.nominal:g} V")
+        fitted = run.read_parameters(os.path.join(runs[args.nominal], "model_fitted.txt"))
         today = datetime.date.today().isoformat()
         made = f"made by model/records.py (make records) on {today}"
-        source = "model in law mode, fitted at tt by the model bench (extracted lahm_core, other blocks schematic)"
+        bench = (f"signoff sim signoff/lahm.toml model --corner tt --at lo_amp=... in "
+                 f"{os.path.relpath(args.drive_runs, ROOT)} (extracted lahm_core, other blocks schematic)")
+        source = f"model in law mode, fitted at tt and an LO drive of {args.nominal:g} V by {bench}"
 
         rows, flatness, product = multitone(fitted, args.work)
         write_record("multitone", [
@@ -190,12 +177,13 @@ def main(argv):
             ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "offset_i_mv", "offset_q_mv", "pair_current_ua"),
             lo_sweep(fitted, args.work))
 
+        rows, law = model_against_transistors(runs)
         write_record("model_vs_transistors", [
-            made, source + ", each drive with the gate waveform of its own transistor run",
-            f"transistors: signoff sim signoff/lahm.toml conversion --corner tt --at lo_amp=... "
-            f"in {os.path.relpath(args.drive_runs, ROOT)} (extracted lahm_core, other blocks schematic)"],
-            ("lo_drive_v", "gate_h1_v", "model_gain_db", "transistor_gain_db", "error_db"),
-            model_against_transistors(fitted, runs, args.work))
+            made,
+            f"model in measured mode, refitted at each drive, against the transistors' conversion bench, both by {bench}",
+            "law mode fitted at each drive, less the transistors: " +
+            ", ".join(f"{error:+.2f} dB at {drive:g} V" for drive, error in law)],
+            ("lo_drive_v", "gate_h1_v", "model_gain_db", "transistor_gain_db", "error_db"), rows)
     except (RecordError, run.ModelError, measure.MeasureError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -300,3 +300,11 @@ def test_deck_text_includes_the_corner_and_absolute_paths():
     assert text[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
     assert f".include {os.path.join(ROOT, 'spice', 'lahm.spice')}" in text
     assert f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}" in text
+
+
+def test_deck_text_sets_the_lo_drive():
+    text = bench.deck_text("model/core_free.sp", "/h/header.spice", "/n/cells.spice", {"lo_amp": 0.3})
+    assert ".param lo_amp = 0.3" in text.splitlines()
+    assert ".param lo_amp = 0.4" not in text
+    default = bench.deck_text("model/core_free.sp", "/h/header.spice", "/n/cells.spice")
+    assert ".param lo_amp = 0.4" in default.splitlines()

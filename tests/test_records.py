@@ -31,45 +31,49 @@ def test_multitone_products_fall_apart():
     assert all(tone % records.BIN_HZ == 0 for tone in tones)
 
 
-def synthetic_gates(phase_step):
-    """Gates with a known DC, first and third harmonic."""
-    time = np.arange(0, 400e-9 + 2.5e-12, 5e-12)
-    columns = {"time": time}
-    for k in range(8):
-        theta = 2 * math.pi * 1.22e9 * time - k * phase_step
-        columns[f"v(xdut.xo.gate{k})"] = 0.5 + 0.3 * np.cos(theta + 0.2) + 0.06 * np.cos(3 * theta)
-    return columns
-
-
-def test_gate_harmonics(monkeypatch):
-    columns = synthetic_gates(math.pi / 4)
-    monkeypatch.setattr(records.measure, "column", lambda record, name: record[name])
-    values = records.gate_harmonics(columns)
-    assert values["gate0_dc"] == pytest.approx(0.5, abs=1e-6)
-    assert values["gate3_h1_amp"] == pytest.approx(0.3, rel=1e-4)
-    assert values["gate3_h2_amp"] == pytest.approx(0.0, abs=1e-6)
-    assert values["gate5_h3_amp"] == pytest.approx(0.06, rel=1e-4)
-    assert math.remainder(values["gate2_h1_phase"] - (0.2 - math.pi / 2), 2 * math.pi) == pytest.approx(0, abs=1e-4)
-
-
 def test_drive_runs_needs_three(tmp_path):
     for drive in ("0.3", "0.4"):
-        os.makedirs(tmp_path / "spec" / "conversion" / f"tt_lo_amp_{drive}")
+        os.makedirs(tmp_path / "spec" / "model" / f"tt_lo_amp_{drive}")
     with pytest.raises(records.RecordError):
         records.drive_runs(str(tmp_path))
-    os.makedirs(tmp_path / "spec" / "conversion" / "tt_lo_amp_0.5")
+    os.makedirs(tmp_path / "spec" / "model" / "tt_lo_amp_0.5")
     assert sorted(records.drive_runs(str(tmp_path))) == [0.3, 0.4, 0.5]
 
 
-def test_printed_figure(tmp_path):
-    (tmp_path / "post.log").write_text("gain_i_db = 16.8\ngain_db = 16.7\n")
-    assert records.printed_figure(str(tmp_path), "gain_db") == 16.7
-    with pytest.raises(records.RecordError):
-        records.printed_figure(str(tmp_path), "power_mw")
-    with pytest.raises(records.RecordError):
-        records.printed_figure(str(tmp_path / "missing"), "gain_db")
+BENCH_LOG = """model_gain_db = 16.74
+transistor_gain_db = 16.836
+law_gain_db = 15.566
+gate0_h1_v = 0.35262
+"""
 
 
-def test_missing_model_run(tmp_path):
+def test_printed_figures(tmp_path):
+    (tmp_path / "command.log").write_text("note: a line that is no figure\n" + BENCH_LOG)
+    figures = records.printed_figures(str(tmp_path))
+    assert figures["transistor_gain_db"] == 16.836
+    assert figures["law_gain_db"] == 15.566
+
+
+def test_printed_figures_missing_or_garbled(tmp_path):
     with pytest.raises(records.RecordError):
-        records.fitted_parameters(str(tmp_path))
+        records.printed_figures(str(tmp_path))
+    (tmp_path / "command.log").write_text(BENCH_LOG.replace("15.566", "nothing"))
+    with pytest.raises(records.RecordError):
+        records.printed_figures(str(tmp_path))
+    (tmp_path / "command.log").write_text(BENCH_LOG.replace("law_gain_db", "other_db"))
+    with pytest.raises(records.RecordError):
+        records.printed_figures(str(tmp_path))
+
+
+def test_model_against_transistors_sign(tmp_path):
+    runs = {}
+    for drive, model, transistor in ((0.3, 16.0, 16.5), (0.5, 17.0, 16.2), (0.4, 16.8, 16.8)):
+        folder = tmp_path / f"tt_lo_amp_{drive}"
+        folder.mkdir()
+        (folder / "command.log").write_text(BENCH_LOG.replace("16.74", str(model)).replace("16.836", str(transistor)))
+        runs[drive] = str(folder)
+    rows, law = records.model_against_transistors(runs)
+    errors = {row[0]: row[4] for row in rows}
+    assert errors[0.3] == pytest.approx(-0.5)
+    assert errors[0.5] == pytest.approx(0.8)
+    assert dict(law)[0.3] == pytest.approx(15.566 - 16.5)
