@@ -461,6 +461,15 @@ def probe_figures(probe, load):
             fitted[f"pair_{p}_g0"] = float(g0.real)
     report["solve_residual"] = max(residuals)
 
+    # lower sideband that each gate's modulated capacitance leaves from its pair's rf probe
+    for p, (a, b, _) in PAIRS.items():
+        offset = PROBES[p][0]
+        for k in (a, b):
+            sideband = phasor(probe, gate_node(k), LO_HZ + offset) - phasor(probe, node("src"), LO_HZ + offset)
+            ratio = sideband / pair_voltage[p][2 * LO_HZ + offset]
+            fitted[f"gate{k}_sideband_mag"] = abs(ratio)
+            fitted[f"gate{k}_sideband_phase"] = float(np.angle(ratio))
+
     # probe size and leakage
     own = [abs(pair_voltage[p][2 * LO_HZ + PROBES[p][0]]) for p in PAIRS]
     leak = [abs(pair_voltage[q][2 * LO_HZ + PROBES[p][0]]) / abs(pair_voltage[p][2 * LO_HZ + PROBES[p][0]])

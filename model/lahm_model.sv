@@ -16,6 +16,8 @@ module lahm_model;
   real gate_dc [DEVICES];
   real gate_amp [DEVICES][1:HARMONICS];
   real gate_phase [DEVICES][1:HARMONICS];
+  real sideband_mag [DEVICES];
+  real sideband_phase [DEVICES];
   real pair_g0 [PAIRS];
   real pair_gc_mag [PAIRS];
   real pair_gc_phase [PAIRS];
@@ -42,6 +44,8 @@ module lahm_model;
   real pump_slope [PAIRS][TABLE + 1];
   real pump_curvature [PAIRS][TABLE + 1];
   real pump_cubic [PAIRS][TABLE + 1];
+  real pump_sideband_re [PAIRS][TABLE + 1];
+  real pump_sideband_im [PAIRS][TABLE + 1];
   real drain [PAIRS];
 
   // pairs ip, in, qp, qn hold devices 0 and 4, 2 and 6, 1 and 5, 3 and 7
@@ -106,6 +110,19 @@ module lahm_model;
     return v;
   endfunction
 
+  // the rf's lower sideband at each gate, left by the gate capacitance that the lo modulates,
+  // as a complex envelope at the tone less the lo; a gate's own ratio multiplies it
+  task automatic rf_sideband(input real t, output real re, output real im);
+    real angle;
+    re = 0.0;
+    im = 0.0;
+    for (int n = 0; n < tone_count; n++) begin
+      angle = 2.0 * PI * (tone_hz[n] - lo_hz) * t + tone_phase[n] + match_phase + rf_divider_phase;
+      re += match_gain * rf_divider * tone_amp[n] * $cos(angle);
+      im += match_gain * rf_divider * tone_amp[n] * $sin(angle);
+    end
+  endtask
+
   function automatic real parallel(input real a, input real b);
     return a * b / (a + b);
   endfunction
@@ -136,6 +153,8 @@ module lahm_model;
         pump_slope[p][m] = 0.0;
         pump_curvature[p][m] = 0.0;
         pump_cubic[p][m] = 0.0;
+        pump_sideband_re[p][m] = 0.0;
+        pump_sideband_im[p][m] = 0.0;
       end
 
     for (k = 0; k < DEVICES; k++) begin
@@ -166,6 +185,10 @@ module lahm_model;
             g_down = law_slope(vgs - 1e-3, dvt[k]);
             pump_curvature[p][m] += (g_up - g_down) / 2e-3;
             pump_cubic[p][m] += (g_up - 2.0 * g + g_down) / 1e-6;
+
+            // the sideband grows with the lo that modulates the gate capacitance
+            pump_sideband_re[p][m] += g * lo_scale * sideband_mag[k] * $cos(sideband_phase[k]);
+            pump_sideband_im[p][m] += g * lo_scale * sideband_mag[k] * $sin(sideband_phase[k]);
             device_idc[k] += i / TABLE;
             device_g0[k] += g / TABLE;
             device_gc_re[k] += g * $cos(2.0 * theta) / TABLE;
@@ -198,19 +221,24 @@ module lahm_model;
       pump_slope[p][TABLE] = pump_slope[p][0];
       pump_curvature[p][TABLE] = pump_curvature[p][0];
       pump_cubic[p][TABLE] = pump_cubic[p][0];
+      pump_sideband_re[p][TABLE] = pump_sideband_re[p][0];
+      pump_sideband_im[p][TABLE] = pump_sideband_im[p][0];
       $display("pair_%s_idc = %.9g", pair_name(p), pair_idc[p]);
     end
   endtask
 
-  // I_pair(t) + g v_rf + g' v_rf^2 / 2 + g'' v_rf^3 / 6, between the LO-period points m and m + 1;
-  // the two curvature terms are zero in measured mode
-  function automatic real pair_current(input int p, input int m, input real w, input real v_rf);
-    real i, g, c, d;
+  // I_pair(t) + g v_rf + g' v_rf^2 / 2 + g'' v_rf^3 / 6 + Re{g kappa sideband}, between the LO-period
+  // points m and m + 1; the curvature and sideband terms are zero in measured mode, whose Gc holds them
+  function automatic real pair_current(input int p, input int m, input real w, input real v_rf,
+                                       input real side_re, input real side_im);
+    real i, g, c, d, k_re, k_im;
     i = pump_current[p][m] + w * (pump_current[p][m + 1] - pump_current[p][m]);
     g = pump_slope[p][m] + w * (pump_slope[p][m + 1] - pump_slope[p][m]);
     c = pump_curvature[p][m] + w * (pump_curvature[p][m + 1] - pump_curvature[p][m]);
     d = pump_cubic[p][m] + w * (pump_cubic[p][m + 1] - pump_cubic[p][m]);
-    return i + v_rf * (g + v_rf * (c / 2.0 + v_rf * d / 6.0));
+    k_re = pump_sideband_re[p][m] + w * (pump_sideband_re[p][m + 1] - pump_sideband_re[p][m]);
+    k_im = pump_sideband_im[p][m] + w * (pump_sideband_im[p][m + 1] - pump_sideband_im[p][m]);
+    return i + v_rf * (g + v_rf * (c / 2.0 + v_rf * d / 6.0)) + k_re * side_re - k_im * side_im;
   endfunction
 
   // load, each pair's load current and the drain nodes at their DC solution
@@ -231,7 +259,7 @@ module lahm_model;
   endtask
 
   task automatic run(input int out);
-    real t, cycles, position, w, v_rf, decay, settle, out_i, out_q;
+    real t, cycles, position, w, v_rf, side_re, side_im, decay, settle, out_i, out_q;
     int steps, samples, m, next_sample;
 
     pump();
@@ -261,8 +289,9 @@ module lahm_model;
       m = $rtoi(position);
       w = position - m;
       v_rf = rf_gate_voltage(t);
+      rf_sideband(t, side_re, side_im);
       for (int p = 0; p < PAIRS; p++)
-        drain[p] = decay * drain[p] - settle * (pair_current(p, m, w, v_rf) - load_current[p]);
+        drain[p] = decay * drain[p] - settle * (pair_current(p, m, w, v_rf, side_re, side_im) - load_current[p]);
     end
     $display("samples = %0d", samples);
   endtask
@@ -384,6 +413,10 @@ module lahm_top;
       model.lo_scale = take("lo_scale");
       for (int k = 0; k < model.DEVICES; k++)
         model.dvt[k] = take($sformatf("dvt%0d", k));
+      for (int k = 0; k < model.DEVICES; k++) begin
+        model.sideband_mag[k] = take($sformatf("gate%0d_sideband_mag", k));
+        model.sideband_phase[k] = take($sformatf("gate%0d_sideband_phase", k));
+      end
       allow("rl_ohm");
     end else begin
       model.rl_ohm = take("rl_ohm");
@@ -397,8 +430,11 @@ module lahm_top;
       allow("rsense_ohm");
       allow("ro_i0_v");
       allow_neutral("lo_scale", 1.0);
-      for (int k = 0; k < model.DEVICES; k++)
+      for (int k = 0; k < model.DEVICES; k++) begin
         allow_neutral($sformatf("dvt%0d", k), 0.0);
+        allow($sformatf("gate%0d_sideband_mag", k));
+        allow($sformatf("gate%0d_sideband_phase", k));
+      end
     end
 
     for (int p = 0; p < model.PAIRS; p++) begin

@@ -80,7 +80,7 @@ def printed_figures(path):
                     figures[key.strip()] = float(value)
                 except ValueError:
                     raise RecordError(f"{log}: {line.strip()!r} is not a figure") from None
-    for name in ("model_gain_db", "transistor_gain_db", "law_gain_db", "gate0_h1_v"):
+    for name in ("model_gain_db", "transistor_gain_db", "law_gain_db", "gate0_h1_v", "ro_i0_v"):
         if name not in figures:
             raise RecordError(f"{log}: no {name}")
     return figures
@@ -111,15 +111,21 @@ def lo_sweep(fitted, work):
     return rows
 
 
-def model_against_transistors(runs):
-    """Model refitted at each drive against the transistors, and the law fitted at the nominal drive."""
-    rows, law = [], []
-    for drive, path in runs.items():
-        figures = printed_figures(path)
-        model_db, transistor_db = figures["model_gain_db"], figures["transistor_gain_db"]
-        rows.append((drive, figures["gate0_h1_v"], model_db, transistor_db, model_db - transistor_db))
-        law.append((drive, figures["law_gain_db"] - transistor_db))
-    return rows, law
+def model_against_transistors(fitted, runs, nominal, work):
+    """The swept-LO model (law mode, fitted at the nominal drive, its gate waveform scaled to each
+    drive's first harmonic) and the model refitted at each drive, against the transistors."""
+    figures = {drive: printed_figures(path) for drive, path in runs.items()}
+    rows, refit = [], []
+    for drive, printed in figures.items():
+        scale = printed["gate0_h1_v"] / figures[nominal]["gate0_h1_v"]
+        record = run.simulate(fitted, stimulus(1, [(WANTED_HZ, SMALL_AMP)], lo_scale=scale),
+                              os.path.join(work, f"drive_{drive:g}"))
+        model_db = run.conversion_gain(record, WANTED_HZ, SMALL_AMP, fitted["lo_hz"]).gain_db
+        transistor_db = printed["transistor_gain_db"]
+        rows.append((drive, printed["gate0_h1_v"], model_db, transistor_db, model_db - transistor_db))
+        refit.append((drive, printed["model_gain_db"] - transistor_db, printed["law_gain_db"] - transistor_db,
+                      printed["ro_i0_v"]))
+    return rows, refit
 
 
 def multitone(fitted, work):
@@ -177,12 +183,15 @@ def main(argv):
             ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "offset_i_mv", "offset_q_mv", "pair_current_ua"),
             lo_sweep(fitted, args.work))
 
-        rows, law = model_against_transistors(runs)
+        rows, refit = model_against_transistors(fitted, runs, args.nominal, args.work)
         write_record("model_vs_transistors", [
-            made,
-            f"model in measured mode, refitted at each drive, against the transistors' conversion bench, both by {bench}",
-            "law mode fitted at each drive, less the transistors: " +
-            ", ".join(f"{error:+.2f} dB at {drive:g} V" for drive, error in law)],
+            made, source + ", with lo_scale set to each drive's gate0 first harmonic over the nominal one",
+            f"transistors: the conversion bench at each drive, in the same runs",
+            "model in measured mode refitted at each drive, less the transistors: " +
+            ", ".join(f"{row[1]:+.2f} dB at {row[0]:g} V" for row in refit),
+            "model in law mode fitted at each drive with its own gate waveform, less the transistors: " +
+            ", ".join(f"{row[2]:+.2f} dB at {row[0]:g} V" for row in refit),
+            "ro0 I0 fitted at each drive: " + ", ".join(f"{row[3]:.3f} V at {row[0]:g} V" for row in refit)],
             ("lo_drive_v", "gate_h1_v", "model_gain_db", "transistor_gain_db", "error_db"), rows)
     except (RecordError, run.ModelError, measure.MeasureError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)

@@ -47,6 +47,9 @@ def fitted(gc_mag=None, gc_phase=None, idc=None, gate_dc=0.45, harmonics=((VO, 0
         for h, (amp, phase) in enumerate(harmonics, start=1):
             values[f"gate{k}_h{h}_amp"] = amp
             values[f"gate{k}_h{h}_phase"] = phase - h * k * math.pi / 4
+    for k in range(8):
+        values[f"gate{k}_sideband_mag"] = 0.0
+        values[f"gate{k}_sideband_phase"] = 0.0
     for pair in PAIRS:
         values[f"pair_{pair}_g0"] = 1.0e-3
         values[f"pair_{pair}_gc_mag"] = (gc_mag or {}).get(pair, 0.7e-3)
@@ -205,6 +208,27 @@ def test_third_order_product_grows_as_the_cube():
     assert db(wanted_doubled / wanted) == pytest.approx(6.02, abs=0.1)
     assert db(product_doubled / product) == pytest.approx(18.06, abs=0.5)
     assert product < 0.1 * wanted
+
+
+def sideband_output(ratio):
+    """I output phasor at 5 MHz with a lower-sideband ratio on pair ip's gates, antiphase as its lo."""
+    values = fitted()
+    for k, sign in ((0, 1), (4, -1)):
+        values[f"gate{k}_sideband_mag"] = abs(ratio)
+        values[f"gate{k}_sideband_phase"] = float(np.angle(sign * ratio))
+    name = f"sideband_{abs(ratio):g}_{np.angle(ratio):.3f}".replace("-", "m")
+    record = run.simulate(values, stimulus(1, TONES[:1]), folder(name))
+    return run.measure.tone(record.time, record.out_i, 5e6)
+
+
+def test_sideband_adds_in_proportion():
+    base = sideband_output(0.0)
+    once = sideband_output(0.05 * np.exp(0.7j)) - base
+    twice = sideband_output(0.10 * np.exp(0.7j)) - base
+    mirrored = sideband_output(0.05 * np.exp(0.7j + 1j * math.pi)) - base
+    assert abs(once) > 0.01 * abs(base)
+    assert abs(twice - 2 * once) < 0.01 * abs(once)
+    assert abs(mirrored + once) < 0.01 * abs(once)
 
 
 def law(vgs, values):

@@ -44,6 +44,7 @@ BENCH_LOG = """model_gain_db = 16.74
 transistor_gain_db = 16.836
 law_gain_db = 15.566
 gate0_h1_v = 0.35262
+ro_i0_v = 2.413
 """
 
 
@@ -65,15 +66,3 @@ def test_printed_figures_missing_or_garbled(tmp_path):
         records.printed_figures(str(tmp_path))
 
 
-def test_model_against_transistors_sign(tmp_path):
-    runs = {}
-    for drive, model, transistor in ((0.3, 16.0, 16.5), (0.5, 17.0, 16.2), (0.4, 16.8, 16.8)):
-        folder = tmp_path / f"tt_lo_amp_{drive}"
-        folder.mkdir()
-        (folder / "command.log").write_text(BENCH_LOG.replace("16.74", str(model)).replace("16.836", str(transistor)))
-        runs[drive] = str(folder)
-    rows, law = records.model_against_transistors(runs)
-    errors = {row[0]: row[4] for row in rows}
-    assert errors[0.3] == pytest.approx(-0.5)
-    assert errors[0.5] == pytest.approx(0.8)
-    assert dict(law)[0.3] == pytest.approx(15.566 - 16.5)

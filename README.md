@@ -55,7 +55,7 @@ From `signoff run signoff/lahm_core.toml` of 2026-12-23:
 
 <!-- end of results -->
 
-In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors give about half of the output noise, as the design review's noise row shows). The real-number model is not built yet and stands in `signoff/pending`.
+In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors give about half of the output noise, as the design review's noise row shows). The model rows come from the model bench, which fits the real-number model to block simulations at typical and compares it with the transistors' conversion bench in the same run.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds every row and main figure of the whole run over the corners, the baseband response and S11 curves, the output offset over the mismatch samples and the model's figures, each with its source.
 
@@ -84,7 +84,8 @@ The drawn core (`layout/lahm_core.py`) holds the eight mixing devices in one row
 | benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py`, which reads the extracted core, and `outside_ci.toml` with the crossings and the longer decks |
 | layout/ | `lahm_core.py`, which draws the core, and `merge_fingers.py`, which joins the extraction's parallel fingers for the whole-circuit benches |
 | signoff/ | the locked limits, the configurations `lahm.toml` (whole circuit) and `lahm_core.toml` (drawn core) and the pending list |
-| tests/ | tests of the measurement, layout and datasheet scripts (inputs written under tests/cases/ by the tests, and a made-up run and model records in tests/cases/datasheet/) and the planted faults |
+| tests/ | tests of the measurement, layout, model, fit, records and datasheet scripts (inputs written under tests/cases/ by the tests, and a made-up run and model records in tests/cases/datasheet/) and the planted faults |
+| model/ | `lahm_model.sv`, the real-number SystemVerilog model, `run.py`, which runs it in Icarus, the model bench `bench.py` with its block decks and `fit.py`, and `records.py`, which makes the long records |
 | doc/ | datasheet with its generator, plot script, plots and records (doc/records/), design review, design notes, the results script, and the core plot with its script |
 
 ## Use
@@ -93,7 +94,7 @@ Two commands do all the set-up on a fresh machine. They install the Python packa
 
 ```
 make sim     # the whole circuit at typical: conversion gain, I/Q phase error, supply power
-make test    # tests of the measurement, layout and datasheet scripts
+make test    # tests of the measurement, layout, model and datasheet scripts
 ```
 
 | Target | Does |
@@ -105,9 +106,10 @@ make test    # tests of the measurement, layout and datasheet scripts
 | `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison |
 | `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic |
 | `make layout-plot` | doc/lahm_core.png |
+| `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) |
 | `make results` | the results table above, from the last `make signoff` |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist |
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, KLayout, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction and its gate balance). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog (`.ci/run` installs it when it is missing), KLayout, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction and its gate balance). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 998 s of wall time on 2026-12-23, with SIGNOFF OPEN for lahm (only the model's items pending) and SIGNOFF PASS for lahm_core.
