@@ -223,7 +223,7 @@ def read_run(top, name):
     drawn = {cell["name"] for cell in cells if cell.get("layout")}
     try:
         values = results.read_values(values_path)
-        sources = results.sources(values_path, drawn)
+        sources = results.sources(values_path, drawn, results.model_rows(specs.values()))
     except ValueError as error:
         raise DatasheetError(str(error)) from None
     order = [corner["name"] for corner in corners]

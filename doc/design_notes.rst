@@ -282,6 +282,50 @@ Start without the start-up branch
    branch), which would hide a broken start-up branch.
    A 1.8 pF MIM on ng holds the zero-current state until the branch acts.
 
+Model
+-----
+
+Drain load fitted as a plain RC
+   The first model bench fitted rl || cout to differential current probes
+   at 25 and 50 MHz. The fit missed the measured points by 6.4% and put
+   the model 1.3 dB below the transistors at tt. The drain's baseband
+   voltage returns to the gates through Cgd, sees the gate network's pole
+   of about 13 ns and comes back through g0. The bench now probes at 15, 25
+   and 50 MHz, fits a load with that feedback path (0.13% residual) and
+   takes rl and cout at 5 MHz.
+
+Common RF on src
+   The degeneration coil carries all eight devices' RF current, so src
+   carries about 0.16 of the gate RF, common to every pair. Solving each
+   channel on gate voltages alone left a 3.1% residual. The solve now uses
+   gate less src (1.1%), and rf_divider is taken the same way.
+
+Quasi-static law reads low
+   In law mode the model's Gc came out 1.19 dB below the measured one at
+   tt, and a lone device driven by the circuit's own gate, drain and src
+   waveforms gave the same low value, so the fit was not at fault. The RF
+   at a gate meets the gate capacitance that the LO modulates, which leaves
+   a lower sideband at the LO frequency plus 5 MHz, opposite on the two
+   gates of a pair, and the devices' first harmonic turns it into baseband
+   current. The probe run now measures each gate's sideband against its
+   pair's RF probe, and law mode adds it. The law's gain is then within
+   0.2 dB of the transistors at LO drives of 0.3, 0.4 and 0.5 V.
+
+Swept LO from one fit
+   With the law and the load fitted at the nominal drive and the gate
+   waveform scaled, the model reads 1.39 dB high at a 0.3 V drive and
+   0.92 dB low at 0.5 V, while the transistors' gain still rises with the
+   drive. ro0 I0 is 2.16, 2.41 and 2.54 V at the three drives, which
+   accounts for about +0.6 and -0.3 dB, and the law is fitted over the
+   nominal gate span only. This is not mended. The LO sweep record states
+   the comparison beside it (record model_vs_transistors).
+
+Model run time
+   Evaluating the law at every 5 ps step took 10.5 s for a 400 ns run in
+   Icarus. Each pair's current and its derivatives are tabulated at 4096
+   points over one LO period and interpolated, which takes about 2 s and
+   moves the gain by about 1e-5 dB.
+
 Benches
 -------
 

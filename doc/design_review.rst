@@ -13,8 +13,10 @@ Unless a row names another run, results come from the whole run
 ``signoff run signoff/lahm_core.toml``). In
 that run lahm_core is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers joined) and every other block from its
-schematic. It ended SIGNOFF OPEN for lahm, with only the model row open, and
-SIGNOFF PASS for lahm_core.
+schematic. Findings R1 to R18 were checked against the run before the
+model landed, which ended SIGNOFF OPEN for lahm, with only the model's items
+open, and SIGNOFF PASS for lahm_core. The model rows come from the run of
+``.ci/run`` after it landed.
 
 Findings
 --------
@@ -101,8 +103,14 @@ Findings
      - serious
      - RL = ro0 I0 / Ipair(VO) in parallel with the sense resistors, device
        law fitted to a DC sweep.
-     - Not built: the model and the model_agreement row stand in
-       signoff/pending.
+     - model bench at tt in the whole run: the model in measured mode
+       reads 16.74 dB against the transistors' 16.84 dB. ``make records``
+       runs the bench at LO drives of 0.3, 0.4 and 0.5 V, where ro0 I0
+       comes out at 2.16, 2.41 and 2.54 V, so RL = ro0 I0 / Ipair holds
+       within 8%. The law fitted at each drive reads +0.19, -0.02 and
+       +0.03 dB from the transistors. One fit at 0.4 V, with the gate
+       waveform scaled to the other drives, reads +1.39 and -0.92 dB at 0.3
+       and 0.5 V (record model_vs_transistors).
    * - R7
      - Rb unbounded above, noise estimated at the wrong bias.
      - minor
@@ -203,7 +211,12 @@ Review of the first cut
      - serious
      - g0 and g2 measured on lahm_core with the LO running, g(t) along the
        simulated gate waveform.
-     - Not built: the model stands in signoff/pending.
+     - model bench at tt: the quasi-static law along the simulated gate
+       waveform gives a Gc 1.19 dB below the measured one. The rest is a
+       lower sideband that the LO-modulated gate capacitance leaves on
+       each gate, which the devices' first harmonic converts. With that
+       sideband measured in the probe run, the law's gain is within
+       0.2 dB of the transistors at the three drives.
    * - R13
      - Noise set by resistor noise at baseband on the gates.
      - serious for a receiver, on a stretch row
@@ -219,8 +232,10 @@ Review of the first cut
        sample (offset_mv, offset_i_mv, offset_q_mv).
      - Whole run: worst offset -70.1 to -80.8 mV over the 10 samples of each
        corner, with a sample standard deviation of 14.2 to 16.4 mV on I and
-       26.4 to 29.1 mV on Q. The datasheet gives each corner apart, and the
-       model's LO-dependent offset beside it.
+       26.4 to 29.1 mV on Q. The datasheet gives each corner apart. The
+       model's offset from a 2 mV threshold shift on one device runs from
+       7.7 to 12.1 mV over 0.5 to 1.5 times the nominal gate swing (record
+       lo_sweep).
    * - R15
      - Supply power above 28 mW off typical.
      - minor
@@ -263,7 +278,8 @@ Review of the first cut
        (1048 s and 94 s) in the whole run, which shared the machine with the
        sensitivity deck for its first 10 minutes. ``.ci/run`` on a clean
        clone took 998 s (816 s for the spec rows of lahm, 87 s for its
-       faults).
+       faults), before the model landed, and 1155 s (897 s and 95 s) with
+       the model bench and its fault.
 
 Crossings
 ---------
@@ -377,3 +393,16 @@ The circuit departs from the plan in the points below.
      - The nominal rejection row lets the fault pair_same_phase (one pair's
        gates on the same LO phase) be caught by a single run. The fault
        startup_pullup_off covers S1, and gate4_detour the gate balance.
+   * - Project row model_gain_tt (the model's gain at typical, at least
+       14 dB) and the planted fault replica_one_device
+     - The fault draws the replica as one mixing device, which lifts every
+       gate. The model then reads 11.75 dB, with a conduction angle of
+       89 degrees against 69 degrees.
+   * - The model bench measures each pair's Gc and g0 with its drains
+       shorted for differential mode and small probes on the gates, and
+       the drain load separately with the drains free. The RF divider is
+       taken from gate to src.
+     - The drain's baseband voltage returns to the gates through Cgd and
+       the gate network, so the load is fitted with that path and taken at
+       5 MHz. The degeneration coil puts 0.16 of the gate RF on src, common
+       to every pair.

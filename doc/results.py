@@ -66,14 +66,22 @@ def netlist_names(drawn):
             "schematic": f"extracted {', '.join(sorted(drawn))}, other blocks schematic" if drawn else "schematic"}
 
 
-def sources(values, drawn):
-    """Netlists that each row's figures came from."""
+def model_rows(specs):
+    """Rows whose figure the real-number model prints."""
+    return {spec["name"] for spec in specs if spec.get("figure", "").startswith("model.")}
+
+
+def sources(values, drawn, models=()):
+    """Netlists that each row's figures came from; a model row names the netlist its model was fitted to."""
     names = netlist_names(drawn)
     found = {}
     for entry in read_values(values):
         if entry["netlist"] not in names:
             raise ValueError(f"{values}: unknown netlist {entry['netlist']!r}")
-        found.setdefault(entry["row"], set()).add(names[entry["netlist"]])
+        source = names[entry["netlist"]]
+        if entry["row"] in models:
+            source = f"model, fitted to {source}"
+        found.setdefault(entry["row"], set()).add(source)
     return found
 
 
@@ -88,7 +96,8 @@ def table(run):
     with open(os.path.join(folder, "table.md")) as handle:
         lines = handle.read().strip().splitlines()
     names, drawn = configuration(os.path.join("signoff", run + ".toml"))
-    netlists = sources(os.path.join(folder, "values.csv"), drawn)
+    models = model_rows(load(os.path.join("signoff", run + ".toml"))[0])
+    netlists = sources(os.path.join(folder, "values.csv"), drawn, models)
     out = [lines[0] + " Source |", lines[1] + "---|"]
     for line in lines[2:]:
         about = re.split(r"(?<!\\)\|", line)[1].strip().replace("\\|", "|")

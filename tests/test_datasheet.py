@@ -317,3 +317,14 @@ def test_comparison_whose_error_disagrees_fails(case):
     path = case / "records" / "model_vs_transistors.csv"
     path.write_text(path.read_text().replace("16.3,16.8,-0.5", "16.3,16.8,-1.0"))
     fails(case, match="error_db")
+
+
+def test_model_rows_name_the_model(tmp_path):
+    import results
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,16.8,dB,schematic\nmodel_agreement,tt,0.1,dB,schematic\n")
+    found = results.sources(str(values), {"lahm_core"}, {"model_agreement"})
+    assert found["gain"] == {"extracted lahm_core, other blocks schematic"}
+    assert found["model_agreement"] == {"model, fitted to extracted lahm_core, other blocks schematic"}
+    specs = [{"name": "model_agreement", "figure": "model.gain_error_db"}, {"name": "gain", "figure": "conversion.gain_db"}]
+    assert results.model_rows(specs) == {"model_agreement"}

@@ -36,7 +36,7 @@ From `signoff run signoff/lahm.toml` of 2026-12-23:
 | Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency | at most -7 | -8.9985 | dB | ss_hot | -11.475 | -8.9985 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Gain compression at -25 dBm available input power, against the small-signal gain | at most 1 | 0.065706 | dB | ss_cold | 0.030183 | 0.065706 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Supply power with the LO running | at most 28 | 26.694 | mW | tt | 26.694 | 26.694 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured | no figure |
+| Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference | at most 1 | 0.095536 | dB | tt | 0.095536 | 0.095536 | met on the schematic | model, fitted to extracted lahm_core, other blocks schematic |
 | Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical | at least 10 | 16.836 | dB | tt | 16.836 | 16.836 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.017016 | deg | ss_cold | 0.0081857 | 0.017016 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Phase margin of each common-mode feedback loop, worse of I and Q | at least 45 | 59.771 | deg | ff_cold | 59.771 | 72.399 | met on the schematic | extracted lahm_core, other blocks schematic |
@@ -46,6 +46,7 @@ From `signoff run signoff/lahm.toml` of 2026-12-23:
 | Smallest VSD - VSDsat of the PMOS loads over the window with the LO running, VSDsat taken as VSG - \|VTP\| | at least 0.1 | 0.35909 | V | tt | 0.35909 | 0.39342 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Phase margin of the local loop that sets the CMFB tails from the pair-current replicas, worse of the LO stopped and running | at least 45 | 80.651 | deg | ss_hot_low | 80.651 | 81.411 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Rejection of the 1.225 GHz tone at typical with no mismatch | at least 30 | 84.248 | dB | tt | 84.248 | 84.248 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Conversion gain of the SystemVerilog model at typical, fitted to the block simulations | at least 14 | 16.74 | dB | tt | 16.74 | 16.74 | met on the schematic | model, fitted to extracted lahm_core, other blocks schematic |
 
 From `signoff run signoff/lahm_core.toml` of 2026-12-23:
 
@@ -112,4 +113,4 @@ make test    # tests of the measurement, layout, model and datasheet scripts
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog (`.ci/run` installs it when it is missing), KLayout, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction and its gate balance). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 998 s of wall time on 2026-12-23, with SIGNOFF OPEN for lahm (only the model's items pending) and SIGNOFF PASS for lahm_core.
+CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 1155 s of wall time on 2026-12-23 and ended SIGNOFF PASS for both lahm and lahm_core, with an empty pending list. The results above and the datasheet come from that run.
