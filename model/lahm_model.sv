@@ -272,7 +272,7 @@ module lahm_model;
     steps = $rtoi(t_stop / dt + 0.5);
     samples = 0;
     next_sample = 0;
-    $fwrite(out, "t out_i out_q v_ip v_in v_qp v_qn\n");
+    $fwrite(out, "time out_i out_q v_ip v_in v_qp v_qn\n");
     for (int step = 0; step <= steps; step++) begin
       t = step * dt;
       if (step == next_sample) begin

@@ -19,7 +19,7 @@ import measure  # noqa: E402
 
 SOURCE = os.path.join(ROOT, "model", "lahm_model.sv")
 WINDOW = measure.WINDOW
-COLUMNS = ("t", "out_i", "out_q", "v_ip", "v_in", "v_qp", "v_qn")
+COLUMNS = ("time", "out_i", "out_q", "v_ip", "v_in", "v_qp", "v_qn")
 PARAMETERS = "params.txt"
 SAMPLES = "samples.txt"
 LOG = "model.log"
@@ -169,29 +169,14 @@ def read_printed(path):
 
 
 def read_samples(path):
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: no sample file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise ModelError(f"{path}: header is not {' '.join(COLUMNS)}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(COLUMNS):
-                raise ModelError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-            try:
-                rows.append([float(value) for value in fields])
-            except ValueError:
-                raise ModelError(f"{path}:{number}: unparsed line") from None
-    if len(rows) < 2:
-        raise ModelError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ModelError(f"{path}: t does not increase")
-    return data
+    """Sample columns, in the order of COLUMNS, read as a wrdata record."""
+    try:
+        record = measure.read_wrdata(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    if tuple(record) != COLUMNS:
+        raise ModelError(f"{path}: header is not {' '.join(COLUMNS)}")
+    return np.column_stack([record[name] for name in COLUMNS])
 
 
 def read_record(folder):
