@@ -278,7 +278,7 @@ Review of the first cut
        (1048 s and 94 s) in the whole run, which shared the machine with the
        sensitivity deck for its first 10 minutes. ``.ci/run`` on a clean
        clone took 998 s (816 s for the spec rows of lahm, 87 s for its
-       faults), before the model landed, and 1155 s (897 s and 95 s) with
+       faults), before the model landed, and 1123 s (879 s and 89 s) with
        the model bench and its fault.
 
 Crossings

@@ -113,4 +113,4 @@ make test    # tests of the measurement, layout, model and datasheet scripts
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog (`.ci/run` installs it when it is missing), KLayout, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction and its gate balance). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 1155 s of wall time on 2026-12-23 and ended SIGNOFF PASS for both lahm and lahm_core, with an empty pending list. The results above and the datasheet come from that run.
+CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 1123 s of wall time on 2026-12-23 and ended SIGNOFF PASS for both lahm and lahm_core, with an empty pending list. The results above and the datasheet come from that run.
