@@ -831,7 +831,8 @@ resistors. The LO sweep scales the gate waveform's harmonics, and takes its
 offset from the threshold shifts (dvt) that the record states. Fitted at each
 drive, the law mode stays within 0.2 dB of the transistors at 0.3, 0.4 and
 0.5 V. Fitted once at the nominal drive and scaled, it reads 1.4 dB high at
-0.3 V and 0.9 dB low at 0.5 V, because ro0 I0 grows with the drive and the law
+0.3 V and 0.9 dB low at 0.5 V (record model_vs_transistors, ``make records``
+of 2026-12-23, model fitted to the whole circuit with lahm_core extracted), because ro0 I0 grows with the drive and the law
 is fitted over the nominal gate span. The LO sweep's gain is therefore a
 guide within about a decibel near the nominal swing and not beyond it.
 

@@ -285,6 +285,12 @@ Start without the start-up branch
 Model
 -----
 
+Figures in this section come from the model bench of 2026-12-23, at tt
+(``signoff sim signoff/lahm.toml model --corner tt``) and at three LO drives
+(``make records``). The bench simulates the whole circuit with lahm_core
+extracted and every other block from its schematic, and the model is
+fitted to those runs.
+
 Drain load fitted as a plain RC
    The first model bench fitted rl || cout to differential current probes
    at 25 and 50 MHz. The fit missed the measured points by 6.4% and put
