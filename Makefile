@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/lahm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conversion
@@ -8,75 +9,103 @@ CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,tt_low,tt_high
 CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
 OUTSIDE := benches/outside_ci.toml
 
-.PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity
+VENV := build/venv
+CORE_GDS := build/layout/lahm_core.gds
+CORE_PNG := doc/lahm_core.png
+CORE_SOURCES := spice/lahm_core.spice spice/mixer_pair.spice spice/cmfb.spice
+EXTRACTED := build/extracted/lahm_core.spice
+MERGED := build/extracted/lahm_core_merged.spice
+DEPS := build/deps.installed
+
+.PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity records
+.PHONY: layout-venv layout layout-plot extracted
 
 # main job: the whole circuit downconverting at typical
-sim: deps extracted
+sim: $(DEPS) $(MERGED)
+	@echo "== simulating the conversion bench at tt (minutes, silent until it ends)"
 	signoff sim $(CONFIG) conversion --corner tt
 
-bench: deps extracted
+bench: $(DEPS) $(MERGED)
+	@echo "== simulating $(BENCH) at $(CORNER)"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: deps
+test: $(DEPS)
+	@echo "== running the tests (about 2 min)"
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its verdict
-signoff: deps extracted
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: $(DEPS) $(MERGED)
+	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # outside ci: the model bench at three lo drives, then the model's long records
-records: deps extracted
+records: $(DEPS) $(MERGED)
+	@echo "== model bench at lo_amp 0.3, 0.4 and 0.5 V"
 	signoff sim $(CONFIG) model --corner tt --at lo_amp=0.3,0.4,0.5 -j 3 --out build/records
+	@echo "== long records from the model"
 	$(PYTHON) model/records.py build/records
 
 # outside ci: each block's shortest bench at the crossings, the 1 ms ramp, the probe short
-crossings: deps extracted
+crossings: $(DEPS) $(MERGED)
 	mkdir -p build
 	signoff sim $(OUTSIDE) conversion s11 cmfb_loop startup --corner $(CROSSINGS) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 	signoff sim $(OUTSIDE) startup_slow probe_short --corner $(CORNERS) -j 4 --out build/crossings_lock 2>&1 | tee build/crossings_lock.log
 
 # outside ci: rejection against each device's one-sigma mismatch alone, on the schematic
-sensitivity: deps extracted
+sensitivity: $(DEPS) $(MERGED)
 	mkdir -p build
 	signoff sim $(OUTSIDE) rejection_sensitivity --corner tt,ss_cold --schematic -j 2 --out build/sensitivity 2>&1 | tee build/sensitivity.log
 
 pending:
 	@cat signoff/pending
 
-deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# python packages, installed again only when requirements.txt changes
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	@echo "== installing the python packages of requirements.txt"
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-conflicts -r requirements.txt
+	touch $@
 
 # README results table from the last whole run
 results:
 	$(PYTHON) doc/results.py
 
 # datasheet from the last whole run and the records, then the plots that the records allow
-datasheet: deps
+datasheet: $(DEPS)
 	$(PYTHON) doc/datasheet.py
 	$(PYTHON) doc/plot_datasheet.py --available-only
 
-# drawn core
-PYTHON_EXE ?= python3
-VENV := build/venv
-CORE_GDS := build/layout/lahm_core.gds
-CORE_PNG := doc/lahm_core.png
-
-.PHONY: layout-venv layout layout-plot extracted
-
+# venv for the kit's pcells
+# it sees the system site packages for klayout, and pip's conflict report would list
+# packages of that system python that the project never imports
 $(VENV)/installed: layout/requirements.txt
+	@echo "== building $(VENV) with gdsfactory 8.0 for the kit's pcells (about 40 s, once)"
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r layout/requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-warn-conflicts -r layout/requirements.txt
 	touch $@
 
 layout-venv: $(VENV)/installed
 
-layout: layout-venv
+# drawn core, redrawn when its script changes; make layout always redraws
+$(CORE_GDS): layout/lahm_core.py $(VENV)/installed
+	@echo "== drawing the core"
+	$(VENV)/bin/python layout/lahm_core.py $@
+
+layout: $(VENV)/installed
+	@echo "== drawing the core"
 	$(VENV)/bin/python layout/lahm_core.py $(CORE_GDS)
 
-layout-plot: layout
+layout-plot: $(CORE_GDS)
 	klayout -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -r doc/plot_core.py
 
 # magic's extraction of the drawn core, its fingers joined for the whole-circuit benches
-extracted: layout
+extracted: $(MERGED)
+
+$(EXTRACTED): $(CORE_GDS) $(CORE_SOURCES) signoff/lahm_core.toml
+	@echo "== extracting the core with magic"
 	signoff extract signoff/lahm_core.toml lahm_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/lahm_core.spice build/extracted/lahm_core_merged.spice
+	touch $@
+
+$(MERGED): $(EXTRACTED) layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED) $@

@@ -91,26 +91,30 @@ The drawn core (`layout/lahm_core.py`) holds the eight mixing devices in one row
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. They install the Python packages of `requirements.txt`, and `make sim` also builds a venv in build/venv with gdsfactory 8.0 for the kit's PCells, draws the core and extracts it:
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog (`.ci/run` installs it when it is missing), KLayout, Magic, Netgen, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction, gate balance and centroids). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine. They install the Python packages of `requirements.txt`, and `make sim` also builds a venv in build/venv with gdsfactory 8.0 for the kit's PCells, draws the core and extracts it. Each long step prints a line that starts with `==`. Durations are for an unloaded 8-core machine.
 
 ```
-make sim     # the whole circuit at typical: conversion gain, I/Q phase error, supply power
-make test    # tests of the measurement, layout, model and datasheet scripts
+make sim     # the whole circuit at typical: conversion gain, I/Q phase error, supply power (about 3 min the first time, 2 min after)
+make test    # tests of the measurement, layout, model and datasheet scripts (about 2 min)
 ```
 
-| Target | Does |
-|---|---|
-| `make bench BENCH=bandwidth CORNER=ss_hot` | one bench at one corner |
-| `make layout` | draws build/layout/lahm_core.gds |
-| `make extracted` | extracts the core and joins its fingers |
-| `make signoff` | `signoff run` on every configuration in signoff/ |
-| `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison |
-| `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic |
-| `make layout-plot` | doc/lahm_core.png |
-| `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) |
-| `make results` | the results table above, from the last `make signoff` |
-| `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist |
+While the venv is built, pip prints `WARNING: typer ... does not provide the extra 'all'`. It concerns a dependency of gdsfactory that asks for an optional extra which its current release no longer has, and it does not affect the drawing.
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog (`.ci/run` installs it when it is missing), KLayout, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction and its gate balance). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+The layout, the extraction and the installed packages are files under build/ that are made again only when their sources change, so a second `make sim` goes straight to the simulation.
+
+| Target | Does | Usual duration |
+|---|---|---|
+| `make bench BENCH=bandwidth CORNER=ss_hot` | one bench at one corner | 1 to 4 min |
+| `make layout` | draws build/layout/lahm_core.gds, always | 5 s |
+| `make extracted` | extracts the core and joins its fingers, when the layout or the core's schematic changed | 15 s |
+| `make signoff` | `signoff run` on every configuration in signoff/ | SIGNOFF_TIME |
+| `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison | not timed since the core was redrawn |
+| `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic | over 10 min (not timed whole) |
+| `make layout-plot` | doc/lahm_core.png | 5 s |
+| `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) | RECORDS_TIME |
+| `make results` | the results table above, from the last `make signoff` | 1 s |
+| `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
 CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 1123 s of wall time on 2026-12-23 and ended SIGNOFF PASS for both lahm and lahm_core, with an empty pending list. The results above and the datasheet come from that run.
