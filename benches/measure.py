@@ -607,6 +607,186 @@ def figures_noise(run_dir):
     return figures
 
 
+# noise with the lo running, by periodic transfers
+
+NOISE_WINDOW = (200e-9, 1200e-9)
+NOISE_SPOT_HZ = 5e6
+INJECTED_A_PER_V = 1e-6
+SOURCE_OHMS = 50.0
+MEGA = 1e6
+
+# each class: its drive column, the output its k = 0 tone is read at, and for each k
+# the baseband offsets in MHz with the tone amplitude in microamps. a k = 0 tone
+# shares its offset with one of a class read at the other output, so it is read at
+# its own output alone; two k = 0 offsets are interpolated to the spot frequency.
+NOISE_TONES = {
+    "source": ("v(tone_source)", "i", {
+        2: ((3,), 10), -2: ((7,), 10), -4: ((14,), 10), -3: ((15,), 10), -1: ((16,), 10),
+        0: ((17,), 10), 1: ((18,), 10), 3: ((19,), 10), 4: ((20,), 10)}),
+    "rb": ("v(tone_rb)", "i", {
+        0: ((5,), 0.1), -4: ((21,), 10), -3: ((22,), 10), -2: ((23,), 10), -1: ((24,), 10),
+        1: ((25,), 10), 2: ((26,), 10), 3: ((27,), 10), 4: ((28,), 10)}),
+    "lo_input": ("v(tone_lo_input)", "q", {
+        0: ((4, 6), 0.02), -4: ((29,), 10), -3: ((30,), 10), -2: ((31,), 10), -1: ((32,), 10),
+        1: ((33,), 10), 2: ((34,), 10), 3: ((35,), 10), 4: ((36,), 10)}),
+    "lo_drain": ("v(tone_lo_drain)", "q", {
+        0: ((5,), 2), -1: ((1,), 10), 1: ((2,), 10), 2: ((8,), 10), -2: ((9,), 10),
+        3: ((10,), 10), -3: ((11,), 10), 4: ((12,), 10), -4: ((13,), 10)}),
+    "drain": ("v(tone_drain)", "i", {
+        0: ((4, 6), 0.5), -4: ((37,), 10), -3: ((38,), 10), -2: ((39,), 10), -1: ((40,), 10),
+        1: ((41,), 10), 2: ((42,), 10), 3: ((43,), 10), 4: ((44,), 10)}),
+}
+TONE_TOLERANCE = 0.02
+
+# devices of each class that feed the i output, per injection place, by the
+# 45-degree symmetry of the eight phases
+NOISE_COUNTS = {"rb": 4, "lo_input": 4, "lo_drain": 4, "mixer": 4, "load": 2}
+
+
+def injection_hz(k, offset_mhz):
+    return abs(k * LO_HZ + offset_mhz * MEGA)
+
+
+def class_transfers(record, name, window=NOISE_WINDOW):
+    """Transfers of one class from injected current to the i and q outputs, V/A, by k."""
+    drive_column, direct, plan = NOISE_TONES[name]
+    time = column(record, "time")
+    drive = column(record, drive_column)
+    i, q = outputs(record)
+    transfers = {}
+    for k, (offsets, amplitude_ua) in plan.items():
+        entries = []
+        for offset in offsets:
+            injected = INJECTED_A_PER_V * tone(time, drive, injection_hz(k, offset), window)
+            expected = amplitude_ua * 1e-6
+            if abs(abs(injected) / expected - 1) > TONE_TOLERANCE:
+                raise MeasureError(
+                    f"{name} tone k = {k} at {offset} MHz: {abs(injected) * 1e6:.4g} uA injected, "
+                    f"{amplitude_ua:g} uA planned")
+            out_hz = offset * MEGA
+            entries.append((out_hz, tone(time, i, out_hz, window) / injected,
+                            tone(time, q, out_hz, window) / injected))
+        transfers[k] = entries
+    return direct, transfers
+
+
+def spot_power(entries, direct, spot_hz=NOISE_SPOT_HZ):
+    """|H|^2 of a k = 0 tone at its own output, interpolated in log-log to the spot frequency."""
+    index = 1 if direct == "i" else 2
+    if len(entries) == 1:
+        if entries[0][0] != spot_hz:
+            raise MeasureError(f"a single k = 0 tone must sit at {spot_hz / MEGA:g} MHz")
+        return abs(entries[0][index]) ** 2
+    (f1, *h1), (f2, *h2) = entries
+    p1, p2 = abs(h1[index - 1]) ** 2, abs(h2[index - 1]) ** 2
+    if p1 == 0 or p2 == 0:
+        raise MeasureError("a k = 0 transfer is zero")
+    slope = math.log(p2 / p1) / math.log(f2 / f1)
+    return p1 * (spot_hz / f1) ** slope
+
+
+def transfer_sums(transfers, direct):
+    """Sum over k of |H_k|^2 at the i output for one device of every symmetric position.
+
+    k = 0 counts its own output only, since the other output's bin holds another
+    class; every other k counts both outputs, the q part standing for the devices
+    of the other channel.
+    """
+    baseband = spot_power(transfers[0], direct)
+    converted = sum(abs(h_i) ** 2 + abs(h_q) ** 2
+                    for k, entries in transfers.items() if k != 0 for _, h_i, h_q in entries)
+    return baseband, converted
+
+
+def device_density(path, device):
+    """Thermal and flicker drain-current densities of one noise copy at the spot frequency."""
+    spectrum = read_figures(path)
+    if abs(spectrum.get("frequency", 0) - NOISE_SPOT_HZ) > 1:
+        raise MeasureError(f"{path}: no noise at {NOISE_SPOT_HZ / MEGA:g} MHz")
+    parts = {}
+    for part in ("id", "1overf"):
+        names = [name for name in spectrum
+                 if re.fullmatch(rf"onoise\.m\.xnoise_{device}\.[^.]+\.{part}", name)]
+        if len(names) != 1:
+            raise MeasureError(f"{path}: no single {part} noise of the {device} copy")
+        parts[part] = spectrum[names[0]] ** 2
+    if parts["id"] <= 0:
+        raise MeasureError(f"{path}: the {device} copy has no thermal noise")
+    return parts["id"], parts["1overf"]
+
+
+def noise_lo(record, operating, densities, window=NOISE_WINDOW):
+    """DSB noise figure with the lo running, and each class's share of the output noise.
+
+    densities holds each noise copy's (thermal, flicker) drain-current density at
+    its held point. Thermal noise is scaled to the lo-averaged gm of the running
+    copy; flicker goes through the k = 0 transfer alone.
+    """
+    for name in ("rb_ohm", "rbias_ohm", "rlo_ohm", "kelvin", "mixer_held_gm", "buffer_held_gm",
+                 "load_held_gm", "mixer_running_a", "mixer_held_a", "buffer_running_a", "buffer_held_a"):
+        if name not in operating:
+            raise MeasureError(f"no {name} in the operating-point figures")
+    for device in ("mixer", "buffer"):
+        if abs(operating[f"{device}_held_a"] / operating[f"{device}_running_a"] - 1) > 0.01:
+            raise MeasureError(f"the held {device} copy does not draw its lo-averaged current")
+    drift = check_settled(record, window, settle_nodes(record))
+    time = column(record, "time")
+    gm = {device: mean(time, column(record, f"gm_{device}"), *window) for device in ("mixer", "buffer", "load")}
+    four_kt = 4 * BOLTZMANN * operating["kelvin"]
+
+    transfers = {name: class_transfers(record, name, window) for name in NOISE_TONES}
+    sums = {name: transfer_sums(found, direct) for name, (direct, found) in transfers.items() if name != "source"}
+    source = transfers["source"][1]
+    source_wanted = sum(abs(h_i) ** 2 for k in (2, -2) for _, h_i, _ in source[k])
+    source_other = sum(abs(h_i) ** 2 for k, entries in source.items() if k not in (2, -2) for _, h_i, _ in entries)
+    source_density = 4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS
+
+    def white(device):
+        thermal, _ = densities[device]
+        return thermal * gm[device] / operating[f"{device}_held_gm"]
+
+    def total(name, density):
+        baseband, converted = sums[name]
+        return density * (baseband + converted)
+
+    noise = {
+        "source": source_density * (source_wanted + source_other),
+        "rb": NOISE_COUNTS["rb"] * total("rb", four_kt / operating["rb_ohm"]),
+        "lo_input": NOISE_COUNTS["lo_input"] * total("lo_input", four_kt / operating["rbias_ohm"]),
+        "lo_buffer": NOISE_COUNTS["lo_drain"] * total("lo_drain", four_kt / operating["rlo_ohm"] + white("buffer")),
+        "lo_buffer_flicker": NOISE_COUNTS["lo_drain"] * densities["buffer"][1] * sums["lo_drain"][0],
+        "mixer": NOISE_COUNTS["mixer"] * total("drain", white("mixer")),
+        "mixer_flicker": NOISE_COUNTS["mixer"] * densities["mixer"][1] * sums["drain"][0],
+        "load": NOISE_COUNTS["load"] * total("drain", white("load")),
+        "load_flicker": NOISE_COUNTS["load"] * densities["load"][1] * sums["drain"][0],
+    }
+    reference = source_density * source_wanted
+    if reference <= 0:
+        raise MeasureError("the source has no transfer through k = +-2")
+    output = sum(noise.values())
+    flicker = sum(value for name, value in noise.items() if name.endswith("_flicker"))
+    figures = {
+        "nf_lo_running_db": 10 * math.log10(output / reference),
+        "nf_lo_running_white_db": 10 * math.log10((output - flicker) / reference),
+        "gain_from_source_db": 10 * math.log10(source_wanted / 2 / SOURCE_OHMS ** 2),
+        "output_noise_nv": 1e9 * math.sqrt(output),
+    }
+    for name, value in noise.items():
+        figures[f"share_{name}_pct"] = 100 * value / output
+    figures["gm_mixer_running_ms"] = 1e3 * gm["mixer"]
+    figures["gm_mixer_held_ms"] = 1e3 * operating["mixer_held_gm"]
+    figures["settle_drift_mv"] = 1e3 * drift
+    return figures
+
+
+def figures_noise_lo(run_dir):
+    record = read_wrdata(os.path.join(run_dir, "noise_lo.dat"))
+    operating = read_figures(os.path.join(run_dir, "noise_lo_op.txt"))
+    densities = {device: device_density(os.path.join(run_dir, f"noise_lo_{device}.txt"), device)
+                 for device in ("mixer", "buffer", "load")}
+    return noise_lo(record, operating, densities)
+
+
 RAMP_END = 10e-6
 SLOW_RAMP_END = 1e-3
 REFERENCE_DESIGN_A = 20e-6
@@ -674,6 +854,7 @@ def figures_startup(run_dir, name="startup", ramp_end=RAMP_END):
 
 BENCHES = {
     "noise": figures_noise,
+    "noise_lo": figures_noise_lo,
     "cmfb_loop": figures_cmfb_loop,
     "startup": figures_startup,
     "startup_slow": lambda run_dir: figures_startup(run_dir, "startup_slow", SLOW_RAMP_END),

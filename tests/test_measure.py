@@ -580,3 +580,117 @@ def test_sensitivity_step_that_moves_nothing_fails():
     result = run_post("rejection_sensitivity", sensitivity_case("sensitivity_still", same))
     assert result.returncode != 0
     assert "did not move" in result.stderr
+
+
+# noise with the lo running
+
+NOISE_STEP = 10e-12
+# |H| in V/A at the i and q outputs for each class and k; k = 0 of a class read at q sits at q
+KNOWN_TRANSFERS = {
+    "source": {2: (120.0, 120.0), -2: (110.0, 110.0), 0: (1.0, 1.0)},
+    "rb": {0: (9000.0, 0.0), 2: (60.0, 30.0)},
+    "lo_input": {0: (0.0, 2000.0), 1: (40.0, 10.0)},
+    "lo_drain": {0: (0.0, 700.0), -1: (50.0, 200.0)},
+    "drain": {0: (6000.0, 0.0)},
+}
+KNOWN_OPERATING = {
+    "rb_ohm": 30e3, "rbias_ohm": 50e3, "rlo_ohm": 650.0, "kelvin": 300.0,
+    "mixer_held_gm": 1.7e-3, "buffer_held_gm": 15e-3, "load_held_gm": 3e-3,
+    "mixer_running_a": 140e-6, "mixer_held_a": 140.5e-6, "buffer_running_a": 1.2e-3, "buffer_held_a": 1.2e-3,
+}
+KNOWN_GM = {"mixer": 1.2e-3, "buffer": 12e-3, "load": 3e-3}
+KNOWN_DENSITIES = {"mixer": (2e-23, 1e-23), "buffer": (3e-22, 5e-23), "load": (1e-23, 2e-24)}
+
+
+def known_transfer(name, k, out_hz):
+    """|H| of the synthetic circuit; the k = 0 tones of the two-offset classes rise as f."""
+    h_i, h_q = KNOWN_TRANSFERS[name].get(k, (0.0, 0.0))
+    if k == 0 and name in ("lo_input", "drain"):
+        scale = out_hz / measure.NOISE_SPOT_HZ
+        return h_i * scale, h_q * scale
+    return h_i, h_q
+
+
+def noise_lo_record(stop=1200e-9, skip=None):
+    t = np.arange(199e-9, stop + NOISE_STEP / 2, NOISE_STEP)
+    i = np.zeros_like(t)
+    q = np.zeros_like(t)
+    record = {"time": t}
+    for name, (drive, _, plan) in measure.NOISE_TONES.items():
+        column_value = np.zeros_like(t)
+        for k, (offsets, amplitude_ua) in plan.items():
+            for offset in offsets:
+                if (name, k) == skip:
+                    continue
+                column_value += amplitude_ua * np.sin(2 * math.pi * measure.injection_hz(k, offset) * t)
+                out_hz = offset * measure.MEGA
+                h_i, h_q = known_transfer(name, k, out_hz)
+                i += h_i * amplitude_ua * 1e-6 * np.sin(2 * math.pi * out_hz * t + 0.4)
+                q += h_q * amplitude_ua * 1e-6 * np.sin(2 * math.pi * out_hz * t - 1.1)
+        record[drive] = column_value
+    record["v(out_ip)"] = CM + i / 2
+    record["v(out_in)"] = CM - i / 2
+    record["v(out_qp)"] = CM + q / 2
+    record["v(out_qn)"] = CM - q / 2
+    record["v(xdut.xo.gate0)"] = np.full_like(t, GATE)
+    for device, gm in KNOWN_GM.items():
+        record[f"gm_{device}"] = np.full_like(t, gm)
+    return record
+
+
+def known_noise_figure():
+    """The figure worked out by hand from the transfers above."""
+    four_kt = 4 * measure.BOLTZMANN * 300.0
+    source_density = 4 * measure.BOLTZMANN * 290.0 / 50.0
+    wanted = source_density * (120.0 ** 2 + 110.0 ** 2)
+    source = wanted + source_density * 1.0
+    rb = 4 * four_kt / 30e3 * (9000.0 ** 2 + 60.0 ** 2 + 30.0 ** 2)
+    lo_input = 4 * four_kt / 50e3 * (2000.0 ** 2 + 40.0 ** 2 + 10.0 ** 2)
+    drain_white = 3e-22 * 12e-3 / 15e-3 + four_kt / 650.0
+    lo_drain = 4 * (drain_white * (700.0 ** 2 + 50.0 ** 2 + 200.0 ** 2) + 5e-23 * 700.0 ** 2)
+    mixer = 4 * (2e-23 * 1.2e-3 / 1.7e-3 + 1e-23) * 6000.0 ** 2
+    load = 2 * (1e-23 + 2e-24) * 6000.0 ** 2
+    total = source + rb + lo_input + lo_drain + mixer + load
+    return 10 * math.log10(total / wanted), rb / total
+
+
+def test_noise_lo_figure_of_known_transfers():
+    figures = measure.noise_lo(noise_lo_record(), KNOWN_OPERATING, KNOWN_DENSITIES)
+    figure, rb_share = known_noise_figure()
+    assert figures["nf_lo_running_db"] == pytest.approx(figure, abs=0.01)
+    assert figures["share_rb_pct"] == pytest.approx(100 * rb_share, rel=1e-3)
+    shares = [value for name, value in figures.items() if name.startswith("share_")]
+    assert sum(shares) == pytest.approx(100.0, rel=1e-9)
+    assert figures["gm_mixer_running_ms"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_noise_lo_spot_interpolation():
+    entries = [(4e6, 4.0 + 0j, 0j), (6e6, 6.0 + 0j, 0j)]
+    assert measure.spot_power(entries, "i") == pytest.approx(25.0, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.spot_power([(4e6, 1.0, 0.0)], "i")
+
+
+def test_noise_lo_missing_tone_fails():
+    with pytest.raises(measure.MeasureError, match="rb tone k = 2"):
+        measure.noise_lo(noise_lo_record(skip=("rb", 2)), KNOWN_OPERATING, KNOWN_DENSITIES)
+
+
+def test_noise_lo_short_record_fails():
+    with pytest.raises(measure.MeasureError, match="shorter than the window"):
+        measure.noise_lo(noise_lo_record(stop=1100e-9), KNOWN_OPERATING, KNOWN_DENSITIES)
+
+
+def test_noise_lo_held_point_off_its_current_fails():
+    operating = dict(KNOWN_OPERATING, mixer_held_a=150e-6)
+    with pytest.raises(measure.MeasureError, match="held mixer"):
+        measure.noise_lo(noise_lo_record(), operating, KNOWN_DENSITIES)
+
+
+def test_noise_lo_missing_density_file_fails(tmp_path):
+    with open(tmp_path / "noise_lo_mixer.txt", "w") as handle:
+        handle.write("frequency = 5e6\nonoise.m.xnoise_mixer.msky130_fd_pr__nfet_01v8.id = 1e-12\n")
+    with pytest.raises(measure.MeasureError, match="1overf"):
+        measure.device_density(str(tmp_path / "noise_lo_mixer.txt"), "mixer")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.device_density(str(tmp_path / "noise_lo_buffer.txt"), "buffer")
