@@ -233,6 +233,154 @@ dominate. Doubling their area would cost gate capacitance in the input match
 and the LO share of the gate, and the worst extracted sample keeps 3.5 dB
 above the row, so they were left as drawn.
 
+Noise with the LO running
+-------------------------
+
+The noise_lo bench (benches/noise_lo.sp) gives the DSB noise figure with the
+LO running. Each class of noise source gets small current tones at its own
+place, at abs(k f_LO + f_o) for k = -4 ... 4, each k at its own baseband
+offset on the 1 MHz grid of the 1 us window after 200 ns of settling. The
+measurement separates the tones by DFT and sums abs(H_k)^2 at the I output.
+Classes at gate0 and mix_ip are read at I, those at LO buffer 1 at Q, so a
+pair of classes can share one k = 0 offset. The other seven positions of a
+class are taken by the 45-degree symmetry of the phases, so every k other
+than 0 counts both outputs. Thermal noise uses the held copy's density
+scaled to the LO-averaged gm of a running copy of the device. Flicker is
+the held copy's density at 5 MHz times the k = 0 transfer alone, so it is
+scaled, not injected. The reference is the 50 ohm source at 290 K through
+k = +2 and -2. The sense resistors, CMFB devices, baseband buffers, bias
+and coil resistors are not injected.
+
+.. list-table:: noise_lo at tt, extracted lahm_core (``signoff sim signoff/lahm.toml noise_lo --corner tt``)
+   :header-rows: 1
+
+   * - Class
+     - Rb 30 kohm
+     - Rb 5 kohm
+   * - Rb
+     - 61.0%
+     - 30.1%
+   * - Mixing devices, flicker (scaled)
+     - 17.1%
+     - 43.5%
+   * - Mixing devices, thermal
+     - 4.3%
+     - 11.4%
+   * - LO buffer input resistors
+     - 7.1%
+     - 1.7%
+   * - LO buffers, flicker (scaled)
+     - 7.2%
+     - 5.7%
+   * - LO buffers and their loads, thermal
+     - 1.3%
+     - 2.6%
+   * - PMOS loads
+     - 1.9%
+     - 4.9%
+   * - nf_lo_running_db
+     - 37.19
+     - 33.94
+   * - Without flicker
+     - 35.96
+     - 30.94
+
+The mixing devices average 1.14 mS of gm with the LO running against 1.68 mS
+at the held point (Rb 30 kohm), so the stretch row's .noise estimate (41.03
+dB in the same state, ``signoff sim signoff/lahm.toml noise --corner tt``)
+reads 3.8 dB high. The deck takes 225 s of CPU time at tt.
+
+Halved tones
+   The same deck with every injection gain halved, run once by hand at tt on
+   the extracted core with Rb at 30 kohm, gave 37.22 dB against 37.19 dB.
+   The Rb transfer moved by 0.06%, the k = 0 transfers of the other classes
+   by 0.4 to 1.6%, the LO buffer drain's k = +1 and -1 transfers by 1.7 to
+   2.5% and the source's k = +2 transfer by 0.5%. No class share moved by more
+   than 0.25 points. The check that each class's k = 0 tone leaks little into
+   the other output, where another class shares its offset, was not run.
+
+Gate-side noise
+---------------
+
+Every trial below ran at tt on the extracted core with the other blocks from
+their schematics. Rejection is the worst of the 10 fixed-seed samples at
+ss_hot_low (``signoff sim signoff/lahm.toml rejection --corner ss_hot_low -j 2``),
+where the landed design's worst was 33.19 dB (sample 3).
+
+.. list-table:: Gate-side trials
+   :header-rows: 1
+
+   * - Change
+     - nf_lo_running_db
+     - Gain from source
+     - Worst rejection, ss_hot_low
+   * - none (Rb 30 kohm, replica at 2 x Iref)
+     - 37.19
+     - 9.46 dB
+     - 33.19 dB, sample 3
+   * - Rb 5 kohm (1.41 x 20.5 um)
+     - 33.94
+     - 9.03 dB
+     - 33.73 dB, sample 3
+   * - Rb 5 kohm, replica at 1 x Iref
+     - 32.75
+     - 10.05 dB
+     - 32.63 dB, sample 3
+   * - Rb 2.5 kohm (2.85 x 21 um)
+     - 34.24
+     - 8.07 dB
+     - not run
+
+Rb is now 5 kohm. Each resistor is 1.41 um wide, about three times the area
+of the 30 kohm one, and the worst ss_hot_low sample rose by 0.54 dB. The
+replica stays at 2 x Iref because the narrower conduction angle took the
+worst sample below 33 dB. A lower Rb lowers its own share but loads rf_gate
+through the eight Crf, so 2.5 kohm lost 0.96 dB of gain and gave a higher
+figure. The mixing devices' flicker is now the largest class.
+
+Output pole with Rb at 5 kohm
+   The design review expected the bandwidth at ss_hot to fall with a
+   narrower conduction angle and asked for a smaller output filter
+   capacitor. With Rb at 5 kohm and the replica at 1 x Iref the bandwidth at
+   ss_hot rose from 12.32 to 13.81 MHz (``signoff sim signoff/lahm.toml
+   bandwidth --corner ss_hot``), because the gate network's pole, which the
+   drain's baseband voltage reaches through Cgd, moved out by six times.
+   xcfilt was left at 14.3 um. With Rb at 5 kohm alone it is 15.81 MHz
+   (same bench and corner).
+
+Stretch rows
+------------
+
+DSB noise figure from .noise (12 dB)
+   Each attempt ran ``signoff sim signoff/lahm.toml noise --corner tt`` on
+   the extracted core. With Rb at 30 kohm the figure was 41.03 dB.
+
+   1. Rb 5 kohm: NOISE_B2 dB.
+   2. Rb 5 kohm with the replica at 1 x Iref: NOISE_B1 dB.
+   3. Rb 2.5 kohm: NOISE_B3 dB.
+
+   The mixing devices' own noise then sets the figure. Without any resistor
+   noise, the flicker and thermal noise of the mixing devices and loads alone
+   give about 31 dB with the LO running (shares above), and larger devices
+   cost gate capacitance that the input match and the LO share pay for. The
+   row needs gain ahead of the mixer (the LNA of a later step) and stays
+   unmet.
+
+Fundamental rejection (40 dB)
+   1. LO buffer fingers 0.7 um at L = 0.25 (entry on LO buffer swing
+      mismatch): the worst ss_hot_low sample rose from 33.0 to 35.7 dB on the
+      schematic.
+   2. Rb 5 kohm with the replica at 1 x Iref: 32.63 dB (ss_hot_low sample 3,
+      extracted core).
+   3. Rb 5 kohm: 33.73 dB (ss_hot_low sample 3, extracted core), and
+      REJ_SSC dB at ss_cold (sample REJ_SSC_S).
+
+   The mixing devices give 82% of the residue (sensitivity table above). 40
+   dB at the worst of 50 samples needs about 7 dB less residue, so a pair
+   sigma 2.2 times lower, which is five times the device area. That adds
+   about 0.26 pF to every gate and takes the LO and RF shares of the gate
+   below their budgets. The row stays unmet without trimming.
+
 Layout and extraction
 ---------------------
 
@@ -369,6 +517,15 @@ Mismatch seed
    A seed option placed after the corner header has no effect, since the
    header sets its own seed. Hand-run mismatch decks must edit the header's
    seed. signoff sets the seed of each sample itself.
+
+Held points lost after the transient
+   The first noise_lo run wrote empty operating-point figures. The deck's
+   .save list applies to the later op as well, so the servo gates and the
+   resistor copies' currents were never kept, and each meas result lived in
+   the tran plot, which the op replaced. The deck now saves those vectors,
+   keeps the averages as strings before the op, and drops the saves
+   (``delete all``) before each .noise so that every copy's noise parts are
+   printed.
 
 Comments beside devices
    A mid-line asterisk is not a comment in ngspice. Size reasons on a device
