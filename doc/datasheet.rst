@@ -33,7 +33,7 @@ the eight mixing devices through one MIM capacitor each (Crf, 150 fF). A
 shared coil (Ls, 1 nH) degenerates their common source. Both coils are lumped
 with a Q of 10. Each gate also receives one LO phase from its own
 resistor-loaded common-source buffer through a second capacitor (Clo,
-200 fF), and its bias from vrep through a poly resistor (Rb, 30 kohm).
+200 fF), and its bias from vrep through a poly resistor (Rb, 5 kohm).
 lahm_core holds the four mixing pairs, their PMOS loads and output filter
 capacitors, the pair-current replicas and the two common-mode feedback (CMFB)
 amplifiers. Four source followers drive the ADC, and a constant-gm reference

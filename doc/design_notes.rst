@@ -338,6 +338,32 @@ worst sample below 33 dB. A lower Rb lowers its own share but loads rf_gate
 through the eight Crf, so 2.5 kohm lost 0.96 dB of gain and gave a higher
 figure. The mixing devices' flicker is now the largest class.
 
+.. list-table:: Rb 5 kohm at the corners (``signoff sim`` of each bench, extracted core)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+   * - conversion
+     - tt, ss_cold, ss_hot, ss_hot_low, ff_cold
+     - gain 15.87, 16.73, 16.82, 14.45, 13.82 dB (15.08 dB worst before);
+       power 26.58 mW at tt; load margin 0.365 V or more; settle drift
+       0.035 mV or less
+   * - rejection, 10 samples
+     - ss_hot_low, ss_cold
+     - worst 33.73 dB (sample 3), 38.01 dB (sample 3); settle drift
+       0.05 mV or less
+   * - bandwidth
+     - ss_hot
+     - 15.81 MHz
+   * - cmfb_loop
+     - ss_hot_low
+     - 61.0 degrees, tail loop 80.7 degrees
+
+The gain at tt fell by 0.96 dB. Rejection at tt, ss_hot and ff_cold, the
+other benches at the other corners, the crossings and the model bench were
+not run after the change.
+
 Output pole with Rb at 5 kohm
    The design review expected the bandwidth at ss_hot to fall with a
    narrower conduction angle and asked for a smaller output filter
@@ -355,9 +381,9 @@ DSB noise figure from .noise (12 dB)
    Each attempt ran ``signoff sim signoff/lahm.toml noise --corner tt`` on
    the extracted core. With Rb at 30 kohm the figure was 41.03 dB.
 
-   1. Rb 5 kohm: NOISE_B2 dB.
-   2. Rb 5 kohm with the replica at 1 x Iref: NOISE_B1 dB.
-   3. Rb 2.5 kohm: NOISE_B3 dB.
+   1. Rb 5 kohm: 35.65 dB.
+   2. Rb 5 kohm with the replica at 1 x Iref: 34.45 dB.
+   3. Rb 2.5 kohm: 35.24 dB.
 
    The mixing devices' own noise then sets the figure. Without any resistor
    noise, the flicker and thermal noise of the mixing devices and loads alone
@@ -373,7 +399,7 @@ Fundamental rejection (40 dB)
    2. Rb 5 kohm with the replica at 1 x Iref: 32.63 dB (ss_hot_low sample 3,
       extracted core).
    3. Rb 5 kohm: 33.73 dB (ss_hot_low sample 3, extracted core), and
-      REJ_SSC dB at ss_cold (sample REJ_SSC_S).
+      38.01 dB at ss_cold (sample 3).
 
    The mixing devices give 82% of the residue (sensitivity table above). 40
    dB at the worst of 50 samples needs about 7 dB less residue, so a pair
