@@ -26,7 +26,8 @@ CURVE_COLUMNS = ("corner", "curve", "frequency_hz", "db")
 MODEL_RECORDS = {
     "multitone": ("model's multitone record", ("baseband_hz", "out_i_dbv", "out_q_dbv")),
     "lo_sweep": ("model's LO sweep record",
-                 ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "offset_i_mv", "offset_q_mv", "pair_current_ua")),
+                 ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "pair_current_ua", "rl_ohm")),
+    "offset": ("model's offset record", ("class", "devices_per_output", "sigma", "unit", "offset_mv", "share_pct")),
     "model_vs_transistors": ("record of the model against the transistors",
                              ("lo_drive_v", "gate_h1_v", "model_gain_db", "transistor_gain_db", "error_db")),
 }
@@ -493,7 +494,34 @@ def offsets(main):
     return lines
 
 
-def part_offset(main):
+def offset_comparison(lines, found):
+    """The model's offset sigma against the samples' spread at tt."""
+    if "offset" not in found:
+        return "The model's offset record (doc/records/offset.csv) has not been made."
+    typical = [line for line in lines if line["corner"] == "tt"]
+    if not typical:
+        raise DatasheetError("no rejection samples at tt to compare the model's offset with")
+    line, meta = typical[0], found["offset"][1]
+    return (f"At tt the model gives an offset sigma of {meta['offset_sigma_i_mv']:.1f} mV on I and "
+            f"{meta['offset_sigma_q_mv']:.1f} mV on Q (doc/records/offset.csv), against a standard deviation over "
+            f"the {line['samples']} samples of {line['sigma_i_mv']:.1f} mV on I and {line['sigma_q_mv']:.1f} mV on Q. "
+            f"With {line['samples']} samples a standard deviation lies within {chi_band(line['samples'])} of its "
+            "true value nine times in ten.")
+
+
+def chi_band(samples):
+    """The 90% band of a sample standard deviation over the true one, as text."""
+    low, high = CHI_BANDS.get(samples, (None, None))
+    if low is None:
+        return "a band not tabulated here"
+    return f"{low:.2f} to {high:.2f} times"
+
+
+# sqrt(chi2(p, n - 1) / (n - 1)) at p = 0.05 and 0.95
+CHI_BANDS = {10: (0.61, 1.37), 20: (0.73, 1.26), 40: (0.81, 1.18)}
+
+
+def part_offset(main, found=None):
     lines = offsets(main)
     counts = sorted({line["samples"] for line in lines})
     count = str(counts[0]) if len(counts) == 1 else " to ".join(str(value) for value in (counts[0], counts[-1]))
@@ -506,7 +534,7 @@ def part_offset(main):
         ["Corner", "Worst (mV)", "Sample", "Mean I (mV)", "Std. dev. I (mV)", "Mean Q (mV)", "Std. dev. Q (mV)"],
         [[line["corner"], f"{line['worst_mv']:.1f}", str(line["worst_sample"]), f"{line['mean_i_mv']:.1f}",
           f"{line['sigma_i_mv']:.1f}", f"{line['mean_q_mv']:.1f}", f"{line['sigma_q_mv']:.1f}"] for line in lines])
-    return wrap(intro) + "\n\n" + table
+    return wrap(intro) + "\n\n" + table + "\n\n" + wrap(offset_comparison(lines, found or {}))
 
 
 def part_core(core):
@@ -582,7 +610,8 @@ def read_models(folder):
     found, missing = {}, []
     for name, (_, columns) in MODEL_RECORDS.items():
         try:
-            found[name] = read_record(os.path.join(folder, name + ".csv"), columns)
+            found[name] = read_record(os.path.join(folder, name + ".csv"), columns,
+                                      ("class", "unit") if name == "offset" else ())
         except FileNotFoundError:
             missing.append(name)
     if "model_vs_transistors" in found:
@@ -602,9 +631,15 @@ def read_models(folder):
         meta["tones"] = tones
         for key in ("flatness_db", "largest_product_dbc"):
             meta[key] = finite(meta[key], f"{folder}/multitone.csv: {key}")
-    if "lo_sweep" in found and not any(re.search(r"dvt|delta.?vt", comment, re.IGNORECASE)
-                                       for comment in found["lo_sweep"][0]):
-        raise DatasheetError(f"{folder}/lo_sweep.csv: no comment line states the dvt values")
+    if "offset" in found:
+        meta = found["offset"][1]
+        for key in ("offset_sigma_i_mv", "offset_sigma_q_mv"):
+            if key not in meta:
+                raise DatasheetError(f"{folder}/offset.csv: no '# {key} = ...' line")
+            meta[key] = finite(meta[key], f"{folder}/offset.csv: {key}")
+        shares = found["offset"][2]["share_pct"]
+        if abs(float(np.sum(shares)) - 100) > 0.5:
+            raise DatasheetError(f"{folder}/offset.csv: the shares add up to {float(np.sum(shares)):.2f}%, not 100%")
     return found, missing
 
 
@@ -638,12 +673,10 @@ def part_model(found, missing):
                  number(data["gate_h1_v"].max()), "V"],
                 ["Conversion gain, I", number(data["gain_i_db"].min()), number(data["gain_i_db"].max()), "dB"],
                 ["Conversion gain, Q", number(data["gain_q_db"].min()), number(data["gain_q_db"].max()), "dB"],
-                ["Output offset, I", number(data["offset_i_mv"].min()), number(data["offset_i_mv"].max()), "mV"],
-                ["Output offset, Q", number(data["offset_q_mv"].min()), number(data["offset_q_mv"].max()), "mV"],
                 ["Pair current", number(data["pair_current_ua"].min()), number(data["pair_current_ua"].max()),
-                 "uA"]]
-        text.append(f"The LO sweep runs the model at {len(data['lo_scale'])} LO amplitudes, with the dvt values "
-                    "stated in its first lines.")
+                 "uA"],
+                ["Drain resistance at DC", number(data["rl_ohm"].min()), number(data["rl_ohm"].max()), "ohm"]]
+        text.append(f"The LO sweep runs the model at {len(data['lo_scale'])} LO amplitudes.")
         text.append(list_table(["Quantity", "Least", "Greatest", "Unit"], rows))
         text.append(header_block("lo_sweep", comments))
 
@@ -660,9 +693,22 @@ def part_model(found, missing):
         text.append(header_block("model_vs_transistors", comments))
 
     if "lo_sweep" in found and "model_vs_transistors" in found:
-        text.append(".. figure:: datasheet_lo_sweep.png\n   :alt: gain and offset against the LO amplitude\n\n"
-                    "   Conversion gain and output offset of the model against the gate LO amplitude, with the "
+        text.append(".. figure:: datasheet_lo_sweep.png\n   :alt: gain and pair current against the LO amplitude\n\n"
+                    "   Conversion gain and pair current of the model against the gate LO amplitude, with the "
                     "transistors' gain at the compared drives.")
+
+    if "offset" in found:
+        comments, meta, data = found["offset"]
+        rows = [[escape(name), str(int(count)), number(sigma), escape(unit), number(offset), number(share)]
+                for name, count, sigma, unit, offset, share in zip(
+                    data["class"], data["devices_per_output"], data["sigma"], data["unit"], data["offset_mv"],
+                    data["share_pct"])]
+        text.append(f"The model's output offset is {number(meta['offset_sigma_i_mv'])} mV (one sigma) on I and "
+                    f"{number(meta['offset_sigma_q_mv'])} mV on Q, from every device class below, each device "
+                    "mismatching on its own.")
+        text.append(list_table(["Class", "Devices per output", "Sigma", "Unit", "Offset of one device (mV)",
+                                "Share of I (%)"], rows))
+        text.append(header_block("offset", comments))
     return "\n\n".join(wrap(part) if not part.startswith((".. ", "The first lines")) else part
                          for part in text)
 
@@ -704,7 +750,7 @@ def main(argv=None):
             "figures": part_figures(main_run, core_run),
             "unmet": part_unmet(main_run),
             "curves": part_curves(main_run, with_response),
-            "offset": part_offset(main_run),
+            "offset": part_offset(main_run, found),
             "core": part_core(core_run),
             "model": part_model(found, missing),
         }

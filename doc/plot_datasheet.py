@@ -96,20 +96,19 @@ def plot_lo_sweep(folder, path):
     _, _, sweep = record(folder, "lo_sweep.csv", datasheet.MODEL_RECORDS["lo_sweep"][1])
     _, _, compared = record(folder, "model_vs_transistors.csv", datasheet.MODEL_RECORDS["model_vs_transistors"][1])
     order = sweep["gate_h1_v"].argsort()
-    figure, (gain, offset) = plt.subplots(1, 2, figsize=(7, 3.2))
+    figure, (gain, current) = plt.subplots(1, 2, figsize=(7, 3.2))
     gain.plot(sweep["gate_h1_v"][order], sweep["gain_i_db"][order], "-", color="C0", label="model, I")
     gain.plot(sweep["gate_h1_v"][order], sweep["gain_q_db"][order], "--", color="C1", label="model, Q")
     gain.plot(compared["gate_h1_v"], compared["transistor_gain_db"], "ko", markersize=5, label="transistors")
     gain.set_xlabel("gate LO amplitude, first harmonic (V)")
     gain.set_ylabel("conversion gain (dB)")
-    offset.plot(sweep["gate_h1_v"][order], sweep["offset_i_mv"][order], "-", color="C0", label="model, I")
-    offset.plot(sweep["gate_h1_v"][order], sweep["offset_q_mv"][order], "--", color="C1", label="model, Q")
-    offset.set_xlabel("gate LO amplitude, first harmonic (V)")
-    offset.set_ylabel("output offset (mV)")
-    for axes in (gain, offset):
+    current.plot(sweep["gate_h1_v"][order], sweep["pair_current_ua"][order], "-", color="C0", label="model")
+    current.set_xlabel("gate LO amplitude, first harmonic (V)")
+    current.set_ylabel("pair current (uA)")
+    for axes in (gain, current):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=8)
-    figure.suptitle("Gain and output offset against the LO amplitude, model and transistors", fontsize=10)
+    figure.suptitle("Gain and pair current against the LO amplitude, model and transistors", fontsize=10)
     save(figure, path)
 
 

@@ -25,6 +25,24 @@ CONVERSION_FOLDER = "conversion"
 RUN_STOP = 400e-9
 STEP = 5e-12
 SAMPLE_EVERY = 4
+BANDWIDTH_STOP = 600e-9
+
+# offset run: threshold step of lo buffer 0, resistance step of lo buffer 2's load as a fraction
+OFFSET_STEPS = {"device_step": 0.01, "load_step": 0.01}
+STEP_FOLDER = "offset_step"
+
+# mismatch samples at dc: cell, instance, samples, kind, bias (gate-source for a mos, volts across a resistor)
+MISMATCH = {
+    "load": ("spice/lahm_core.spice", "xload_ip", "pmos", 0.8),
+    "mixer": ("spice/mixer_pair.spice", "xa", "nmos", 0.8),
+    "lo_device": ("spice/lo_buffer.spice", "xm", "nmos", 0.8),
+    "lo_load": ("spice/lo_buffer.spice", "xrlo", "resistor", 0.1),
+    "cmfb_input": ("spice/cmfb.spice", "xin_sense", "nmos", 0.8),
+    "follower": ("spice/bb_buffer.spice", "xsf", "nmos", 0.6),
+    "sink": ("spice/bb_buffer.spice", "xsink", "nmos", 0.8),
+}
+MISMATCH_SAMPLES = 100
+MISMATCH_STEP = 1e-3
 
 
 class BenchError(Exception):
@@ -106,10 +124,74 @@ def check_same_device(deck, deck_name, cell, cell_name):
                          f"({cell_model} {cell_params})")
 
 
+def mismatch_deck(header, classes=MISMATCH, samples=MISMATCH_SAMPLES):
+    """A DC deck with samples copies of each class's device, the kit's mismatch switched on.
+
+    Each copy is its own instance, so each draws its own threshold. The gates of
+    every class move together by vstep, so a two-point sweep gives each copy's gm.
+    """
+    with open(header) as handle:
+        text = handle.read()
+    if text.count("MC_MM_SWITCH=0") != 1:
+        raise BenchError(f"{header}: no single MC_MM_SWITCH=0 to switch the mismatch on")
+    lines = ["lahm mismatch samples of each device class at dc", text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+             "vsupply supply 0 dc 1.8", "vdrain drain 0 dc 0.9", "vstep step 0 dc 0"]
+    columns = []
+    for name, (cell, device, kind, bias) in classes.items():
+        model, params = instance(os.path.join(ROOT, cell), device)
+        sizes = " ".join(f"{key}={value!r}" for key, value in params.items())
+        if kind == "nmos":
+            lines.append(f"vgate_{name} gate_{name} step dc {bias}")
+        elif kind == "pmos":
+            lines.append(f"vgate_{name} gate_{name} step dc {1.8 - bias!r}")
+        else:
+            lines.append(f"vgate_{name} gate_{name} step dc {bias}")
+        for n in range(samples):
+            probe = f"v{name}{n}"
+            if kind == "nmos":
+                lines.append(f"{probe} drain d_{name}{n} dc 0")
+                lines.append(f"x{name}{n} d_{name}{n} gate_{name} 0 0 {model} {sizes}")
+            elif kind == "pmos":
+                lines.append(f"{probe} d_{name}{n} drain dc 0")
+                lines.append(f"x{name}{n} d_{name}{n} gate_{name} supply supply {model} {sizes}")
+            else:
+                lines.append(f"{probe} gate_{name} d_{name}{n} dc 0")
+                lines.append(f"x{name}{n} d_{name}{n} 0 0 {model} {sizes}")
+            columns.append(f"i({probe})")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vstep 0 {MISMATCH_STEP!r} {MISMATCH_STEP!r}"]
+    for start in range(0, len(columns), 50):
+        lines.append(f"wrdata mismatch_{start // 50}.dat " + " ".join(columns[start:start + 50]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", (len(columns) + 49) // 50
+
+
+def mismatch_sigmas(folder, parts, classes=MISMATCH, samples=MISMATCH_SAMPLES):
+    """Each class's one-sigma threshold in volts, or resistance as a fraction."""
+    record = {}
+    for part in range(parts):
+        try:
+            record.update(measure.read_wrdata(os.path.join(folder, f"mismatch_{part}.dat")))
+        except measure.MeasureError as error:
+            raise BenchError(str(error)) from None
+    sigmas = {}
+    for name, (_, _, kind, _) in classes.items():
+        try:
+            columns = np.array([measure.column(record, f"i(v{name}{n})") for n in range(samples)])
+        except measure.MeasureError as error:
+            raise BenchError(str(error)) from None
+        if columns.shape[1] != 2:
+            raise BenchError(f"mismatch record: {columns.shape[1]} sweep points, expected 2")
+        if kind == "resistor":
+            sigmas[name] = fit.relative_sigma(columns[:, 0])
+        else:
+            sigmas[name] = fit.threshold_sigma(columns[:, 0], columns[:, 1], MISMATCH_STEP)
+    return sigmas
+
+
 # ngspice
 
 class Run:
-    def __init__(self, name, source, folder, header, netlist, outputs, params=None):
+    def __init__(self, name, source, folder, header, netlist, outputs, params=None, text=None):
         self.name = name
         self.folder = folder
         self.outputs = [os.path.join(folder, output) for output in outputs]
@@ -119,7 +201,7 @@ class Run:
             handle.write(SPICEINIT)
         self.deck = os.path.join(folder, name + ".run.sp")
         with open(self.deck, "w") as handle:
-            handle.write(deck_text(source, header, netlist, params))
+            handle.write(text if text is not None else deck_text(source, header, netlist, params))
         for output in self.outputs:
             if os.path.exists(output):
                 os.remove(output)
@@ -216,6 +298,93 @@ def run_model(fitted, pin, folder):
     return gains, records["law"].printed
 
 
+def run_bandwidth(fitted, pin, folder):
+    """The model's -3 dB point in measured mode, from the bandwidth bench's six tones."""
+    try:
+        import run as model_run
+    except ImportError as error:
+        raise BenchError(f"model/run.py cannot be imported: {error}") from None
+    values = stimulus(0, pin) | {"tone_count": len(measure.BANDWIDTH_OFFSETS_HZ), "t_stop": BANDWIDTH_STOP}
+    for n, offset in enumerate(measure.BANDWIDTH_OFFSETS_HZ):
+        values |= {f"tone{n}_hz": measure.PUMP_HZ + offset, f"tone{n}_amp": abs(pin), f"tone{n}_phase": 0.0}
+    try:
+        record = model_run.simulate(fitted, values, os.path.join(folder, "model_bandwidth"))
+        corners = []
+        for out in (record.out_i, record.out_q):
+            gains = [abs(measure.tone(record.time, out, offset, measure.BANDWIDTH_WINDOW)) / abs(pin)
+                     for offset in measure.BANDWIDTH_OFFSETS_HZ]
+            corner, crossed = measure.corner_frequency(measure.BANDWIDTH_OFFSETS_HZ, gains)
+            if not crossed:
+                raise BenchError("the model stays within 3 dB up to the highest bandwidth tone")
+            corners.append(corner / 1e6)
+    except (model_run.ModelError, measure.MeasureError) as error:
+        raise BenchError(f"model bandwidth: {error}") from None
+    return min(corners)
+
+
+def read_follower(path):
+    try:
+        figures = measure.read_figures(path)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    for name in ("out_v", "step_v", "follower_out_v", "sink_out_v"):
+        if name not in figures:
+            raise BenchError(f"{path}: no {name} line")
+    if not figures["step_v"] > 0:
+        raise BenchError(f"{path}: step_v {figures['step_v']:g} is not positive")
+    return {name: (figures[f"{name}_out_v"] - figures["out_v"]) / figures["step_v"] for name in ("follower", "sink")}
+
+
+def step_change(free, step, name, window=fit.WINDOW):
+    return (measure.mean(step["time"], step[name], *window) - measure.mean(free["time"], free[name], *window))
+
+
+def device_current_change(free, step, k, fitted):
+    """Change of device k's LO-averaged current that the law gives for its stepped gate waveform."""
+    law = {name: fitted[name] for name in ("law_is", "law_vt", "law_n", "law_theta", "law_ut")}
+    means = []
+    for record in (free, step):
+        time, gate = measure.clip(record["time"], record[fit.gate_node(k)], *fit.WINDOW)
+        _, src = measure.clip(record["time"], record[fit.node("src")], *fit.WINDOW)
+        means.append(measure.mean(time, fit.law_current(gate - src, **law), *fit.WINDOW))
+    return means[1] - means[0]
+
+
+def offset_figures(fitted, report, sigmas, follower, free, step):
+    """Each class's sensitivity, the offset sigma of each output, and the checks of the offset run."""
+    gain = fitted["follower_gain"]
+    resistance = 1 / fitted["load_g_s"]
+    device_change = device_current_change(free, step, 0, fitted)
+    load_change = device_current_change(free, step, 2, fitted)
+    per_unit = {
+        "load": gain * resistance * report["load"]["gm"],
+        "lo_device": gain * resistance * abs(device_change) / OFFSET_STEPS["device_step"],
+        "lo_load": gain * resistance * abs(load_change) / OFFSET_STEPS["load_step"],
+        "cmfb_input": 0.0,
+        "follower": abs(follower["follower"]),
+        "sink": abs(follower["sink"]),
+    }
+    figures = {}
+    shares = {}
+    for output, (plus, minus, _) in fit.CHANNELS.items():
+        sensitivity = {name: [per_unit[name]] * count for name, count in fit.OFFSET_COUNTS.items() if name != "mixer"}
+        sensitivity["mixer"] = [gain * resistance * fitted[f"pair_{p}_g0"] for p in (plus, plus, minus, minus)]
+        sigma, shares[output] = fit.offset_sigma(sigmas, sensitivity)
+        figures[f"offset_sigma_{output}_mv"] = 1e3 * sigma
+    for name in fit.OFFSET_COUNTS:
+        unit = 1e2 if name == "lo_load" else 1e3
+        figures[f"sigma_{name}_{'pct' if name == 'lo_load' else 'mv'}"] = unit * sigmas[name]
+        first = per_unit.get(name, gain * resistance * fitted["pair_ip_g0"])
+        figures[f"offset_{name}_mv"] = 1e3 * first * sigmas[name]
+        figures[f"share_{name}_pct"] = 100 * shares["i"][name]
+
+    # the lo steps at the transistors' i output, against the model's
+    measured = step_change(free, step, "v(out_ip)") - step_change(free, step, "v(out_in)")
+    figures["offset_step_i_mv"] = 1e3 * measured
+    figures["offset_step_model_i_mv"] = -1e3 * gain * resistance * (device_change - load_change)
+    return figures
+
+
 def printed(values, name):
     if name not in values:
         raise BenchError(f"the model printed no {name}")
@@ -236,6 +405,9 @@ def law_errors(fitted, law):
 def main():
     folder, header, netlist, temp_c = environment()
     check_same_device("model/device_sweep.sp", "xdevice", "spice/mixer_pair.spice", "xa")
+    check_same_device("model/device_sweep.sp", "xdevice_high", "spice/mixer_pair.spice", "xa")
+    check_same_device("model/load_sweep.sp", "xload", "spice/lahm_core.spice", "xload_ip")
+    check_same_device("model/load_sweep.sp", "xload_low", "spice/lahm_core.spice", "xload_ip")
     check_same_device("model/rsense.sp", "xsense", "spice/cmfb.spice", "xsense_p")
     conversion_folder = os.path.join(folder, CONVERSION_FOLDER)
 
@@ -250,24 +422,40 @@ def main():
             ["conversion.dat", "conversion_op.txt"], drive),
     ])
 
-    # device and sense resistor at the running levels
+    # devices, follower and sense resistor at the running levels, mismatch samples at dc, and the
+    # offset run: the free run again with the lo buffers' steps
     free = fit.read_free_run(os.path.join(folder, "core_free.dat"))
     op = fit.operating_point(free)
+    mismatch, parts = mismatch_deck(header)
+    step_folder = os.path.join(folder, STEP_FOLDER)
     run_all([
         Run("device_sweep", "model/device_sweep.sp", folder, header, netlist, ["device_sweep.dat"],
             {"drain_v": op["drain_v"], "source_v": op["src_dc"]}),
+        Run("load_sweep", "model/load_sweep.sp", folder, header, netlist, ["load_sweep.dat"],
+            {"drain_v": op["drain_v"]}),
         Run("rsense", "model/rsense.sp", folder, header, netlist, ["rsense.txt"], {"drain_v": op["drain_v"]}),
+        Run("follower", "model/follower.sp", folder, header, netlist, ["follower.txt"], {"drain_v": op["drain_v"]}),
+        Run("mismatch", None, folder, header, netlist, [f"mismatch_{part}.dat" for part in range(parts)],
+            text=mismatch),
+        Run("core_step", "model/core_free.sp", step_folder, header, netlist, ["core_free.dat"],
+            drive | OFFSET_STEPS),
     ])
 
     # fit
     fitted, report = fit.fit_blocks(free, os.path.join(folder, "core_probe.dat"),
-                                    os.path.join(folder, "device_sweep.dat"), os.path.join(folder, "rsense.txt"),
-                                    temp_c)
+                                    os.path.join(folder, "device_sweep.dat"), os.path.join(folder, "load_sweep.dat"),
+                                    os.path.join(folder, "rsense.txt"), temp_c)
     fit.write_fitted(os.path.join(folder, FITTED), fitted)
+    offset = offset_figures(fitted, report, mismatch_sigmas(folder, parts),
+                            read_follower(os.path.join(folder, "follower.txt")), free,
+                            fit.read_free_run(os.path.join(step_folder, "core_free.dat")))
 
     # model and transistors
     transistor_db = transistor_gain(conversion_folder)
-    gains, law = run_model(fitted, report["pin_phasor"], folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        bandwidth = pool.submit(run_bandwidth, fitted, report["pin_phasor"], folder)
+        gains, law = run_model(fitted, report["pin_phasor"], folder)
+        bandwidth_mhz = bandwidth.result()
     model_db = gains["measured"]
     gc_error_db, g0_error_pct = law_errors(fitted, law)
 
@@ -285,16 +473,27 @@ def main():
         "law_n": fitted["law_n"],
         "law_theta": fitted["law_theta"],
         "law_fit_error_pct": 100 * report["law_fit_error"],
-        "law_vgs_low_v": report["vgs_low"],
-        "law_vgs_high_v": report["vgs_high"],
-        "rl_ohm": fitted["rl_ohm"],
-        "cout_f": fitted["cout_f"],
+        "law_vgs_low_v": report["law_span"][0],
+        "law_vgs_high_v": report["law_span"][1],
+        "running_vgs_low_v": report["vgs_low"],
+        "running_vgs_high_v": report["vgs_high"],
+        "model_bw_mhz": bandwidth_mhz,
+        "rl_ohm": 1 / fitted["load_g_s"],
+        "load_c_f": fitted["load_c_f"],
+        "load_cm_f": fitted["load_cm_f"],
+        "load_tau_s": fitted["load_tau_s"],
+        "rl_5mhz_ohm": report["rl_5mhz_ohm"],
+        "cout_5mhz_f": report["cout_5mhz_f"],
         "load_fit_residual_pct": 100 * report["load_fit_residual"],
         "load_rc_rl_ohm": report["rc_fit"][0],
         "load_rc_cout_f": report["rc_fit"][1],
         "load_rc_residual_pct": 100 * report["rc_fit"][2],
         "rsense_ohm": fitted["rsense_ohm"],
-        "ro_i0_v": fitted["ro_i0_v"],
+        "ro_i0_v": report["ro_i0_v"],
+        "pair_gds_us": 1e6 * report["pair_gds"],
+        "load_gds_us": 1e6 * report["load"]["gds"],
+        "load_gm_ms": 1e3 * report["load"]["gm"],
+        "load_rest_us": 1e6 * fitted["load_rest_s"],
         "pair_current_ua": 1e6 * fitted["pair_ip_idc"],
         "probe_pair_current_ua": 1e6 * report["pair_current"],
         "gate_dc_v": float(np.mean([fitted[f"gate{k}_dc"] for k in range(fit.DEVICES)])),
@@ -321,6 +520,7 @@ def main():
     figures["probe_gate_mv"] = report["probe_gate_mv"]
     figures["probe_leak_pct"] = report["probe_leak_pct"]
     figures["drain_probe_ua"] = report["drain_probe_ua"]
+    figures |= offset
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

@@ -15,6 +15,14 @@ xdut rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 out_ip out_in out_qp out_qn vdd 0 lahm
 xadc_i out_ip out_in adc_load
 xadc_q out_qp out_qn adc_load
 
+* steps of the offset run, zero in the free run
+* a threshold step on lo buffer 0 and a resistance step on lo buffer 2's load, as a fraction
+* of its whole resistance
+.param device_step = 0
+.param load_step = 0
+.csparam device_step_cs = {device_step}
+.csparam load_step_cs = {load_step}
+
 * differential drain probes
 * about 1 ua, a few mv on the drains, so the load is measured where the pairs
 * and loads sit with the lo alone. 15 mhz and up keeps them off the rf tones'
@@ -42,6 +50,11 @@ rdrive_qn drive_qn xdut.xo.mix_qn 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+let base = @m.xdut.xo.xlo0.xm.msky130_fd_pr__nfet_01v8[delvto]
+alter @m.xdut.xo.xlo0.xm.msky130_fd_pr__nfet_01v8[delvto] = base + device_step_cs
+let body = @r.xdut.xo.xlo2.xrlo.rbody[resistance]
+let head = @r.xdut.xo.xlo2.xrlo.rhead[resistance]
+alter @r.xdut.xo.xlo2.xrlo.rbody[resistance] = body + load_step_cs * (body + head)
 tran 5p 400n 199n 5p
 wrdata core_free.dat v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) @l.xdut.xo.xmatch.ls[i] v(xdut.xo.rf_gate)
 + v(xdut.xo.gate0) v(xdut.xo.gate1) v(xdut.xo.gate2) v(xdut.xo.gate3)

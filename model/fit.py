@@ -25,6 +25,16 @@ DRIVE_OHMS = 1e6
 DRAIN_PROBE_HZ = (15e6, 25e6, 50e6)
 SINGULAR_RATIO = 1e-6
 SWEEP_V = (0.0, 1.3)
+LOAD_SWEEP_V = (0.2, 1.6)
+SWEEP_STEP_V = 0.01
+GDS_TABLE = 66
+LOAD_TABLE = 24
+
+# lo scales over which the law must hold, the span of the long records
+LO_SPAN = (0.5, 1.5)
+
+# one-sigma offset classes: devices of the class that feed one output
+OFFSET_COUNTS = {"load": 2, "mixer": 4, "lo_device": 4, "lo_load": 4, "cmfb_input": 2, "follower": 2, "sink": 2}
 
 # pair: its two devices and its drain
 PAIRS = {
@@ -95,18 +105,25 @@ def read_free_run(path):
     return read_run(path, FREE_COLUMNS)
 
 
-def read_sweep(path):
-    """Gate voltage and drain current of the device sweep."""
+def read_sweep(path, span=SWEEP_V, columns=("i(vdrain)", "i(vdrain_high)")):
+    """Gate voltage, drain current and the current of the copy at the other drain level."""
     try:
         record = measure.read_wrdata(path)
         gate = measure.column(record, "v-sweep")
-        current = -measure.column(record, "i(vdrain)")
+        current = -measure.column(record, columns[0])
+        other = -measure.column(record, columns[1])
     except measure.MeasureError as error:
         raise FitError(str(error)) from None
-    if gate[0] > SWEEP_V[0] + 1e-9 or gate[-1] < SWEEP_V[1] - 1e-9:
+    if gate[0] > span[0] + 1e-9 or gate[-1] < span[1] - 1e-9:
         raise FitError(f"{path}: the sweep covers {gate[0]:.4f} to {gate[-1]:.4f} V, "
-                       f"not {SWEEP_V[0]:g} to {SWEEP_V[1]:g} V")
-    return gate, current
+                       f"not {span[0]:g} to {span[1]:g} V")
+    return gate, current, other
+
+
+def read_load_sweep(path):
+    """Gate voltage, source current of the load and of its copy 10 mV lower."""
+    gate, current, other = read_sweep(path, LOAD_SWEEP_V, ("i(vdrain)", "i(vdrain_low)"))
+    return gate, -current, -other
 
 
 def read_rsense(path):
@@ -356,6 +373,7 @@ def operating_point(free):
     highest = max(np.max(measure.clip(time, free[name], *WINDOW)[1]) for name in GATES)
     return {
         "drain_v": float(np.mean([average(free, name) for name in MIX])),
+        "gate_dc": float(np.mean([average(free, name) for name in GATES])),
         "src_dc": src_dc,
         "vgs_low": lowest - src_dc,
         "vgs_high": highest - src_dc,
@@ -416,7 +434,10 @@ def free_figures(free):
             voltages.append(v_plus - v_minus)
             currents.append(into_plus - into_minus)
     rl_ohm, cout_f, terms, residual = fit_load_feedback(freqs, voltages, currents, FOLLOWER_HZ)
-    fitted["rl_ohm"], fitted["cout_f"] = rl_ohm, cout_f
+    if terms["cm"] < 0:
+        raise FitError(f"the load fit gives a feedback capacitance of {terms['cm']:.4g} F")
+    fitted |= {"load_g_s": terms["g"], "load_c_f": terms["c"], "load_cm_f": terms["cm"], "load_tau_s": terms["tau"]}
+    report["rl_5mhz_ohm"], report["cout_5mhz_f"] = rl_ohm, cout_f
     report["load_fit_residual"] = residual
     report["load_terms"] = terms
     report["rc_fit"] = fit_load(freqs, voltages, currents)
@@ -482,8 +503,15 @@ def probe_figures(probe, load):
     return fitted, report
 
 
+def swept_span(op, span=LO_SPAN):
+    """Gate-source span of the running waveforms with the LO scaled over span about the gate DC."""
+    centre = op["gate_dc"] - op["src_dc"]
+    scale = max(span)
+    return centre + scale * (op["vgs_low"] - centre), centre + scale * (op["vgs_high"] - centre)
+
+
 def law_figures(gate, current, ut, vgs_low, vgs_high, src_dc):
-    """The law fitted over the gate-source span of the running waveforms."""
+    """The law fitted over a gate-source span."""
     vgs = gate - src_dc
     inside = (vgs >= vgs_low) & (vgs <= vgs_high)
     if np.count_nonzero(inside) < 20:
@@ -503,7 +531,7 @@ def write_fitted(path, fitted):
             handle.write(f"{name} {float(value)!r}\n")
 
 
-def fit_blocks(free, probe_path, sweep_path, rsense_path, temp_c):
+def fit_blocks(free, probe_path, sweep_path, load_path, rsense_path, temp_c, span=LO_SPAN):
     """Every fitted parameter, and the figures that go with the fits."""
     fitted, report = free_figures(free)
     load_terms = report["load_terms"]
@@ -513,16 +541,128 @@ def fit_blocks(free, probe_path, sweep_path, rsense_path, temp_c):
     report.update(probe_report)
 
     op = operating_point(free)
-    gate, current = read_sweep(sweep_path)
-    law, error = law_figures(gate, current, thermal_voltage(temp_c), op["vgs_low"], op["vgs_high"], op["src_dc"])
+    gate, current, higher = read_sweep(sweep_path)
+    low, high = swept_span(op, span)
+    law, error = law_figures(gate, current, thermal_voltage(temp_c), low, high, op["src_dc"])
     fitted.update(law)
     report["law_fit_error"] = error
+    report["law_span"] = (low, high)
     report.update(op)
+    fitted.update(gds_table(gate, current, higher, op["src_dc"]))
 
+    # output conductance: the sense resistors, the pairs' and the load's own, and the rest
     fitted["rsense_ohm"] = read_rsense(rsense_path)
-    idc = np.mean([fitted[f"pair_{p}_idc"] for p in PAIRS])
-    conductance = 1 / fitted["rl_ohm"] - 1 / fitted["rsense_ohm"]
+    idc = float(np.mean([fitted[f"pair_{p}_idc"] for p in PAIRS]))
+    load, table = load_figures(*read_load_sweep(load_path), idc)
+    fitted.update(table)
+    gds = output_conductance(current, higher)
+    device_gds = lo_average(fitted, lambda vgs: np.interp(vgs + op["src_dc"], gate, gds))
+    pair_gds = np.mean([device_gds[a] + device_gds[b] for a, b, _ in PAIRS.values()])
+    fitted["load_rest_s"] = fitted["load_g_s"] - 1 / fitted["rsense_ohm"] - pair_gds - load["gds"]
+    fitted["load_g0_s"] = float(np.mean(lo_average(fitted, lambda vgs: law_slope(vgs, law))))
+    report["load"] = load
+    report["pair_gds"] = float(pair_gds)
+    conductance = fitted["load_g_s"] - 1 / fitted["rsense_ohm"]
     if conductance <= 0:
-        raise FitError(f"rl {fitted['rl_ohm']:.1f} ohm is not below rsense {fitted['rsense_ohm']:.1f} ohm")
-    fitted["ro_i0_v"] = idc / conductance
+        raise FitError(f"the drain's conductance {fitted['load_g_s']:.4g} S is not above the sense resistors'")
+    report["ro_i0_v"] = idc / conductance
     return fitted, report
+
+
+# output conductance
+
+def output_conductance(current, other, step=SWEEP_STEP_V):
+    """Drain conductance from two sweeps a step apart in drain voltage."""
+    return (np.asarray(other, dtype=float) - np.asarray(current, dtype=float)) / step
+
+
+def waveform(fitted, k, theta, scale=1.0):
+    v = np.full_like(theta, fitted[f"gate{k}_dc"])
+    for h in range(1, HARMONICS + 1):
+        v += scale * fitted[f"gate{k}_h{h}_amp"] * np.cos(h * theta + fitted[f"gate{k}_h{h}_phase"])
+    return v
+
+
+def lo_average(fitted, function, points=1024):
+    """Each device's LO average of function(vgs) along its fitted gate waveform."""
+    theta = 2 * math.pi * np.arange(points) / points
+    return [float(np.mean(function(waveform(fitted, k, theta) - fitted["src_dc"]))) for k in range(DEVICES)]
+
+
+def gds_table(gate, current, other, src_dc, count=GDS_TABLE):
+    """The mixing device's drain conductance against gate-source voltage, on an even grid."""
+    gds = output_conductance(current, other)
+    grid = np.linspace(gate[0], gate[-1], count)
+    table = {"gds_vgs0": float(grid[0] - src_dc), "gds_step": float(grid[1] - grid[0])}
+    table |= {f"gds{n}": float(value) for n, value in enumerate(np.interp(grid, gate, gds))}
+    return table
+
+
+def load_figures(gate, current, other, target):
+    """gm and drain conductance of the load where it carries target, and its conductance table.
+
+    The table runs over currents from a tenth to four times target, as far as the sweep reaches.
+    """
+    gds = output_conductance(current, other)
+    gm = np.abs(np.gradient(current, gate))
+    order = np.argsort(current)
+    if not current[order[0]] < target < current[order[-1]]:
+        raise FitError(f"the load sweep carries {current.min():.4g} to {current.max():.4g} A, not {target:.4g} A")
+    at = float(np.interp(target, current[order], gate[order]))
+    low = max(0.1 * target, current[order[0]])
+    high = min(4 * target, current[order[-1]])
+    grid = np.geomspace(low, high, LOAD_TABLE)
+    table_gds = np.interp(grid, current[order], gds[order])
+    table = {f"load_i{n}": float(value) for n, value in enumerate(grid)}
+    table |= {f"load_gds{n}": float(value) for n, value in enumerate(table_gds)}
+    return {"gm": float(np.interp(at, gate, gm)), "gds": float(np.interp(at, gate, gds)), "gate_v": at}, table
+
+
+def law_slope(vgs, law, step=1e-4):
+    return (law_current(np.asarray(vgs) + step, **law) - law_current(np.asarray(vgs) - step, **law)) / (2 * step)
+
+
+# offset
+
+def threshold_sigma(current, current_up, step):
+    """Standard deviation of the threshold shifts of like devices at DC.
+
+    Each device's shift is its current's distance from the mean over its own
+    gm, taken from a gate step; the sign of the shift does not matter here.
+    """
+    current = np.asarray(current, dtype=float)
+    gm = (np.asarray(current_up, dtype=float) - current) / step
+    if len(current) < 8:
+        raise FitError(f"{len(current)} samples, too few for a sigma")
+    if np.any(gm == 0) or np.any(np.sign(gm) != np.sign(gm[0])):
+        raise FitError("a sample's gm is zero or of the other sign")
+    return float(np.std((current - current.mean()) / gm, ddof=1))
+
+
+def relative_sigma(current):
+    current = np.asarray(current, dtype=float)
+    if len(current) < 8:
+        raise FitError(f"{len(current)} samples, too few for a sigma")
+    if np.any(current <= 0):
+        raise FitError("a resistor sample carries no current")
+    return float(np.std(current, ddof=1) / current.mean())
+
+
+def offset_sigma(sigma, sensitivity, counts=OFFSET_COUNTS):
+    """One output's offset sigma and each class's share of its variance.
+
+    sigma holds each class's one-sigma mismatch, sensitivity each device's output
+    change per unit of it, one entry for every device of the class that feeds
+    the output.
+    """
+    variance = {}
+    for name, count in counts.items():
+        if name not in sigma or name not in sensitivity:
+            raise FitError(f"no {'sigma' if name not in sigma else 'sensitivity'} for the {name} class")
+        if len(sensitivity[name]) != count:
+            raise FitError(f"{len(sensitivity[name])} {name} devices feed an output, expected {count}")
+        variance[name] = sum((value * sigma[name]) ** 2 for value in sensitivity[name])
+    total = sum(variance.values())
+    if not total > 0:
+        raise FitError("no class moves the output")
+    return math.sqrt(total), {name: value / total for name, value in variance.items()}

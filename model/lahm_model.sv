@@ -7,6 +7,8 @@ module lahm_model;
   localparam int HARMONICS = 3;
   localparam int TONES = 64;
   localparam int TABLE = 4096;
+  localparam int GDS_TABLE = 66;
+  localparam int LOAD_TABLE = 24;
   localparam real PI = 3.14159265358979323846;
 
   // fitted
@@ -22,7 +24,11 @@ module lahm_model;
   real pair_gc_mag [PAIRS];
   real pair_gc_phase [PAIRS];
   real pair_idc [PAIRS];
-  real rl_ohm, cout_f, rsense_ohm, ro_i0_v;
+  real load_g_s, load_c_f, load_cm_f, load_tau_s, rsense_ohm;
+  real load_rest_s, load_g0_s, gds_vgs0, gds_step;
+  real gds_table [GDS_TABLE];
+  real load_i [LOAD_TABLE];
+  real load_gds [LOAD_TABLE];
   real follower_gain;
   real match_gain, match_phase, rf_divider, rf_divider_phase;
 
@@ -38,7 +44,8 @@ module lahm_model;
   int sample_every;
 
   // state
-  real rl;
+  real load_g, load_cm;
+  real pair_gds [PAIRS];
   real load_current [PAIRS];
   real pump_current [PAIRS][TABLE + 1];
   real pump_slope [PAIRS][TABLE + 1];
@@ -47,6 +54,7 @@ module lahm_model;
   real pump_sideband_re [PAIRS][TABLE + 1];
   real pump_sideband_im [PAIRS][TABLE + 1];
   real drain [PAIRS];
+  real branch [PAIRS];
 
   // pairs ip, in, qp, qn hold devices 0 and 4, 2 and 6, 1 and 5, 3 and 7
   function automatic int device(input int p, input int side);
@@ -91,6 +99,28 @@ module lahm_model;
     return law_is * q * (2.0 + law_theta * u * q) / (d * d) * logistic(x) / u;
   endfunction
 
+  // drain conductance of a mixing device against vgs, and of a load against its current
+  function automatic real device_gds(input real vgs);
+    real position;
+    int n;
+    position = (vgs - gds_vgs0) / gds_step;
+    if (position <= 0.0)
+      return gds_table[0];
+    if (position >= GDS_TABLE - 1)
+      return gds_table[GDS_TABLE - 1];
+    n = $rtoi(position);
+    return gds_table[n] + (position - n) * (gds_table[n + 1] - gds_table[n]);
+  endfunction
+
+  function automatic real load_conductance(input real current);
+    if (current <= load_i[0])
+      return load_gds[0];
+    for (int n = 1; n < LOAD_TABLE; n++)
+      if (current <= load_i[n])
+        return load_gds[n - 1] + (current - load_i[n - 1]) / (load_i[n] - load_i[n - 1]) * (load_gds[n] - load_gds[n - 1]);
+    return load_gds[LOAD_TABLE - 1];
+  endfunction
+
   // gate k's LO waveform at LO phase theta
   function automatic real gate_voltage(input int k, input real theta);
     real v;
@@ -123,10 +153,6 @@ module lahm_model;
     end
   endtask
 
-  function automatic real parallel(input real a, input real b);
-    return a * b / (a + b);
-  endfunction
-
   function automatic string pair_name(input int p);
     case (p)
       0: return "ip";
@@ -144,6 +170,7 @@ module lahm_model;
     real device_g0 [DEVICES];
     real device_gc_re [DEVICES];
     real device_gc_im [DEVICES];
+    real device_out [DEVICES];
     real conducting [DEVICES];
     int k;
 
@@ -162,6 +189,7 @@ module lahm_model;
       device_g0[k] = 0.0;
       device_gc_re[k] = 0.0;
       device_gc_im[k] = 0.0;
+      device_out[k] = 0.0;
       conducting[k] = 0.0;
     end
 
@@ -193,6 +221,7 @@ module lahm_model;
             device_g0[k] += g / TABLE;
             device_gc_re[k] += g * $cos(2.0 * theta) / TABLE;
             device_gc_im[k] += g * $sin(2.0 * theta) / TABLE;
+            device_out[k] += device_gds(vgs) / TABLE;
           end
         end
       end
@@ -204,6 +233,7 @@ module lahm_model;
       if (mode == 1) begin
         pair_idc[p] = device_idc[device(p, 0)] + device_idc[device(p, 1)];
         pair_g0[p] = 0.5 * (device_g0[device(p, 0)] + device_g0[device(p, 1)]);
+        pair_gds[p] = device_out[device(p, 0)] + device_out[device(p, 1)];
         gc_re = device_gc_re[device(p, 0)] + device_gc_re[device(p, 1)];
         gc_im = device_gc_im[device(p, 0)] + device_gc_im[device(p, 1)];
         pair_gc_mag[p] = $sqrt(gc_re * gc_re + gc_im * gc_im);
@@ -241,33 +271,59 @@ module lahm_model;
     return i + v_rf * (g + v_rf * (c / 2.0 + v_rf * d / 6.0)) + k_re * side_re - k_im * side_im;
   endfunction
 
-  // load, each pair's load current and the drain nodes at their DC solution
+  // load conductance, each pair's load current and the drain nodes at their DC solution;
+  // in law mode the pairs' and the load's own conductance follow the drive, and the gate
+  // feedback's capacitance follows g0, through which it returns
   task automatic bias;
-    real mean_idc;
+    real mean_idc, mean_gds, mean_g0;
     mean_idc = 0.25 * (pair_idc[0] + pair_idc[1] + pair_idc[2] + pair_idc[3]);
-    if (mode == 1)
-      rl = parallel(ro_i0_v / mean_idc, rsense_ohm);
-    else
-      rl = rl_ohm;
-    $display("rl_ohm = %.9g", rl);
-    if (!(rl > 0.0) || !(cout_f > 0.0))
-      $fatal(1, "the drain node needs a positive load, rl_ohm = %g and cout_f = %g", rl, cout_f);
+    if (mode == 1) begin
+      mean_gds = 0.25 * (pair_gds[0] + pair_gds[1] + pair_gds[2] + pair_gds[3]);
+      mean_g0 = 0.25 * (pair_g0[0] + pair_g0[1] + pair_g0[2] + pair_g0[3]);
+      load_g = 1.0 / rsense_ohm + load_rest_s + mean_gds + load_conductance(mean_idc);
+      load_cm = load_cm_f * mean_g0 / load_g0_s;
+    end else begin
+      load_g = load_g_s;
+      load_cm = load_cm_f;
+    end
+    if (!(load_g > 0.0) || !(load_c_f > 0.0) || load_cm < 0.0 || !(load_tau_s > 0.0))
+      $fatal(1, "the drain node needs a passive load, g = %g, c = %g, cm = %g, tau = %g",
+             load_g, load_c_f, load_cm, load_tau_s);
+    $display("rl_ohm = %.9g", 1.0 / load_g);
     for (int p = 0; p < PAIRS; p++)
       load_current[p] = 0.5 * (pair_idc[2 * channel(p)] + pair_idc[2 * channel(p) + 1]);
-    for (int p = 0; p < PAIRS; p++)
-      drain[p] = -rl * (pair_idc[p] - load_current[p]);
+    for (int p = 0; p < PAIRS; p++) begin
+      drain[p] = -(pair_idc[p] - load_current[p]) / load_g;
+      branch[p] = drain[p];
+    end
   endtask
 
   task automatic run(input int out);
-    real t, cycles, position, w, v_rf, side_re, side_im, decay, settle, out_i, out_q;
+    real t, cycles, position, w, v_rf, side_re, side_im, out_i, out_q, source, v, u;
+    real gb, a11, a12, a21, a22, p11, p12, p21, p22, det, m11, m12, m21, m22, n1, n2;
     int steps, samples, m, next_sample;
 
     pump();
     bias();
 
-    // exact update of cout dv/dt = -v/rl - (i_pair - i_load), current held over a step
-    decay = $exp(-dt / (rl * cout_f));
-    settle = (1.0 - decay) * rl;
+    // load admittance g + jwc + jw cm / (1 + jw tau): cout at the drain and cm through
+    // tau / cm, x' = A x + b s with s = i_load - i_pair, trapezoidal with the current held
+    gb = load_cm / load_tau_s;
+    a11 = -(load_g + gb) / load_c_f;
+    a12 = gb / load_c_f;
+    a21 = load_cm > 0.0 ? gb / load_cm : 0.0;
+    a22 = -a21;
+    p11 = 1.0 - 0.5 * dt * a11;
+    p12 = -0.5 * dt * a12;
+    p21 = -0.5 * dt * a21;
+    p22 = 1.0 - 0.5 * dt * a22;
+    det = p11 * p22 - p12 * p21;
+    m11 = (p22 * (1.0 + 0.5 * dt * a11) - p12 * 0.5 * dt * a21) / det;
+    m12 = (p22 * 0.5 * dt * a12 - p12 * (1.0 + 0.5 * dt * a22)) / det;
+    m21 = (-p21 * (1.0 + 0.5 * dt * a11) + p11 * 0.5 * dt * a21) / det;
+    m22 = (-p21 * 0.5 * dt * a12 + p11 * (1.0 + 0.5 * dt * a22)) / det;
+    n1 = p22 * dt / load_c_f / det;
+    n2 = -p21 * dt / load_c_f / det;
 
     steps = $rtoi(t_stop / dt + 0.5);
     samples = 0;
@@ -290,8 +346,13 @@ module lahm_model;
       w = position - m;
       v_rf = rf_gate_voltage(t);
       rf_sideband(t, side_re, side_im);
-      for (int p = 0; p < PAIRS; p++)
-        drain[p] = decay * drain[p] - settle * (pair_current(p, m, w, v_rf, side_re, side_im) - load_current[p]);
+      for (int p = 0; p < PAIRS; p++) begin
+        source = load_current[p] - pair_current(p, m, w, v_rf, side_re, side_im);
+        v = drain[p];
+        u = branch[p];
+        drain[p] = m11 * v + m12 * u + n1 * source;
+        branch[p] = m21 * v + m22 * u + n2 * source;
+      end
     end
     $display("samples = %0d", samples);
   endtask
@@ -395,7 +456,9 @@ module lahm_top;
         model.gate_phase[k][h] = take($sformatf("gate%0d_h%0d_phase", k, h));
       end
     end
-    model.cout_f = take("cout_f");
+    model.load_c_f = take("load_c_f");
+    model.load_cm_f = take("load_cm_f");
+    model.load_tau_s = take("load_tau_s");
     model.follower_gain = take("follower_gain");
     model.match_gain = take("match_gain");
     model.match_phase = take("match_phase");
@@ -409,7 +472,20 @@ module lahm_top;
       model.law_theta = take("law_theta");
       model.law_ut = take("law_ut");
       model.rsense_ohm = take("rsense_ohm");
-      model.ro_i0_v = take("ro_i0_v");
+      model.load_rest_s = take("load_rest_s");
+      model.load_g0_s = take("load_g0_s");
+      model.gds_vgs0 = take("gds_vgs0");
+      model.gds_step = take("gds_step");
+      if (!(model.gds_step > 0.0))
+        $fatal(1, "parameter gds_step = %g is not positive", model.gds_step);
+      for (int n = 0; n < model.GDS_TABLE; n++)
+        model.gds_table[n] = take($sformatf("gds%0d", n));
+      for (int n = 0; n < model.LOAD_TABLE; n++) begin
+        model.load_i[n] = take($sformatf("load_i%0d", n));
+        model.load_gds[n] = take($sformatf("load_gds%0d", n));
+        if (n > 0 && !(model.load_i[n] > model.load_i[n - 1]))
+          $fatal(1, "parameter load_i%0d does not rise", n);
+      end
       model.lo_scale = take("lo_scale");
       for (int k = 0; k < model.DEVICES; k++)
         model.dvt[k] = take($sformatf("dvt%0d", k));
@@ -417,9 +493,9 @@ module lahm_top;
         model.sideband_mag[k] = take($sformatf("gate%0d_sideband_mag", k));
         model.sideband_phase[k] = take($sformatf("gate%0d_sideband_phase", k));
       end
-      allow("rl_ohm");
+      allow("load_g_s");
     end else begin
-      model.rl_ohm = take("rl_ohm");
+      model.load_g_s = take("load_g_s");
       model.lo_scale = 1.0;
       for (int k = 0; k < model.DEVICES; k++)
         model.dvt[k] = 0.0;
@@ -428,7 +504,16 @@ module lahm_top;
       allow("law_theta");
       allow("law_ut");
       allow("rsense_ohm");
-      allow("ro_i0_v");
+      allow("load_rest_s");
+      allow("load_g0_s");
+      allow("gds_vgs0");
+      allow("gds_step");
+      for (int n = 0; n < model.GDS_TABLE; n++)
+        allow($sformatf("gds%0d", n));
+      for (int n = 0; n < model.LOAD_TABLE; n++) begin
+        allow($sformatf("load_i%0d", n));
+        allow($sformatf("load_gds%0d", n));
+      end
       allow_neutral("lo_scale", 1.0);
       for (int k = 0; k < model.DEVICES; k++) begin
         allow_neutral($sformatf("dvt%0d", k), 0.0);

@@ -22,8 +22,8 @@ PUMP_HZ = 2 * 1.22e9
 WANTED_HZ = 2.445e9
 SMALL_AMP = 1e-3
 
-# one-sigma threshold difference of a pair of 12 um2 devices, on device 0 alone
-DVT = {0: 2e-3}
+OFFSET_CLASSES = ("load", "mixer", "lo_device", "lo_load", "cmfb_input", "follower", "sink")
+OFFSET_COUNTS = {"load": 2, "mixer": 4, "lo_device": 4, "lo_load": 4, "cmfb_input": 2, "follower": 2, "sink": 2}
 
 # baseband tones on a 0.25 MHz grid, none on a second- or third-order product of the others
 MULTITONE_HZ = (1.0e6, 4.0e6, 5.5e6, 7.25e6, 9.75e6)
@@ -80,7 +80,8 @@ def printed_figures(path):
                     figures[key.strip()] = float(value)
                 except ValueError:
                     raise RecordError(f"{log}: {line.strip()!r} is not a figure") from None
-    for name in ("model_gain_db", "transistor_gain_db", "law_gain_db", "gate0_h1_v", "ro_i0_v"):
+    for name in ("model_gain_db", "transistor_gain_db", "law_gain_db", "gate0_h1_v", "ro_i0_v",
+                 "offset_sigma_i_mv", "offset_sigma_q_mv", "model_bw_mhz"):
         if name not in figures:
             raise RecordError(f"{log}: no {name}")
     return figures
@@ -94,20 +95,19 @@ def write_record(name, comments, columns, rows):
             handle.write(f"# {comment}\n")
         handle.write(",".join(columns) + "\n")
         for row in rows:
-            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+            handle.write(",".join(value if isinstance(value, str) else f"{value:.6g}" for value in row) + "\n")
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
 def lo_sweep(fitted, work):
     rows = []
     for scale in LO_SCALES:
-        record = run.simulate(fitted, stimulus(1, [(WANTED_HZ, SMALL_AMP)], lo_scale=scale, dvt=DVT),
+        record = run.simulate(fitted, stimulus(1, [(WANTED_HZ, SMALL_AMP)], lo_scale=scale),
                               os.path.join(work, f"lo_sweep_{scale:g}"))
         gain = run.conversion_gain(record, WANTED_HZ, SMALL_AMP, fitted["lo_hz"])
-        offset = run.output_offset(record)
         current = np.mean([record.printed[f"pair_{pair}_idc"] for pair in ("ip", "in", "qp", "qn")])
-        rows.append((scale, scale * fitted["gate0_h1_amp"], gain.gain_i_db, gain.gain_q_db,
-                     offset.i_v * 1e3, offset.q_v * 1e3, current * 1e6))
+        rows.append((scale, scale * fitted["gate0_h1_amp"], gain.gain_i_db, gain.gain_q_db, current * 1e6,
+                     record.printed["rl_ohm"]))
     return rows
 
 
@@ -126,6 +126,19 @@ def model_against_transistors(fitted, runs, nominal, work):
         refit.append((drive, printed["model_gain_db"] - transistor_db, printed["law_gain_db"] - transistor_db,
                       printed["ro_i0_v"]))
     return rows, refit
+
+
+def offset_rows(printed):
+    """Each class's devices per output, one-sigma mismatch, one device's output offset and share of I."""
+    rows = []
+    for name in OFFSET_CLASSES:
+        unit = "pct" if name == "lo_load" else "mv"
+        for figure in (f"sigma_{name}_{unit}", f"offset_{name}_mv", f"share_{name}_pct"):
+            if figure not in printed:
+                raise RecordError(f"the model bench printed no {figure}")
+        rows.append((name, OFFSET_COUNTS[name], printed[f"sigma_{name}_{unit}"], "%" if unit == "pct" else "mV",
+                     printed[f"offset_{name}_mv"], printed[f"share_{name}_pct"]))
+    return rows
 
 
 def multitone(fitted, work):
@@ -177,11 +190,23 @@ def main(argv):
 
         write_record("lo_sweep", [
             made, source,
-            "dvt_mv = " + ", ".join(f"{DVT.get(k, 0.0) * 1e3:g}" for k in range(8)) +
-            " (threshold shift of each device; the offset comes from it)",
-            f"gain of a {WANTED_HZ / 1e9:g} GHz tone, lo_scale multiplies the gate waveform's harmonics at tt"],
-            ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "offset_i_mv", "offset_q_mv", "pair_current_ua"),
+            f"gain of a {WANTED_HZ / 1e9:g} GHz tone, lo_scale multiplies the gate waveform's harmonics at tt",
+            "rl_ohm is the drain's resistance at dc in law mode"],
+            ("lo_scale", "gate_h1_v", "gain_i_db", "gain_q_db", "pair_current_ua", "rl_ohm"),
             lo_sweep(fitted, args.work))
+
+        printed = {drive: printed_figures(path) for drive, path in runs.items()}
+        write_record("offset", [
+            made,
+            f"model bench at tt and an LO drive of {args.nominal:g} V: {bench}",
+            "sigma: one-sigma threshold (lo_load: resistance) of one device, from 100 fixed-seed mismatch samples "
+            "at dc; offset: the output offset of one device at one sigma; share: of the I output's variance",
+            f"offset_sigma_i_mv = {printed[args.nominal]['offset_sigma_i_mv']:.2f}",
+            f"offset_sigma_q_mv = {printed[args.nominal]['offset_sigma_q_mv']:.2f}",
+            "offset sigma at each drive, I and Q: " + ", ".join(
+                f"{figures['offset_sigma_i_mv']:.2f} and {figures['offset_sigma_q_mv']:.2f} mV at {drive:g} V"
+                for drive, figures in printed.items())],
+            ("class", "devices_per_output", "sigma", "unit", "offset_mv", "share_pct"), offset_rows(printed[args.nominal]))
 
         rows, refit = model_against_transistors(fitted, runs, args.nominal, args.work)
         write_record("model_vs_transistors", [

@@ -272,7 +272,8 @@ def test_model_figures(case):
     assert "flat within 1.25 dB" in text
     assert "largest product lies at -48.5 dBc" in text
     assert "largest difference in gain is 0.5 dB" in text
-    assert "# dvt_mv = 1.0, -1.0, 0.5, -0.5, 0, 0, 0, 0" in text
+    assert "offset sigma of 20.0 mV on I and 21.0 mV on Q" in text
+    assert "20 mV (one sigma) on I" in text
     assert "has not been made" not in text
 
 
@@ -328,3 +329,20 @@ def test_model_rows_name_the_model(tmp_path):
     assert found["model_agreement"] == {"model, fitted to extracted lahm_core, other blocks schematic"}
     specs = [{"name": "model_agreement", "figure": "model.gain_error_db"}, {"name": "gain", "figure": "conversion.gain_db"}]
     assert results.model_rows(specs) == {"model_agreement"}
+
+
+def test_offset_shares_that_do_not_add_up_fail(case):
+    path = os.path.join(case, "records", "offset.csv")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("load,2,1.5,mV,12.0,72.0", "load,2,1.5,mV,12.0,36.0"))
+    result = generate(case)
+    assert result.returncode == 1
+    assert "shares add up" in result.stderr
+
+
+def test_offset_record_missing_is_said(case):
+    os.remove(os.path.join(case, "records", "offset.csv"))
+    assert generate(case).returncode == 0
+    assert "offset record (doc/records/offset.csv) has not been made" in written(case)

@@ -212,7 +212,11 @@ READERS = [
     ("probe", fit.read_probe_run, lambda name: transient(name, fit.PROBE_COLUMNS)),
     ("free", fit.read_free_run, lambda name: transient(name, fit.FREE_COLUMNS)),
     ("sweep", fit.read_sweep, lambda name: write_columns(
-        name, ["v-sweep", "i(vdrain)"], [[v, -1e-6 * v] for v in np.linspace(0, 1.3, 1301)])),
+        name, ["v-sweep", "i(vdrain)", "i(vdrain_high)"],
+        [[v, -1e-6 * v, -1.01e-6 * v] for v in np.linspace(0, 1.3, 1301)])),
+    ("load", fit.read_load_sweep, lambda name: write_columns(
+        name, ["v-sweep", "i(vdrain)", "i(vdrain_low)"],
+        [[v, 1e-4 * (1.8 - v), 1.01e-4 * (1.8 - v)] for v in np.linspace(0.2, 1.6, 1401)])),
 ]
 
 
@@ -308,3 +312,140 @@ def test_deck_text_sets_the_lo_drive():
     assert ".param lo_amp = 0.4" not in text
     default = bench.deck_text("model/core_free.sp", "/h/header.spice", "/n/cells.spice")
     assert ".param lo_amp = 0.4" in default.splitlines()
+
+
+# output conductance and the load
+
+def test_output_conductance_from_two_drain_levels():
+    gds = fit.output_conductance([1e-4, 2e-4], [1.05e-4, 2.2e-4])
+    assert gds == pytest.approx([5e-4, 2e-3])
+
+
+def test_load_figures_at_the_pair_current():
+    # square-law load, 1 mA/V2, vt 0.4 V below the 1.8 V supply; 1 % per 10 mV of drain
+    gate = np.linspace(0.2, 1.6, 1401)
+    current = 1e-3 * np.clip(1.4 - gate, 0, None) ** 2
+    load, table = fit.load_figures(gate, current, 1.01 * current, 0.25e-3)
+    assert load["gate_v"] == pytest.approx(0.9, abs=1e-3)
+    assert load["gm"] == pytest.approx(1e-3, rel=1e-2)
+    assert load["gds"] == pytest.approx(0.25e-3 * 0.01 / 0.01, rel=1e-2)
+    assert table["load_i0"] == pytest.approx(0.025e-3, rel=1e-6)
+    assert table["load_gds0"] == pytest.approx(0.025e-3, rel=1e-2)
+
+
+def test_load_figures_fail_beyond_the_sweep():
+    gate = np.linspace(0.2, 1.6, 1401)
+    current = 1e-3 * np.clip(1.4 - gate, 0, None) ** 2
+    with pytest.raises(fit.FitError, match="load sweep carries"):
+        fit.load_figures(gate, current, 1.01 * current, 5e-3)
+
+
+def test_gds_table_follows_the_sweep():
+    gate = np.linspace(0, 1.3, 1301)
+    current = 1e-3 * gate
+    table = fit.gds_table(gate, current, current + 1e-5 * gate, 0.002)
+    assert table["gds_vgs0"] == pytest.approx(-0.002)
+    assert table["gds_step"] == pytest.approx(0.02)
+    assert table["gds10"] == pytest.approx(1e-3 * 0.2, rel=1e-6)
+
+
+def test_swept_span_scales_about_the_gate_dc():
+    op = {"gate_dc": 0.6, "src_dc": 0.0, "vgs_low": 0.3, "vgs_high": 0.9}
+    assert fit.swept_span(op, (0.5, 1.5)) == pytest.approx((0.15, 1.05))
+
+
+# offset
+
+def test_threshold_sigma_of_known_shifts():
+    rng = np.random.default_rng(3)
+    shifts = rng.normal(0, 2e-3, 400)
+    gm = 1e-3
+    current = 1e-4 - gm * shifts
+    found = fit.threshold_sigma(current, current + gm * 1e-3, 1e-3)
+    assert found == pytest.approx(np.std(shifts, ddof=1), rel=1e-9)
+    assert found == pytest.approx(2e-3, rel=0.1)
+
+
+def test_threshold_sigma_takes_a_pmos_gm_of_either_sign():
+    current = 1e-4 + 1e-6 * np.arange(10)
+    assert fit.threshold_sigma(current, current - 1e-6, 1e-3) == fit.threshold_sigma(current, current + 1e-6, 1e-3)
+
+
+@pytest.mark.parametrize("current,upper,match", [
+    (np.ones(5), np.ones(5) * 2, "too few"),
+    (np.ones(10), np.ones(10), "gm is zero"),
+    (np.ones(10), np.r_[np.ones(5) * 2, np.zeros(5)], "other sign"),
+])
+def test_threshold_sigma_fails_on_bad_samples(current, upper, match):
+    with pytest.raises(fit.FitError, match=match):
+        fit.threshold_sigma(current, upper, 1e-3)
+
+
+def test_relative_sigma():
+    current = np.array([1.0, 1.02, 0.98, 1.01, 0.99, 1.0, 1.03, 0.97])
+    assert fit.relative_sigma(current) == pytest.approx(np.std(current, ddof=1) / current.mean())
+    with pytest.raises(fit.FitError, match="no current"):
+        fit.relative_sigma(np.r_[current, 0.0])
+
+
+def budget(load=10.0, mixer=5.0):
+    counts = fit.OFFSET_COUNTS
+    sigma = {name: 1e-3 for name in counts}
+    sensitivity = {name: [0.0] * count for name, count in counts.items()}
+    sensitivity["load"] = [load] * counts["load"]
+    sensitivity["mixer"] = [mixer] * counts["mixer"]
+    return sigma, sensitivity
+
+
+def test_offset_sigma_adds_in_power():
+    sigma, sensitivity = budget()
+    total, shares = fit.offset_sigma(sigma, sensitivity)
+    # 2 (10 mV)^2 + 4 (5 mV)^2 = 300 mV^2
+    assert total == pytest.approx(math.sqrt(300) * 1e-3)
+    assert shares["load"] == pytest.approx(2 / 3)
+    assert shares["mixer"] == pytest.approx(1 / 3)
+
+
+@pytest.mark.parametrize("load,mixer", [(10.0, 5.0), (5.0, 10.0)])
+def test_offset_sigma_shares_follow_the_larger(load, mixer):
+    _, shares = fit.offset_sigma(*budget(load, mixer))
+    assert (shares["load"] > shares["mixer"]) == (2 * load ** 2 > 4 * mixer ** 2)
+
+
+def test_offset_sigma_fails_on_a_missing_class_or_count():
+    sigma, sensitivity = budget()
+    del sigma["follower"]
+    with pytest.raises(fit.FitError, match="no sigma for the follower"):
+        fit.offset_sigma(sigma, sensitivity)
+    sigma, sensitivity = budget()
+    sensitivity["load"] = [1.0]
+    with pytest.raises(fit.FitError, match="1 load devices"):
+        fit.offset_sigma(sigma, sensitivity)
+    sigma, sensitivity = budget(0.0, 0.0)
+    with pytest.raises(fit.FitError, match="no class"):
+        fit.offset_sigma(sigma, sensitivity)
+
+
+# offset decks
+
+def test_follower_sensitivities(tmp_path):
+    path = tmp_path / "follower.txt"
+    path.write_text("out_v = 0.48\nstep_v = 0.01\nfollower_out_v = 0.4715\nsink_out_v = 0.4872\n")
+    found = bench.read_follower(str(path))
+    assert found["follower"] == pytest.approx(-0.85)
+    assert found["sink"] == pytest.approx(0.72)
+    path.write_text("out_v = 0.48\nstep_v = 0.01\nfollower_out_v = 0.4715\n")
+    with pytest.raises(bench.BenchError, match="no sink_out_v"):
+        bench.read_follower(str(path))
+
+
+def test_mismatch_deck_switches_the_mismatch_on(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    text, parts = bench.mismatch_deck(str(header), samples=10)
+    assert "MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert parts == 2
+    assert text.count("sky130_fd_pr__pfet_01v8_lvt w=80.0 l=0.5 nf=16.0") == 10
+    header.write_text("* tt\n.option seed=1\n")
+    with pytest.raises(bench.BenchError, match="MC_MM_SWITCH=0"):
+        bench.mismatch_deck(str(header))

@@ -19,6 +19,8 @@ ABOVE_HZ = 2.445e9
 BELOW_HZ = 2.430e9
 RL = 8000.0
 COUT = 1e-12
+TAU = 1e-8
+RO_I0 = 1.5
 FOLLOWER = 0.85
 MATCH = 1.8 * np.exp(-1.0j)
 DIVIDER = 0.5 * np.exp(0.1j)
@@ -35,10 +37,14 @@ def lo_phase(pair):
 
 
 def fitted(gc_mag=None, gc_phase=None, idc=None, gate_dc=0.45, harmonics=((VO, 0.0), (0.0, 0.0), (0.06, math.pi)),
-           law=None):
-    """Fitted parameters: LO phase k of device k delayed by k 45 degrees, harmonic h by h times that."""
-    values = {"lo_hz": LO_HZ, "src_dc": 0.05, "rl_ohm": RL, "cout_f": COUT, "rsense_ohm": 20e3,
-              "ro_i0_v": 1.5, "follower_gain": FOLLOWER,
+           law=None, cm=0.0, device_gds=0.0):
+    """Fitted parameters: LO phase k of device k delayed by k 45 degrees, harmonic h by h times that.
+
+    In law mode the load's conductance is its current over RO_I0 and each mixing device's is device_gds.
+    """
+    values = {"lo_hz": LO_HZ, "src_dc": 0.05, "load_g_s": 1 / RL, "load_c_f": COUT, "load_cm_f": cm,
+              "load_tau_s": TAU, "rsense_ohm": 20e3, "load_rest_s": 0.0, "load_g0_s": 1e-3,
+              "gds_vgs0": 0.0, "gds_step": 0.02, "follower_gain": FOLLOWER,
               "match_gain": abs(MATCH), "match_phase": np.angle(MATCH),
               "rf_divider": abs(DIVIDER), "rf_divider_phase": np.angle(DIVIDER), "lo_divider": 0.48}
     values |= law or {"law_is": 2.7e-5, "law_vt": 0.45, "law_n": 1.3, "law_theta": 0.5, "law_ut": 0.0258}
@@ -47,6 +53,9 @@ def fitted(gc_mag=None, gc_phase=None, idc=None, gate_dc=0.45, harmonics=((VO, 0
         for h, (amp, phase) in enumerate(harmonics, start=1):
             values[f"gate{k}_h{h}_amp"] = amp
             values[f"gate{k}_h{h}_phase"] = phase - h * k * math.pi / 4
+    values |= {f"gds{n}": device_gds for n in range(66)}
+    for n, current in enumerate(np.geomspace(1e-6, 1e-2, 24)):
+        values |= {f"load_i{n}": current, f"load_gds{n}": current / RO_I0}
     for k in range(8):
         values[f"gate{k}_sideband_mag"] = 0.0
         values[f"gate{k}_sideband_phase"] = 0.0
@@ -69,8 +78,9 @@ def stimulus(mode=0, tones=(), t_stop=400e-9, sample_every=10, dvt=None):
     return values
 
 
-def expected_gain(gc, baseband_hz, rl=RL):
-    z = rl / (1 + 2j * math.pi * baseband_hz * rl * COUT)
+def expected_gain(gc, baseband_hz, rl=RL, cm=0.0):
+    w = 2 * math.pi * baseband_hz
+    z = 1 / (1 / rl + 1j * w * COUT + 1j * w * cm / (1 + 1j * w * TAU))
     return 2 * gc * abs(z) * FOLLOWER * abs(MATCH * DIVIDER)
 
 
@@ -148,7 +158,7 @@ def test_measured_offset(circuit_order):
 def test_drain_nodes_start_at_dc(circuit_order):
     assert circuit_order.v_ip[0] == pytest.approx(RL * 1e-6, rel=1e-9)
     assert circuit_order.v_in[0] == pytest.approx(-RL * 1e-6, rel=1e-9)
-    assert circuit_order.printed["rl_ohm"] == RL
+    assert circuit_order.printed["rl_ohm"] == pytest.approx(RL, rel=1e-12)
 
 
 # law mode
@@ -186,7 +196,7 @@ def test_law_mode_gain():
     _, record = square_law_case(80.0, tones=TONES[:1], t_stop=400e-9)
     printed = record.printed
     mean_idc = sum(printed[f"pair_{pair}_idc"] for pair in PAIRS) / 4
-    rl = 1 / (mean_idc / 1.5 + 1 / 20e3)
+    rl = 1 / (mean_idc / RO_I0 + 1 / 20e3)
     assert printed["rl_ohm"] == pytest.approx(rl, rel=1e-6)
     gain = run.conversion_gain(record, ABOVE_HZ, 6.3e-3, LO_HZ)
     assert gain.gain_i_db == pytest.approx(db(expected_gain(printed["pair_ip_gc_mag"], 5e6, rl)), abs=0.05)
@@ -247,7 +257,7 @@ def test_offset_from_a_threshold_shift(device, dvt):
     theta = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
     gate = values["gate0_dc"] + VO * np.cos(theta) + 0.06 * np.cos(3 * theta + math.pi)
     current, slope = law(gate - values["src_dc"], values)
-    rl = 1 / (2 * current.mean() / values["ro_i0_v"] + 1 / values["rsense_ohm"])
+    rl = 1 / (2 * current.mean() / RO_I0 + 1 / values["rsense_ohm"])
     expected = FOLLOWER * rl * slope.mean() * dvt
 
     record = run.simulate(values, stimulus(1, t_stop=250e-9, dvt={device: dvt}), folder(f"offset_{device}"))
@@ -256,12 +266,39 @@ def test_offset_from_a_threshold_shift(device, dvt):
     assert abs(offset.q_v) < 1e-3 * abs(expected)
 
 
+def admittance_gain(cm):
+    values = fitted(cm=cm)
+    record = run.simulate(values, stimulus(0, TONES[:1]), folder(f"admittance_{cm * 1e15:g}ff"))
+    return run.conversion_gain(record, ABOVE_HZ, 6.3e-3, LO_HZ).gain_i_db
+
+
+@pytest.mark.parametrize("cm", [0.5e-12, 2e-12])
+def test_load_admittance_with_the_gate_feedback(cm):
+    expected = db(expected_gain(0.7e-3, 5e6, cm=cm))
+    assert admittance_gain(cm) == pytest.approx(expected, abs=0.02)
+    assert abs(expected - db(expected_gain(0.7e-3, 5e6))) > 0.3
+
+
+def test_law_mode_conductance_adds_the_devices():
+    values = fitted(gate_dc=0.05 + 0.45 - VO * math.cos(math.radians(80.0)),
+                    harmonics=((VO, 0.0), (0.0, 0.0), (0.0, 0.0)), law=SQUARE_LAW, device_gds=20e-6)
+    record = run.simulate(values, stimulus(1, (), 2e-9), folder("law_conductance"))
+    mean_idc = sum(record.printed[f"pair_{pair}_idc"] for pair in PAIRS) / 4
+    assert record.printed["rl_ohm"] == pytest.approx(1 / (1 / 20e3 + 2 * 20e-6 + mean_idc / RO_I0), rel=1e-6)
+
+
+def test_load_table_must_rise():
+    values = fitted() | {"load_i3": 1.0}
+    with pytest.raises(run.ModelError, match="load_i4 does not rise"):
+        run.simulate(values, stimulus(1, (), 1e-9), folder("load_table"))
+
+
 # failures
 
 def test_missing_parameter():
     values = fitted()
-    del values["cout_f"]
-    with pytest.raises(run.ModelError, match="cout_f is missing"):
+    del values["load_c_f"]
+    with pytest.raises(run.ModelError, match="load_c_f is missing"):
         run.simulate(values, stimulus(t_stop=1e-9), folder("missing"))
 
 
@@ -291,7 +328,7 @@ def test_threshold_shift_in_measured_mode():
 
 def test_measured_mode_without_the_law():
     values = fitted()
-    for name in ("law_is", "law_n", "law_theta", "law_ut", "rsense_ohm", "ro_i0_v"):
+    for name in ("law_is", "law_n", "law_theta", "law_ut", "rsense_ohm", "load_rest_s", "load_g0_s", "gds3", "load_i5"):
         del values[name]
     record = run.simulate(values, stimulus(t_stop=1e-9), folder("measured_alone"))
     theta = np.linspace(0, 2 * math.pi, 100000, endpoint=False)
@@ -301,8 +338,8 @@ def test_measured_mode_without_the_law():
 
 
 def test_value_that_is_not_a_number():
-    with pytest.raises(run.ModelError, match="rl_ohm"):
-        run.simulate(fitted() | {"rl_ohm": "8k"}, stimulus(t_stop=1e-9), folder("not_a_number"))
+    with pytest.raises(run.ModelError, match="load_g_s"):
+        run.simulate(fitted() | {"load_g_s": "8k"}, stimulus(t_stop=1e-9), folder("not_a_number"))
 
 
 def test_garbled_parameter_file(tmp_path):

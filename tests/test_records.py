@@ -45,6 +45,30 @@ transistor_gain_db = 16.836
 law_gain_db = 15.566
 gate0_h1_v = 0.35262
 ro_i0_v = 2.413
+offset_sigma_i_mv = 24.08
+offset_sigma_q_mv = 24.07
+model_bw_mhz = 20.36
+sigma_load_mv = 1.347
+offset_load_mv = 14.28
+share_load_pct = 70.4
+sigma_mixer_mv = 1.137
+offset_mixer_mv = 6.25
+share_mixer_pct = 27.0
+sigma_lo_device_mv = 2.2
+offset_lo_device_mv = 1.22
+share_lo_device_pct = 1.0
+sigma_lo_load_pct = 0.254
+offset_lo_load_mv = 0.87
+share_lo_load_pct = 0.5
+sigma_cmfb_input_mv = 1.06
+offset_cmfb_input_mv = 0
+share_cmfb_input_pct = 0
+sigma_follower_mv = 2.07
+offset_follower_mv = 1.75
+share_follower_pct = 1.1
+sigma_sink_mv = 0.45
+offset_sink_mv = 0.32
+share_sink_pct = 0.0
 """
 
 
@@ -66,3 +90,17 @@ def test_printed_figures_missing_or_garbled(tmp_path):
         records.printed_figures(str(tmp_path))
 
 
+
+
+def test_offset_rows(tmp_path):
+    (tmp_path / "command.log").write_text(BENCH_LOG)
+    rows = records.offset_rows(records.printed_figures(str(tmp_path)))
+    assert [row[0] for row in rows] == list(records.OFFSET_CLASSES)
+    assert rows[0] == ("load", 2, 1.347, "mV", 14.28, 70.4)
+    assert rows[3][2:4] == (0.254, "%")
+
+
+def test_offset_rows_fail_on_a_missing_class(tmp_path):
+    (tmp_path / "command.log").write_text(BENCH_LOG.replace("share_sink_pct", "other_pct"))
+    with pytest.raises(records.RecordError, match="share_sink_pct"):
+        records.offset_rows(records.printed_figures(str(tmp_path)))
