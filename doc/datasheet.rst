@@ -813,7 +813,7 @@ Model
 The real-number SystemVerilog model (model/lahm_model.sv, run in Icarus)
 steps time at 5 ps. Each pair draws its LO-averaged current and converts the
 RF at its gates with a transconductance g0 + 2 Gc cos(2 wLO t - arg Gc)
-into its drain node, an RC of the fitted load, and the followers scale the
+into its drain node, the fitted admittance of the load, and the followers scale the
 differential drain voltages. The model bench fits it at the corner from
 block simulations of the whole circuit with the LO running: Gc and g0 of each
 pair with small probes on the gates and the drains shorted for differential
@@ -825,16 +825,23 @@ model_gain_tt rows of the table.
 For the long records the model runs in its law mode. Each device's current
 and transconductance follow the fitted law along its own gate waveform (its
 first three LO harmonics with phase), with the RF's second- and third-order
-terms, the lower sideband that the LO-modulated gate capacitance leaves on
-each gate, and a load RL = ro0 I0 / Ipair in parallel with the sense
-resistors. The LO sweep scales the gate waveform's harmonics, and takes its
-offset from the threshold shifts (dvt) that the record states. Fitted at each
-drive, the law mode stays within 0.2 dB of the transistors at 0.3, 0.4 and
-0.5 V. Fitted once at the nominal drive and scaled, it reads 1.4 dB high at
-0.3 V and 0.9 dB low at 0.5 V (record model_vs_transistors, ``make records``
-of 2026-12-23, model fitted to the whole circuit with lahm_core extracted), because ro0 I0 grows with the drive and the law
-is fitted over the nominal gate span. The LO sweep's gain is therefore a
-guide within about a decibel near the nominal swing and not beyond it.
+terms and the lower sideband that the LO-modulated gate capacitance leaves on
+each gate. The drain conductance is the sense resistors', the pairs' own
+averaged along their gate waveforms and the load's at the pair current, each
+from DC sweeps at the running drain level. The LO sweep scales the gate
+waveform's harmonics. Fitted once at the nominal drive and scaled, law mode
+reads 1.3 dB high at 0.3 V, 0.5 dB high at 0.4 V and within 0.1 dB at 0.5 V
+(record model_vs_transistors, ``make records`` of 2026-12-23, model fitted
+to the whole circuit with lahm_core extracted), because the gate sideband
+grows faster with the drive than the model scales it (Design notes, Swept LO
+from one fit). The LO sweep's gain is therefore a guide within about a
+decibel near the nominal swing and not beyond it.
+
+The model's DC offset is given as a sigma per output over every device class
+that mismatches, each with its own measured one-sigma mismatch and its
+sensitivity from block simulations at the corner (Design notes, Offset from
+every device class). The offset table above compares it with the spread of
+the rejection samples at tt.
 
 .. generated model: doc/datasheet.py
 

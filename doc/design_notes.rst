@@ -285,11 +285,12 @@ Start without the start-up branch
 Model
 -----
 
-Figures in this section come from the model bench of 2026-12-23, at tt
+Figures in this section come from the model bench of 2026-12-23 at tt
 (``signoff sim signoff/lahm.toml model --corner tt``) and at three LO drives
-(``make records``). The bench simulates the whole circuit with lahm_core
-extracted and every other block from its schematic, and the model is
-fitted to those runs.
+(``make records``, run with -j 2), and from the bandwidth bench at tt and
+ss_hot (``signoff sim signoff/lahm.toml bandwidth --corner tt,ss_hot``). Every
+run simulates the whole circuit with lahm_core extracted and every other block
+from its schematic, and the model is fitted to those runs.
 
 Drain load fitted as a plain RC
    The first model bench fitted rl || cout to differential current probes
@@ -297,8 +298,23 @@ Drain load fitted as a plain RC
    the model 1.3 dB below the transistors at tt. The drain's baseband
    voltage returns to the gates through Cgd, sees the gate network's pole
    of about 13 ns and comes back through g0. The bench now probes at 15, 25
-   and 50 MHz, fits a load with that feedback path (0.13% residual) and
-   takes rl and cout at 5 MHz.
+   and 50 MHz and fits Y = g + jwc + jw cm / (1 + jw tau) (0.13% residual).
+   The model takes this admittance whole, as the drain capacitance with a
+   branch of cm in series with tau / cm, instead of an RC pinned at 5 MHz.
+
+Model bandwidth above the transistors'
+   With the RC pinned at 5 MHz the model's -3 dB point was 20.0 MHz against
+   18.2 MHz. With the whole admittance it is 20.36 MHz at tt, taken by the
+   bandwidth bench's own six tones and corner_frequency on the model
+   (model_bw_mhz), against bw_mhz = 18.16 MHz of the bandwidth bench at tt on
+   the same netlist. At ss_hot the model gives 13.78 MHz against 12.32 MHz
+   (``signoff sim signoff/lahm.toml model --corner ss_hot``). The model is
+   within 0.06 dB of the
+   transistors at 2.5 and 7.5 MHz and reads 0.45, 0.92 and 1.59 dB high at
+   22.5, 42.5 and 82.5 MHz, while the admittance meets the drain probes
+   within 0.13% from 15 to 50 MHz. The extra roll-off is therefore outside
+   the load: the model holds the input match, the gate divider and Gc at
+   2.445 GHz, and the bandwidth tones reach 2.52 GHz. This is not mended.
 
 Common RF on src
    The degeneration coil carries all eight devices' RF current, so src
@@ -314,17 +330,78 @@ Quasi-static law reads low
    a lower sideband at the LO frequency plus 5 MHz, opposite on the two
    gates of a pair, and the devices' first harmonic turns it into baseband
    current. The probe run now measures each gate's sideband against its
-   pair's RF probe, and law mode adds it. The law's gain is then within
-   0.2 dB of the transistors at LO drives of 0.3, 0.4 and 0.5 V.
+   pair's RF probe, and law mode adds it.
+
+Drain conductance follows the drive
+   ro0 I0 came out 2.27, 2.52 and 2.64 V at LO drives of 0.3, 0.4 and 0.5 V
+   (from the DC conductance of the fitted admittance), so RL = ro0 I0 / Ipair
+   fitted at 0.4 V was 0.6 dB high at 0.3 V and 0.3 dB low at 0.5 V. The
+   pairs' drain conductance averaged along their gate waveforms (18.7 uS at
+   0.4 V) and the load's at the pair current (98.3 uS), both from DC sweeps
+   at the running drain level, add up to within 3.2 uS of the fitted
+   conductance less the sense resistors at every drive. Law mode now takes
+   the conductance from these sweeps and scales cm with g0 (cm is 0.37,
+   0.45 and 0.49 pF against g0 of 0.86, 1.06 and 1.17 mS).
+
+Gate bias does not follow the drive
+   The gate DC stays at 0.5827 V at all three drives while the pair current
+   goes 187, 287 and 359 uA. The replica fingers on the gates set the CMFB
+   tails, not the gate bias, so law mode keeps the gate DC and only scales
+   the waveform.
 
 Swept LO from one fit
-   With the law and the load fitted at the nominal drive and the gate
-   waveform scaled, the model reads 1.39 dB high at a 0.3 V drive and
-   0.92 dB low at 0.5 V, while the transistors' gain still rises with the
-   drive. ro0 I0 is 2.16, 2.41 and 2.54 V at the three drives, which
-   accounts for about +0.6 and -0.3 dB, and the law is fitted over the
-   nominal gate span only. This is not mended. The LO sweep record states
-   the comparison beside it (record model_vs_transistors).
+   Fitted at 0.4 V and scaled, law mode read +1.39 dB at 0.3 V and -0.92 dB
+   at 0.5 V. The law is now fitted over the gate-source span of the waveform
+   scaled to 1.5 times (0.13 to 1.07 V at tt, worst error 4.1%) and the
+   conductance follows the drive, which gives +1.29, +0.53 and -0.05 dB at
+   0.3, 0.4 and 0.5 V (record model_vs_transistors). The 0.5 dB aim is not
+   met. The gate sideband is 0.0106, 0.0477 and 0.0746 of the pair's RF at
+   the three drives, at -1.76, -0.70 and -0.61 rad, while the model scales
+   it in proportion to the drive. The first LO harmonic of the mixing
+   device's own Cgg grows only 0.90, 1.00 and 1.05 times over the same
+   drives, so most of the sideband comes from elsewhere on the gate
+   network, probably the LO buffer's output conductance, which the LO
+   modulates harder as the drive rises. Fitting the law over the wider span
+   also cost 0.5 dB at the nominal drive (Gc from the law 0.57 dB low,
+   where it was 1.19 dB low over the nominal span).
+
+Offset from every device class
+   The offset record once came from a stated 2 mV on one mixing device. The
+   bench now measures each class's one-sigma mismatch from 100 fixed-seed
+   samples of its device at DC with the kit's mismatch on (each sample's
+   threshold shift is its current's distance from the mean over its own
+   gm), and takes each class's sensitivity from block simulations at the
+   corner: the load's gm at the pair current, each pair's g0, the drain
+   resistance at DC (1 / g of the admittance) and the follower gain; the
+   LO buffers' from a second free run with a 10 mV threshold step on buffer
+   0 and a 1% step of buffer 2's load, turned into device current by the
+   law along the stepped gate waveforms; the follower and its sink from DC
+   steps of a follower at the drain level. The CMFB drives both loads of a
+   channel from one gate node, so its mismatch moves only the common mode
+   and enters with zero. At tt the sigma is 24.08 mV on I and on Q: loads
+   14.28 mV a device (70.4% of the variance), mixing devices 6.25 mV
+   (27.0%), followers 1.75 mV (1.1%), LO buffer devices 1.22 mV (1.0%), LO
+   buffer loads 0.87 mV (0.5%), sinks 0.32 mV. Against the one-sigma
+   sensitivity run (14.66 and 5.78 mV) the loads agree within 3% and the
+   mixing devices within 8%, the latter mostly from the sampled sigma (1.137
+   mV against 1.062 mV from the kit's expression). The LO steps move the
+   transistors' I output by 9.83 mV against the model's 8.96 mV, and the
+   step on gate 0 also moves Q by -2.63 mV through the shared source, which
+   the model leaves out. At ss_hot the two steps nearly cancel at the I
+   output (-0.42 mV on the transistors, -1.83 mV in the model), and the
+   sigma is 23.06 mV on each output.
+
+DC current injection in the same run as the LO steps
+   A DC current of 1 uA into each Q drain, added to the offset run, gave a
+   drain resistance of 4.71 kohm against 6.10 kohm from the admittance.
+   A hand run with the injection alone gave 6.03 kohm, so the difference
+   was the LO step's pull on Q through the shared source. The injection was
+   dropped from the bench.
+
+Follower deck lost its values
+   Each op makes a new current plot, so values computed before it were
+   gone. The follower deck writes each op's output voltage to its file at
+   once and keeps the saved delvto in the const plot.
 
 Model run time
    Evaluating the law at every 5 ps step took 10.5 s for a 400 ns run in
