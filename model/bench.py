@@ -414,8 +414,9 @@ def main():
     # lo drive of a run at another drive (--at lo_amp=...), the decks' own default otherwise
     drive = {"lo_amp": float(os.environ["SIGNOFF_LO_AMP"])} if "SIGNOFF_LO_AMP" in os.environ else {}
 
-    # three transients, one thread each
+    # four transients, one thread each
     run_all([
+        Run("core_tones", "model/core_tones.sp", folder, header, netlist, ["core_tones.dat"], drive),
         Run("core_probe", "model/core_probe.sp", folder, header, netlist, ["core_probe.dat"], drive),
         Run("core_free", "model/core_free.sp", folder, header, netlist, ["core_free.dat"], drive),
         Run("conversion", "benches/conversion.sp", conversion_folder, header, netlist,
@@ -444,7 +445,8 @@ def main():
     # fit
     fitted, report = fit.fit_blocks(free, os.path.join(folder, "core_probe.dat"),
                                     os.path.join(folder, "device_sweep.dat"), os.path.join(folder, "load_sweep.dat"),
-                                    os.path.join(folder, "rsense.txt"), temp_c)
+                                    os.path.join(folder, "rsense.txt"), os.path.join(folder, "core_tones.dat"),
+                                    temp_c)
     fit.write_fitted(os.path.join(folder, FITTED), fitted)
     offset = offset_figures(fitted, report, mismatch_sigmas(folder, parts),
                             read_follower(os.path.join(folder, "follower.txt")), free,
@@ -511,6 +513,10 @@ def main():
         "rf_divider_1225": report["rf_divider_1225"],
         "lo_divider": fitted["lo_divider"],
     }
+    wanted = fitted["match_gain"] * fitted["rf_divider"]
+    for n in range(round(fitted["path_count"])):
+        label = measure.tone_label((fitted[f"path{n}_hz"] - measure.PUMP_HZ)).replace("-", "minus")
+        figures[f"path_{label}_db"] = 20 * math.log10(fitted[f"path{n}_mag"] / wanted)
     for p in fit.PAIRS:
         figures[f"pair_{p}_gc_ms"] = 1e3 * fitted[f"pair_{p}_gc_mag"]
     for p in fit.PAIRS:

@@ -23,6 +23,8 @@ DEVICES = 8
 HARMONICS = 3
 DRIVE_OHMS = 1e6
 DRAIN_PROBE_HZ = (15e6, 25e6, 50e6)
+PATH_HZ = tuple(measure.PUMP_HZ + offset for offset in (-17.5e6,) + measure.BANDWIDTH_OFFSETS_HZ)
+PATH_WINDOW = measure.BANDWIDTH_WINDOW
 SINGULAR_RATIO = 1e-6
 SWEEP_V = (0.0, 1.3)
 LOAD_SWEEP_V = (0.2, 1.6)
@@ -80,6 +82,7 @@ PROBE_COLUMNS = OUTPUTS + ["i(vshort_i)", "i(vshort_q)", COIL] + GATES + MIX + [
 FREE_COLUMNS = (["v(rf)"] + OUTPUTS + [COIL, node("rf_gate")] + GATES
                 + [node(f"xlo{k}.drain") for k in range(DEVICES)] + MIX + [node("src")]
                 + ["v(drive_ip)", "v(drive_in)", "v(drive_qp)", "v(drive_qn)"])
+TONES_COLUMNS = ["v(rf)"] + OUTPUTS + [node("rf_gate"), node("src")] + GATES
 
 
 # readers
@@ -103,6 +106,10 @@ def read_probe_run(path):
 
 def read_free_run(path):
     return read_run(path, FREE_COLUMNS)
+
+
+def read_tones_run(path):
+    return read_run(path, TONES_COLUMNS, PATH_WINDOW)
 
 
 def read_sweep(path, span=SWEEP_V, columns=("i(vdrain)", "i(vdrain_high)")):
@@ -359,8 +366,12 @@ def pair_current(record):
 
 
 def settled(record):
+    settled_in(record, WINDOW)
+
+
+def settled_in(record, window):
     try:
-        measure.check_settled(record, WINDOW, measure.settle_nodes(record))
+        measure.check_settled(record, window, measure.settle_nodes(record))
     except measure.MeasureError as error:
         raise FitError(str(error)) from None
 
@@ -503,6 +514,36 @@ def probe_figures(probe, load):
     return fitted, report
 
 
+def path_transfer(record, freq, window=WINDOW):
+    """Mean gate less src over the port voltage at one rf tone."""
+    try:
+        time = measure.column(record, "time")
+        pin = measure.tone(time, measure.column(record, "v(rf)"), freq, window)
+        src = measure.tone(time, measure.column(record, node("src")), freq, window)
+        gate = np.mean([measure.tone(time, measure.column(record, name), freq, window) for name in GATES])
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    if not abs(pin) > 0:
+        raise FitError(f"no port voltage at {freq:g} Hz")
+    return (gate - src) / pin
+
+
+def path_table(tones, wanted, freqs=PATH_HZ, wanted_hz=WANTED_HZ, window=PATH_WINDOW):
+    """The rf path's transfer at every tone of the tones run and at the wanted tone of the free run.
+
+    Sorted by frequency, with the phase unwrapped so that the model can interpolate it.
+    """
+    settled_in(tones, window)
+    points = {freq: path_transfer(tones, freq, window) for freq in freqs}
+    points[wanted_hz] = wanted
+    order = sorted(points)
+    phase = np.unwrap([float(np.angle(points[freq])) for freq in order])
+    table = {"path_count": float(len(order))}
+    for n, freq in enumerate(order):
+        table |= {f"path{n}_hz": freq, f"path{n}_mag": abs(points[freq]), f"path{n}_phase": float(phase[n])}
+    return table
+
+
 def swept_span(op, span=LO_SPAN):
     """Gate-source span of the running waveforms with the LO scaled over span about the gate DC."""
     centre = op["gate_dc"] - op["src_dc"]
@@ -531,9 +572,12 @@ def write_fitted(path, fitted):
             handle.write(f"{name} {float(value)!r}\n")
 
 
-def fit_blocks(free, probe_path, sweep_path, load_path, rsense_path, temp_c, span=LO_SPAN):
+def fit_blocks(free, probe_path, sweep_path, load_path, rsense_path, tones_path, temp_c, span=LO_SPAN):
     """Every fitted parameter, and the figures that go with the fits."""
     fitted, report = free_figures(free)
+    wanted = fitted["match_gain"] * fitted["rf_divider"] * np.exp(1j * (fitted["match_phase"]
+                                                                        + fitted["rf_divider_phase"]))
+    fitted.update(path_table(read_tones_run(tones_path), wanted))
     load_terms = report["load_terms"]
     probe_fitted, probe_report = probe_figures(read_probe_run(probe_path),
                                                lambda f: feedback_impedance(f, load_terms))

@@ -6,6 +6,7 @@ module lahm_model;
   localparam int PAIRS = 4;
   localparam int HARMONICS = 3;
   localparam int TONES = 64;
+  localparam int PATH_POINTS = 16;
   localparam int TABLE = 4096;
   localparam int GDS_TABLE = 66;
   localparam int LOAD_TABLE = 24;
@@ -30,7 +31,10 @@ module lahm_model;
   real load_i [LOAD_TABLE];
   real load_gds [LOAD_TABLE];
   real follower_gain;
-  real match_gain, match_phase, rf_divider, rf_divider_phase;
+  int path_count;
+  real path_hz [PATH_POINTS];
+  real path_mag [PATH_POINTS];
+  real path_phase [PATH_POINTS];
 
   // stimulus
   int mode;
@@ -40,6 +44,8 @@ module lahm_model;
   real tone_hz [TONES];
   real tone_amp [TONES];
   real tone_phase [TONES];
+  real tone_path_mag [TONES];
+  real tone_path_phase [TONES];
   real t_stop, dt;
   int sample_every;
 
@@ -130,13 +136,27 @@ module lahm_model;
     return v;
   endfunction
 
+  // rf path from the port to the gates, linear between its measured points
+  task automatic rf_path(input real hz, output real mag, output real phase);
+    real w;
+    if (hz < path_hz[0] || hz > path_hz[path_count - 1])
+      $fatal(1, "tone at %g Hz lies outside the rf path's points, %g to %g Hz", hz, path_hz[0],
+             path_hz[path_count - 1]);
+    for (int n = 1; n < path_count; n++)
+      if (hz <= path_hz[n]) begin
+        w = (hz - path_hz[n - 1]) / (path_hz[n] - path_hz[n - 1]);
+        mag = path_mag[n - 1] + w * (path_mag[n] - path_mag[n - 1]);
+        phase = path_phase[n - 1] + w * (path_phase[n] - path_phase[n - 1]);
+        return;
+      end
+  endtask
+
   // rf at every gate
   function automatic real rf_gate_voltage(input real t);
     real v;
     v = 0.0;
     for (int n = 0; n < tone_count; n++)
-      v += match_gain * rf_divider * tone_amp[n]
-           * $cos(2.0 * PI * tone_hz[n] * t + tone_phase[n] + match_phase + rf_divider_phase);
+      v += tone_path_mag[n] * tone_amp[n] * $cos(2.0 * PI * tone_hz[n] * t + tone_phase[n] + tone_path_phase[n]);
     return v;
   endfunction
 
@@ -147,9 +167,9 @@ module lahm_model;
     re = 0.0;
     im = 0.0;
     for (int n = 0; n < tone_count; n++) begin
-      angle = 2.0 * PI * (tone_hz[n] - lo_hz) * t + tone_phase[n] + match_phase + rf_divider_phase;
-      re += match_gain * rf_divider * tone_amp[n] * $cos(angle);
-      im += match_gain * rf_divider * tone_amp[n] * $sin(angle);
+      angle = 2.0 * PI * (tone_hz[n] - lo_hz) * t + tone_phase[n] + tone_path_phase[n];
+      re += tone_path_mag[n] * tone_amp[n] * $cos(angle);
+      im += tone_path_mag[n] * tone_amp[n] * $sin(angle);
     end
   endtask
 
@@ -300,7 +320,7 @@ module lahm_model;
 
   task automatic run(input int out);
     real t, cycles, position, w, v_rf, side_re, side_im, out_i, out_q, source, v, u;
-    real gb, a11, a12, a21, a22, p11, p12, p21, p22, det, m11, m12, m21, m22, n1, n2;
+    real gb, a11, a12, a21, a22, p11, p12, p21, p22, det, m11, m12, m21, m22, n1, n2, mag, phase;
     int steps, samples, m, next_sample;
 
     pump();
@@ -324,6 +344,12 @@ module lahm_model;
     m22 = (-p21 * 0.5 * dt * a12 + p11 * (1.0 + 0.5 * dt * a22)) / det;
     n1 = p22 * dt / load_c_f / det;
     n2 = -p21 * dt / load_c_f / det;
+
+    for (int n = 0; n < tone_count; n++) begin
+      rf_path(tone_hz[n], mag, phase);
+      tone_path_mag[n] = mag;
+      tone_path_phase[n] = phase;
+    end
 
     steps = $rtoi(t_stop / dt + 0.5);
     samples = 0;
@@ -460,11 +486,19 @@ module lahm_top;
     model.load_cm_f = take("load_cm_f");
     model.load_tau_s = take("load_tau_s");
     model.follower_gain = take("follower_gain");
-    model.match_gain = take("match_gain");
-    model.match_phase = take("match_phase");
-    model.rf_divider = take("rf_divider");
-    model.rf_divider_phase = take("rf_divider_phase");
+    allow("match_gain");
+    allow("match_phase");
+    allow("rf_divider");
+    allow("rf_divider_phase");
     allow("lo_divider");
+    model.path_count = take_count("path_count", 2, model.PATH_POINTS);
+    for (int n = 0; n < model.path_count; n++) begin
+      model.path_hz[n] = take($sformatf("path%0d_hz", n));
+      model.path_mag[n] = take($sformatf("path%0d_mag", n));
+      model.path_phase[n] = take($sformatf("path%0d_phase", n));
+      if (n > 0 && !(model.path_hz[n] > model.path_hz[n - 1]))
+        $fatal(1, "parameter path%0d_hz does not rise", n);
+    end
 
     if (law) begin
       model.law_is = take("law_is");

@@ -211,6 +211,7 @@ def garble(path):
 READERS = [
     ("probe", fit.read_probe_run, lambda name: transient(name, fit.PROBE_COLUMNS)),
     ("free", fit.read_free_run, lambda name: transient(name, fit.FREE_COLUMNS)),
+    ("tones", fit.read_tones_run, lambda name: transient(name, fit.TONES_COLUMNS, stop=600e-9)),
     ("sweep", fit.read_sweep, lambda name: write_columns(
         name, ["v-sweep", "i(vdrain)", "i(vdrain_high)"],
         [[v, -1e-6 * v, -1.01e-6 * v] for v in np.linspace(0, 1.3, 1301)])),
@@ -449,3 +450,64 @@ def test_mismatch_deck_switches_the_mismatch_on(tmp_path):
     header.write_text("* tt\n.option seed=1\n")
     with pytest.raises(bench.BenchError, match="MC_MM_SWITCH=0"):
         bench.mismatch_deck(str(header))
+
+
+# rf path at each tone
+
+def path_known(freq):
+    """A falling magnitude and a phase that passes -pi inside the band."""
+    offset = (freq - 2.44e9) / 1e6
+    return 0.9 / (1 + (offset / 60) ** 2) * cmath.exp(1j * (2.9 - 0.06 * offset))
+
+
+def tones_record(transfer):
+    time = np.arange(199e-9, 600e-9 + 1e-13, 5e-12)
+    rf = np.zeros_like(time)
+    gate = 0.58 + 0.05 * np.cos(2 * math.pi * 2.44e9 * time) + 0.3 * np.cos(2 * math.pi * 1.22e9 * time)
+    src = np.full_like(time, 0.05)
+    for n, freq in enumerate(fit.PATH_HZ):
+        pin = 1e-3 * cmath.exp(0.7j * n)
+        across = transfer(freq) * pin
+        rf += abs(pin) * np.cos(2 * math.pi * freq * time + cmath.phase(pin))
+        src += 0.2 * abs(across) * np.cos(2 * math.pi * freq * time + cmath.phase(across) + 0.4)
+        gate += abs(across) * np.cos(2 * math.pi * freq * time + cmath.phase(across))
+    src_part = src - 0.05
+    record = {"time": time, "v(rf)": rf, fit.node("rf_gate"): rf, fit.node("src"): src}
+    record |= {name: np.full_like(time, 0.9) for name in fit.OUTPUTS}
+    record |= {name: gate + src_part for name in fit.GATES}
+    return record
+
+
+def test_path_table_recovers_the_transfer():
+    wanted = 0.5 * cmath.exp(-2.0j)
+    table = fit.path_table(tones_record(path_known), wanted)
+    count = round(table["path_count"])
+    assert count == len(fit.PATH_HZ) + 1
+    hz = [table[f"path{n}_hz"] for n in range(count)]
+    assert hz == sorted(hz)
+    for n in range(count):
+        expected = wanted if hz[n] == fit.WANTED_HZ else path_known(hz[n])
+        assert table[f"path{n}_mag"] == pytest.approx(abs(expected), rel=1e-3)
+        assert cmath.exp(1j * table[f"path{n}_phase"]) == pytest.approx(expected / abs(expected), abs=1e-3)
+
+
+def test_path_table_unwraps_the_phase():
+    table = fit.path_table(tones_record(path_known), path_known(fit.WANTED_HZ))
+    phase = np.array([table[f"path{n}_phase"] for n in range(round(table["path_count"]))])
+    hz = np.array([table[f"path{n}_hz"] for n in range(round(table["path_count"]))])
+    assert phase[0] - phase[-1] > 5.5
+    assert np.diff(phase) == pytest.approx(-0.06 * np.diff(hz) / 1e6, abs=1e-3)
+
+
+def test_path_table_fails_without_the_port():
+    record = tones_record(path_known)
+    record["v(rf)"] = np.zeros_like(record["time"])
+    with pytest.raises(fit.FitError, match="no port voltage"):
+        fit.path_table(record, 0.5)
+
+
+def test_path_table_fails_on_a_missing_gate():
+    record = tones_record(path_known)
+    del record[fit.GATES[3]]
+    with pytest.raises(fit.FitError, match="gate3"):
+        fit.path_table(record, 0.5)

@@ -12,6 +12,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import run  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
 LO_HZ = 1.22e9
 PAIRS = ("ip", "in", "qp", "qn")
 FIRST_DEVICE = {"ip": 0, "in": 2, "qp": 1, "qn": 3}
@@ -47,6 +50,7 @@ def fitted(gc_mag=None, gc_phase=None, idc=None, gate_dc=0.45, harmonics=((VO, 0
               "gds_vgs0": 0.0, "gds_step": 0.02, "follower_gain": FOLLOWER,
               "match_gain": abs(MATCH), "match_phase": np.angle(MATCH),
               "rf_divider": abs(DIVIDER), "rf_divider_phase": np.angle(DIVIDER), "lo_divider": 0.48}
+    values |= path_points(((2.40e9, 1.0, 0.0), (2.60e9, 1.0, 0.0)))
     values |= law or {"law_is": 2.7e-5, "law_vt": 0.45, "law_n": 1.3, "law_theta": 0.5, "law_ut": 0.0258}
     for k in range(8):
         values[f"gate{k}_dc"] = gate_dc
@@ -64,6 +68,15 @@ def fitted(gc_mag=None, gc_phase=None, idc=None, gate_dc=0.45, harmonics=((VO, 0
         values[f"pair_{pair}_gc_mag"] = (gc_mag or {}).get(pair, 0.7e-3)
         values[f"pair_{pair}_gc_phase"] = (gc_phase or {}).get(pair, lo_phase(pair))
         values[f"pair_{pair}_idc"] = (idc or {}).get(pair, 150e-6)
+    return values
+
+
+def path_points(points):
+    """The rf path's table: frequency, magnitude relative to MATCH * DIVIDER, and added phase."""
+    values = {"path_count": len(points)}
+    for n, (hz, relative, phase) in enumerate(points):
+        values |= {f"path{n}_hz": hz, f"path{n}_mag": relative * abs(MATCH * DIVIDER),
+                   f"path{n}_phase": np.angle(MATCH * DIVIDER) + phase}
     return values
 
 
@@ -291,6 +304,47 @@ def test_load_table_must_rise():
     values = fitted() | {"load_i3": 1.0}
     with pytest.raises(run.ModelError, match="load_i4 does not rise"):
         run.simulate(values, stimulus(1, (), 1e-9), folder("load_table"))
+
+
+# rf path at each tone
+
+ROLLOFF = ((2.43e9, 1.0, 0.0), (2.46e9, 0.5, -0.6))
+
+
+PATH_TONES = (2.445e9, 2.455e9)
+
+
+def path_phasors(points, name):
+    """Each tone's I output phasor, the tones 1 mV at the pin."""
+    tones = tuple((hz, 1e-3, 0.0) for hz in PATH_TONES)
+    record = run.simulate(fitted() | path_points(points), stimulus(tones=tones), folder("path_" + name))
+    return np.array([measure.tone(record.time, record.out_i, hz - 2 * LO_HZ, run.WINDOW) for hz in PATH_TONES])
+
+
+@pytest.fixture(scope="module")
+def path_ratio():
+    flat = path_phasors(((2.40e9, 1.0, 0.0), (2.60e9, 1.0, 0.0)), "flat")
+    return path_phasors(ROLLOFF, "rolloff") / flat
+
+
+def test_path_gain_between_its_points(path_ratio):
+    assert np.abs(path_ratio) == pytest.approx([0.75, 7 / 12], rel=2e-3)
+
+
+def test_path_phase_between_its_points(path_ratio):
+    assert np.angle(path_ratio) == pytest.approx([-0.3, -0.5], abs=2e-3)
+
+
+def test_tone_outside_the_path_fails():
+    values = fitted() | path_points(ROLLOFF)
+    with pytest.raises(run.ModelError, match="outside the rf path's points"):
+        run.simulate(values, stimulus(tones=((2.47e9, 1e-3, 0.0),), t_stop=1e-9), folder("path_outside"))
+
+
+def test_path_points_must_rise():
+    values = fitted() | path_points(((2.46e9, 1.0, 0.0), (2.43e9, 1.0, 0.0)))
+    with pytest.raises(run.ModelError, match="path1_hz does not rise"):
+        run.simulate(values, stimulus(t_stop=1e-9), folder("path_order"))
 
 
 # failures
