@@ -818,8 +818,9 @@ differential drain voltages. The model bench fits it at the corner from
 block simulations of the whole circuit with the LO running: Gc and g0 of each
 pair with small probes on the gates and the drains shorted for differential
 mode, the load, the follower gain, the gate network and each gate's waveform
-with the drains free, and the drain current law of one mixing device from a
-DC sweep. In this measured mode the model gives the model_agreement and
+with the drains free, the RF path from the port to the gates at each RF tone
+from a run of the bandwidth bench's tones, and the drain current law of one
+mixing device from a DC sweep. In this measured mode the model gives the model_agreement and
 model_gain_tt rows of the table.
 
 For the long records the model runs in its law mode. Each device's current
@@ -830,7 +831,7 @@ each gate. The drain conductance is the sense resistors', the pairs' own
 averaged along their gate waveforms and the load's at the pair current, each
 from DC sweeps at the running drain level. The LO sweep scales the gate
 waveform's harmonics. Fitted once at the nominal drive and scaled, law mode
-reads 1.3 dB high at 0.3 V, 0.5 dB high at 0.4 V and within 0.1 dB at 0.5 V
+reads 1.4 dB high at 0.3 V, 0.8 dB high at 0.4 V and 0.3 dB high at 0.5 V
 (record model_vs_transistors, ``make records`` of 2026-12-23, model fitted
 to the whole circuit with lahm_core extracted), because the gate sideband
 grows faster with the drive than the model scales it (Design notes, Swept LO

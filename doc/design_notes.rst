@@ -464,7 +464,8 @@ Figures in this section come from the model bench of 2026-12-23 at tt
 (``make records``, run with -j 2), and from the bandwidth bench at tt and
 ss_hot (``signoff sim signoff/lahm.toml bandwidth --corner tt,ss_hot``). Every
 run simulates the whole circuit with lahm_core extracted and every other block
-from its schematic, and the model is fitted to those runs.
+from its schematic, and the model is fitted to those runs. Figures run with
+Rb at 5 kohm say so, and the others were run with Rb at 30 kohm.
 
 Drain load fitted as a plain RC
    The first model bench fitted rl || cout to differential current probes
@@ -488,7 +489,8 @@ Model bandwidth above the transistors'
    22.5, 42.5 and 82.5 MHz, while the admittance meets the drain probes
    within 0.13% from 15 to 50 MHz. The extra roll-off is therefore outside
    the load: the model holds the input match, the gate divider and Gc at
-   2.445 GHz, and the bandwidth tones reach 2.52 GHz. This is not mended.
+   2.445 GHz, and the bandwidth tones reach 2.52 GHz. The entry RF path held
+   at 2.445 GHz mends it.
 
 Common RF on src
    The degeneration coil carries all eight devices' RF current, so src
@@ -527,8 +529,11 @@ Swept LO from one fit
    Fitted at 0.4 V and scaled, law mode read +1.39 dB at 0.3 V and -0.92 dB
    at 0.5 V. The law is now fitted over the gate-source span of the waveform
    scaled to 1.5 times (0.13 to 1.07 V at tt, worst error 4.1%) and the
-   conductance follows the drive, which gives +1.29, +0.53 and -0.05 dB at
-   0.3, 0.4 and 0.5 V (record model_vs_transistors). The 0.5 dB aim is not
+   conductance follows the drive, which gave +1.29, +0.53 and -0.05 dB at
+   0.3, 0.4 and 0.5 V with Rb at 30 kohm. With Rb at 5 kohm and the RF path
+   per tone, law mode reads +1.40, +0.84 and +0.32 dB (record
+   model_vs_transistors of ``make records``, run with -j 2), while measured
+   mode refitted at each drive is within 0.05 dB. The 0.5 dB aim is not
    met. The gate sideband is 0.0106, 0.0477 and 0.0746 of the pair's RF at
    the three drives, at -1.76, -0.70 and -0.61 rad, while the model scales
    it in proportion to the drive. The first LO harmonic of the mixing
@@ -538,6 +543,25 @@ Swept LO from one fit
    modulates harder as the drive rises. Fitting the law over the wider span
    also cost 0.5 dB at the nominal drive (Gc from the law 0.57 dB low,
    where it was 1.19 dB low over the nominal span).
+
+Gate sideband born at the LO buffer
+   With Rb at 5 kohm the gate sideband is 0.0092, 0.0461 and 0.0735 of the
+   pair's RF at 0.3, 0.4 and 0.5 V. A hand run of the probe deck with the LO
+   buffers' drains saved, at 0.3 and 0.4 V (tt, the netlist of ``make
+   records``), shows where it starts. The RF reaches the buffer drain nearly
+   whole through Clo (0.75 and 0.70 of the gate's), and the buffer drain
+   carries a lower sideband of 0.075 and 0.166 of the gate RF, 8.2 and 3.6
+   times the gate's own. Through Clo, whose LO divider is 0.46, that alone
+   would give the gate 0.034 and 0.076, so another part of at least 0.025
+   to 0.03 works against it and cancels most of it at low drive. The mixing
+   device's Cgg, whose first LO harmonic barely moves with the drive, is the
+   likely source of that part. The sideband is then the difference of a
+   buffer part that grows faster than the drive and a gate part that barely
+   moves, which scaling in proportion to the drive cannot follow. Giving law
+   mode the buffer's drain conductance along its own LO waveform (a DC
+   sweep of the buffer device over gate and drain voltage) and the gate's
+   Cgg harmonic separately would follow the drive from the 0.4 V fit. This
+   was not built.
 
 Offset from every device class
    The offset record once came from a stated 2 mV on one mixing device. The
@@ -576,6 +600,42 @@ Follower deck lost its values
    Each op makes a new current plot, so values computed before it were
    gone. The follower deck writes each op's output voltage to its file at
    once and keeps the saved delvto in the const plot.
+
+RF path held at 2.445 GHz
+   The model took the match and the gate divider at 2.445 GHz for every
+   tone. A run of the whole circuit with the LO running and the bandwidth
+   bench's six tones plus one at 2.4225 GHz (model/core_tones.sp, -40 dBm
+   available each) now gives the transfer from the port voltage to the mean
+   gate less src at each tone, and the model interpolates it in magnitude
+   and unwrapped phase for each of its own tones. A tone outside the
+   measured points stops the model. A transient is used rather than an AC
+   analysis because the gate branches load rf_gate with their LO-averaged
+   admittance only while the LO runs, and the same run carries the drains'
+   return to the gates at each tone. The lowest tone sits 17.5 MHz below
+   2 f_LO, clear of the images of the upper tones that the drains put back
+   on the gates. At tt the path reads +0.23, -0.19, -0.41 and -0.86 dB at
+   2 f_LO - 17.5, + 22.5, + 42.5 and + 82.5 MHz against 2.445 GHz, and its
+   phase moves 0.17 rad across the points.
+
+   With Rb at 5 kohm the bandwidth bench gives bw_mhz = 24.03 MHz at tt and
+   15.81 MHz at ss_hot (``signoff sim signoff/lahm.toml bandwidth --corner
+   tt,ss_hot``). The model bench gives model_bw_mhz = 23.28 MHz at tt (the
+   lo_amp 0.4 V run of ``make records``) and 15.59 MHz at ss_hot
+   (``signoff sim signoff/lahm.toml model --corner ss_hot``). On the same
+   fitted parameters with the path held at its 2.445 GHz value, the model
+   gives 24.66 and 16.17 MHz (model run by hand), so the gap of the earlier
+   netlist had mostly closed with Rb. Per tone, the model with the path is
+   within 0.10 dB of the transistors at all six bandwidth tones at tt, and
+   at ss_hot within 0.06 dB up to 42.5 MHz and 0.39 dB high at 82.5 MHz.
+   With the path held it read 0.95 dB (tt) and 1.23 dB (ss_hot) high at
+   82.5 MHz. The -3 dB point falls between the 22.5 and 42.5 MHz tones, where
+   the model reads 0.07 and 0.08 dB low at tt, which moves it by 0.75 MHz.
+
+Equal times in a record
+   The model bench at lo_amp 0.5 V failed with "time does not increase" in
+   its offset run. ngspice cut its step near 386 ns to below a femtosecond,
+   and wrdata prints eight digits, so several rows carried the same time.
+   The model's transient decks now set numdgt to 15.
 
 Model run time
    Evaluating the law at every 5 ps step took 10.5 s for a 400 ns run in

@@ -50,6 +50,8 @@ rdrive_qn drive_qn xdut.xo.mix_qn 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+* eight digits print the short steps of a timestep cut as equal times
+set numdgt=15
 let base = @m.xdut.xo.xlo0.xm.msky130_fd_pr__nfet_01v8[delvto]
 alter @m.xdut.xo.xlo0.xm.msky130_fd_pr__nfet_01v8[delvto] = base + device_step_cs
 let body = @r.xdut.xo.xlo2.xrlo.rbody[resistance]

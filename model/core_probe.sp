@@ -47,6 +47,7 @@ cprobe7 probe_qn xdut.xo.gate7 2f
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 tran 5p 400n 199n 5p
 wrdata core_probe.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vshort_i) i(vshort_q) @l.xdut.xo.xmatch.ls[i]
 + v(xdut.xo.gate0) v(xdut.xo.gate1) v(xdut.xo.gate2) v(xdut.xo.gate3)

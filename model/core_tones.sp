@@ -28,6 +28,7 @@ xadc_q out_qp out_qn adc_load
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 tran 5p 600n 199n 5p
 wrdata core_tones.dat v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xo.rf_gate) v(xdut.xo.src)
 + v(xdut.xo.gate0) v(xdut.xo.gate1) v(xdut.xo.gate2) v(xdut.xo.gate3)
