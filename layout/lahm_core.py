@@ -38,29 +38,46 @@ PAD = {"m1": 0.32, "m2": 0.4, "m3": 0.5, "m4": 0.5}
 # the PCell guard ring: its outer edge beyond the diffusion, and its width
 RING_INSET, RING_WIDTH = 0.615, 0.17
 
-# floorplan
-SLOT_PITCH = 11.2
-LOAD_PITCH = 16.5
-PFET_Y = 13.5
-DRAIN_BUS_Y = {"mix_ip": 5.5, "mix_qp": 6.7, "mix_in": 7.9, "mix_qn": 9.1}
+# mixing array: two rows about the gate channel at y = 0, each device split in halves
+# placed as a cross-quad, so device a of a pair sits top left and bottom right
+PAIRS = [("gate0", "gate4", "mix_ip"), ("gate1", "gate5", "mix_qp"),
+         ("gate2", "gate6", "mix_in"), ("gate3", "gate7", "mix_qn")]
+HALF_NF = MIXER_NF // 2
+MIX_GAP, MIX_PITCH = 4.0, 8.0
+ROW_Y = 7.0
+RING_Y = ROW_Y + 4.4
+TRACK_PITCH = 1.3
+ARRAY_EDGE = 41.5
+PIN_X = 43.2
+
+# buses above the top row; the bottom row's are their mirror image
 BUS_H = 0.6
-SRC_Y, REPLICA_Y = -3.0, -4.2
-GATE_PIN_Y = -6.0
-VCM_Y, TAIL_GATE_Y, TAIL_OUT_Y, VDD_LOW_Y = -8.2, -9.4, -10.6, -11.8
-PGATE_Y = {"pgate_i": 21.5, "pgate_q": 22.7}
-FILTER_Y = 25.5
-CMFB_X = 65.0
-COPY_Y, COPY_ROW_PITCH = -20.4, 8.5
-BIAS_Y, STACK_X, TAIL_DIODE_X = -19.0, -46.5, -55.5
-VSS_DROP_X, VDD_DROP_X = -58.5, -61.0
+SRC_Y, SRC_H = 13.0, 2.0
+DRAIN_Y = {"mix_ip": 14.6, "mix_qp": 16.1, "mix_in": 17.6, "mix_qn": 19.1}
+SHIELD_Y = [15.35, 16.85, 18.35]
+REPLICA_Y = 20.1
+JOIN_X = {"mix_ip": -1.5, "mix_in": 1.5, "mix_qp": -2.5, "mix_qn": 2.5}
+BIAS_VSS_X = 0.8
 
-# left half, from the array's end to its centre; the right half is its mirror image
-MIXER_SLOTS = [None, ("gate0", "mix_ip"), ("gate1", "mix_qp"), ("gate2", "mix_in"), ("gate3", "mix_qn")]
-MIRROR_GATE = {"gate0": "gate4", "gate1": "gate5", "gate2": "gate6", "gate3": "gate7"}
-LOAD_SLOTS = [("pgate_i", "mix_ip"), ("pgate_q", "mix_qp")]
-LOAD_MIRROR = {"mix_ip": "mix_in", "mix_qp": "mix_qn"}
-FILTER_SLOTS = ["mix_ip", "mix_qp"]
+# loads, split like the mixing devices but on one row: each load's halves at +-x
+LOAD_SLOTS = ["mix_ip", "mix_qp", "mix_in", "mix_qn"]
+LOAD_GATE = {"mix_ip": "pgate_i", "mix_in": "pgate_i", "mix_qp": "pgate_q", "mix_qn": "pgate_q"}
+LOAD_Y, LOAD_X0, LOAD_PITCH = 22.8, 2.0, 10.0
+PGATE_Y = {"pgate_i": 7.8, "pgate_q": 9.0}
+VDD_Y, VDD_H = 11.0, 3.0
+CMFB_VDD_Y = 14.0
+VCM_Y, TAIL_GATE_Y = 15.5, 16.7
+BIAS_Y = 19.5
 
+# output filter: each mim split in two, one row below the bottom buses
+FILTER_TOP = -21.6
+FILTER_SLOTS = ["mix_ip", "mix_qp", "mix_in", "mix_qn"]
+
+# cmfb blocks beside the loads, i left and q right
+CMFB_X = 57.0
+CMFB_Y = DRAIN_Y["mix_ip"] - 5.5
+PFET_Y = 13.5
+CMFB_VCM_Y, CMFB_TAIL_GATE_Y = -8.2, -9.4
 
 def fail(message):
     print(f"lahm_core.py: {message}", file=sys.stderr)
@@ -238,76 +255,227 @@ def stub(drawing, cell, x, y1, y2, bottom_metal="m2", width=0.5):
     drawing.via(cell, x, y1, bottom_metal, "m3")
 
 
-def draw_mixer_half(drawing):
-    """Left half of the mixing array: a dummy and one device of each pair, each with its replica."""
-    half = drawing.layout.create_cell("mixer_half")
-    taps = []
-    diffusion = MIXER_NF * 0.8 + 0.3
-    replica_diffusion = 1.1
+def mixer_slots():
+    """Diffusion x of each half-device in the right half, pairs from the axis out, then the end dummy."""
+    return [MIX_GAP + RING_INSET + MIX_PITCH * slot for slot in range(len(PAIRS) + 1)]
 
-    # the replica's ring shares its inner strip with the mixing device's ring
-    replica_step = replica_diffusion + 2 * RING_INSET - RING_WIDTH
-    span = replica_step + diffusion + 2 * RING_INSET
-    for slot, nets in enumerate(MIXER_SLOTS):
-        x = -SLOT_PITCH * (len(MIXER_SLOTS) - slot) + (SLOT_PITCH - span) / 2 + RING_INSET + replica_step
-        fet = Fet(drawing, half, NFET, MIXER_W, MIXER_L, MIXER_NF, x, 0.0)
-        if nets is None:
+
+def track_y(slot):
+    """Gate track height of pair slot's device a; device b's is its mirror image."""
+    return TRACK_PITCH * (len(PAIRS) - 1 - slot) + TRACK_PITCH / 2
+
+
+def draw_mixer_row(drawing, live_replicas):
+    """Right half of one mixing row, drawn as the top row: gates down, straps up to the buses.
+
+    Each slot holds one half-device with a replica finger on its outer side. The replicas
+    are live in the top row only; the bottom row keeps them as dummies so that both rows
+    are drawn alike.
+    """
+    d = drawing
+    half = d.layout.create_cell("mixer_top" if live_replicas else "mixer_bottom")
+    replica_step = HALF_NF * 0.8 + 0.3 + 2 * RING_INSET - RING_WIDTH
+    slots = []
+    for slot, x in enumerate(mixer_slots()):
+        fet = Fet(d, half, NFET, MIXER_W / 2, MIXER_L, HALF_NF, x, 0.0)
+        if slot == len(PAIRS):
             fet.tie_off()
+            slots.append((x, fet, None))
             continue
-        centre = x + diffusion / 2
+        drain = PAIRS[slot][2]
+        source_x, drain_x = x + 0.55, x + 2.95
+        stub(d, half, source_x, fet.source_y, SRC_Y - ROW_Y)
+        d.via(half, source_x, SRC_Y - ROW_Y, "m2", "m3")
+        stub(d, half, drain_x, fet.drain_y, DRAIN_Y[drain] - ROW_Y)
+        d.via(half, drain_x, DRAIN_Y[drain] - ROW_Y, "m2", "m3")
 
-        # drain up through every bus row, source down to the src bus, gate down to its pin
-        stub(drawing, half, centre, fet.drain_y, DRAIN_BUS_Y["mix_qn"] + BUS_H / 2)
-        stub(drawing, half, x + 5.5, fet.source_y, SRC_Y - BUS_H / 2)
-        gate_x = x + 1.2
-        gate_y = fet.gate_via(gate_x)
-        drawing.vwire(half, "m3", gate_x, gate_y, GATE_PIN_Y, 0.5)
-
-        # replica: gate row joined to the device's, source on the ring tie, drain down to its bus
-        replica = Fet(drawing, half, NFET, REPLICA_W, MIXER_L, 1, x - replica_step, 0.0, straps=False)
-        source_x, drain_x = replica.strips
-        drawing.box(half, "m1", replica.gate[0], replica.gate[1], fet.gate[0] + 0.1, replica.gate[3])
-        drawing.vwire(half, "m1", source_x, REPLICA_W / 2, replica.tie_y, 0.23)
-        replica.strap([drain_x], replica.drain_y)
-        stub(drawing, half, drain_x, replica.drain_y, REPLICA_Y - BUS_H / 2)
-        taps.append((centre, x + 5.5, gate_x, drain_x, nets, fet))
-    return half, taps
+        replica = Fet(d, half, NFET, REPLICA_W, MIXER_L, 1, x + replica_step, 0.0, straps=False)
+        if live_replicas:
+            drain_strip, source_strip = replica.strips
+            d.box(half, "m1", fet.gate[2] - 0.1, replica.gate[1], replica.gate[2], replica.gate[3])
+            d.vwire(half, "m1", source_strip, REPLICA_W / 2, replica.tie_y, 0.23)
+            replica.strap([drain_strip], replica.drain_y)
+            stub(d, half, drain_strip, replica.drain_y, REPLICA_Y - ROW_Y)
+            d.via(half, drain_strip, REPLICA_Y - ROW_Y, "m2", "m3")
+        else:
+            replica.tie_off()
+        slots.append((x, fet, replica))
+    return half, slots
 
 
-def draw_load_half(drawing):
-    half = drawing.layout.create_cell("load_half")
-    diffusion = LOAD_NF * 0.8 + 0.3
-    taps = []
-    for slot, nets in enumerate(LOAD_SLOTS):
-        x = -LOAD_PITCH * (len(LOAD_SLOTS) - slot) + (LOAD_PITCH - diffusion) / 2
-        fet = Fet(drawing, half, PFET, LOAD_W, LOAD_L, LOAD_NF, x, PFET_Y, gate_top=True, source_upper=True)
-        drain_x, gate_x = x + diffusion / 2 + 5.0, x + 1.0
-        stub(drawing, half, drain_x, fet.drain_y, DRAIN_BUS_Y["mix_ip"] - BUS_H / 2)
-        gate_y = fet.gate_via(gate_x)
-        drawing.vwire(half, "m3", gate_x, gate_y, PGATE_Y["pgate_q"] + BUS_H / 2, 0.5)
+def draw_mixer(drawing, top):
+    d = drawing
+    row_top, slots = draw_mixer_row(d, True)
+    row_bottom, _ = draw_mixer_row(d, False)
+    db = d.db
+    for cell, y, flip in ((row_top, ROW_Y, 1), (row_bottom, -ROW_Y, -1)):
+        for mirror_x in (False, True):
+            if flip == 1:
+                code = db.DTrans.M90 if mirror_x else db.DTrans.R0
+            else:
+                code = db.DTrans.R180 if mirror_x else db.DTrans.M0
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(code, db.DVector(0.0, y))))
+
+    # gate channel: every track spans the array, vss shields between tracks
+    fet = slots[0][1]
+    plate_y = ROW_Y + (fet.gate[1] + fet.gate[3]) / 2
+    ring_x = ARRAY_EDGE + 0.25
+    for index in range(len(PAIRS) + 1):
+        y = TRACK_PITCH * index
+        for sign in ((1,) if index == 0 else (1, -1)):
+            d.hwire(top, "m2", -ring_x, ring_x, sign * y, 0.3)
+            for x in (-ring_x, ring_x):
+                d.via(top, x, sign * y, "m1", "m2")
+    for slot, (gate_a, gate_b, drain) in enumerate(PAIRS):
+        x = slots[slot][0]
+        h = track_y(slot)
+        for net, y in ((gate_a, h), (gate_b, -h)):
+            d.hwire(top, "m2", -PIN_X, PIN_X, y, 0.4)
+            for pin_x in (-PIN_X, PIN_X):
+                d.via(top, pin_x, y, "m2", "m3")
+                d.label(top, "m3", net, pin_x, y)
+
+        # left: a down from the top row, b up from the bottom row, on one line
+        # right: b down and a up across the whole channel, side by side
+        left_x = -(x + 1.75)
+        drops = ((left_x, plate_y, h), (left_x, -plate_y, -h),
+                 (x + 1.0, plate_y, -h), (x + 2.5, -plate_y, h))
+        for drop_x, start, end in drops:
+            d.via(top, drop_x, start, "m1", "m3")
+            d.vwire(top, "m3", drop_x, start, end, 0.4)
+            d.via(top, drop_x, end, "m2", "m3")
+
+    # vss: row ties, the array's ring, shields
+    tie_y = ROW_Y + fet.tie_y
+    for y in (tie_y, -tie_y):
+        d.hwire(top, "m1", -ring_x, ring_x, y, 0.29)
+    guard_ring(d, top, (-ARRAY_EDGE, -RING_Y, ARRAY_EDGE, RING_Y), "psdm")
+    d.label(top, "m1", "vss", 0.0, tie_y, size=0.29)
+    return slots
+def draw_buses(drawing, top, slots):
+    """Source and drain buses above and below the array, joined on the axis.
+
+    src is a metal2 bus under a metal4 strap on each side, fed from the pin at the
+    centre of the array by a metal4 strap along the axis.
+    """
+    d = drawing
+    span = ARRAY_EDGE - 0.6
+    ring_x = ARRAY_EDGE + 0.25
+    for sign in (1, -1):
+        y = sign * SRC_Y
+        d.hwire(top, "m2", -span, span, y, SRC_H)
+        d.hwire(top, "m4", -span, span, y, SRC_H)
+        feeds = [0.0] + [x - 0.8 for x, fet, replica in slots[1:]]
+        for x in feeds:
+            for feed_x in {x, -x}:
+                for offset in (-0.5, 0.5):
+                    d.via(top, feed_x, y + offset, "m2", "m4")
+        for net, bus_y in DRAIN_Y.items():
+            d.hwire(top, "m2", -span, span, sign * bus_y, BUS_H)
+            join_x = JOIN_X[net]
+            d.via(top, join_x, sign * bus_y, "m2", "m3")
+            if sign > 0:
+                d.label(top, "m2", net, -30.0, bus_y)
+        for shield_y in SHIELD_Y:
+            d.hwire(top, "m2", -ring_x, ring_x, sign * shield_y, 0.3)
+            for x in (-ring_x, ring_x):
+                d.via(top, x, sign * shield_y, "m1", "m2")
+        for x in (-ring_x, ring_x):
+            d.vwire(top, "m1", x, sign * RING_Y, sign * (SHIELD_Y[-1] + 0.3), 0.4)
+    d.vwire(top, "m4", 0.0, -SRC_Y, SRC_Y, 2.0)
+    d.label(top, "m4", "src", 0.0, 0.0)
+    for net, x in JOIN_X.items():
+        d.vwire(top, "m3", x, -DRAIN_Y[net], DRAIN_Y[net], 0.4)
+
+    # a quiet line below the bottom buses stands for the replica bus above them
+    d.hwire(top, "m2", -span, span, REPLICA_Y, BUS_H)
+    d.hwire(top, "m2", -ring_x, ring_x, -REPLICA_Y, BUS_H)
+    for x in (-ring_x, ring_x):
+        d.vwire(top, "m1", x, -REPLICA_Y, -(SHIELD_Y[-1] + 0.3), 0.4)
+        d.via(top, x, -REPLICA_Y, "m1", "m2")
+def clear_x(start, stop, taken, clearance=1.0):
+    x = start
+    while x <= stop:
+        if all(abs(x - other) >= clearance for other in taken):
+            return x
+        x += 0.05
+    fail(f"no free track between {start:.2f} and {stop:.2f}")
+
+
+def draw_loads(drawing, top, mixer_stubs):
+    """PMOS loads on one row, each load's halves mirror images about the axis."""
+    d = drawing
+    half = d.layout.create_cell("load_half")
+    diffusion = LOAD_NF // 2 * 0.8 + 0.3
+    taken = mixer_stubs
+    gates = []
+    for slot in range(len(LOAD_SLOTS) + 1):
+        x = LOAD_X0 + LOAD_PITCH * slot
+        fet = Fet(d, half, PFET, LOAD_W / 2, LOAD_L, LOAD_NF // 2, x, 0.0, gate_top=True, source_upper=True)
         fet.tie_to_m2()
-        for source_x in (x + 3.0, x + diffusion - 3.0):
-            stub(drawing, half, source_x, fet.source_y, fet.tie_y)
-            drawing.via(half, source_x, fet.tie_y, "m2", "m3")
-        taps.append((drain_x, gate_x, nets, fet))
-    return half, taps
+        if slot == len(LOAD_SLOTS):
+            fet.tie_off()
+            stub(d, half, x + 2.0, fet.tie_y, VDD_Y)
+            d.via(half, x + 2.0, VDD_Y, "m3", "m4")
+            edge = x + diffusion + 1.5
+            continue
+        net = LOAD_SLOTS[slot]
+        drain_x = clear_x(x + 2.6, x + diffusion - 0.3, taken)
+        stub(d, half, drain_x, fet.drain_y, DRAIN_Y[net] - LOAD_Y)
+        d.via(half, drain_x, DRAIN_Y[net] - LOAD_Y, "m2", "m3")
+        gate_x = x + 1.0
+        gate_y = fet.gate_via(gate_x)
+        pgate = LOAD_GATE[net]
+        d.vwire(half, "m3", gate_x, gate_y, PGATE_Y[pgate], 0.5)
+        d.via(half, gate_x, PGATE_Y[pgate], "m2", "m3")
+        for source_x in (x + 2.2, x + diffusion - 1.0):
+            stub(d, half, source_x, fet.source_y, VDD_Y)
+            d.via(half, source_x, fet.tie_y, "m2", "m3")
+            d.via(half, source_x, VDD_Y, "m3", "m4")
+        gates.append(gate_x)
+    tie_y = fet.tie_y
+
+    d.place(top, half, 0.0, LOAD_Y)
+    d.place(top, half, 0.0, LOAD_Y, mirror=True)
+    ring = (-edge, LOAD_Y - 1.6, edge, LOAD_Y + tie_y + 1.0)
+    guard_ring(d, top, ring, "nsdm")
+
+    for net, y in PGATE_Y.items():
+        d.hwire(top, "m2", -gates[-1] - 0.5, gates[-1] + 0.5, LOAD_Y + y, BUS_H)
+        d.label(top, "m2", net, 0.0, LOAD_Y + y)
+    d.hwire(top, "m2", -edge - 0.25, edge + 0.25, LOAD_Y + tie_y, 0.6)
+    for x in (-edge - 0.25, edge + 0.25):
+        d.via(top, x, LOAD_Y + tie_y, "m1", "m2")
+    d.hwire(top, "m4", -edge, edge, LOAD_Y + VDD_Y, VDD_H)
+    d.label(top, "m4", "vdd", 0.0, LOAD_Y + VDD_Y)
+    return edge
 
 
-def draw_filter_half(drawing):
-    half = drawing.layout.create_cell("filter_half")
-    pitch = FILTER_CAP + 3.0
-    taps = []
-    for slot, net in enumerate(FILTER_SLOTS):
-        cap = drawing.pcell("mim_cap", {"type": "sky130_fd_pr__model__cap_mim", "w": FILTER_CAP, "l": FILTER_CAP})
-        x = -pitch * (len(FILTER_SLOTS) - slot) + 1.0
-        drawing.place(half, cap, x, FILTER_Y)
-        # bottom plate strip runs up to the vss rail
-        strip_x = x + FILTER_CAP + 1.4
-        drawing.vwire(half, "m4", strip_x, FILTER_Y + FILTER_CAP, FILTER_Y + FILTER_CAP + 2.0, 0.48)
-        taps.append((x + FILTER_CAP / 2, net))
-    return half, taps
-
-
+def draw_filters(drawing, top, taken):
+    """Output filter mims, each split in two halves mirrored about the axis, end dummies shorted."""
+    d = drawing
+    width, length = FILTER_CAP / 2, FILTER_CAP
+    pitch = width + 3.2
+    bottom = FILTER_TOP - length
+    rail_y = bottom - 1.5
+    for slot in range(len(FILTER_SLOTS) + 1):
+        cap = d.pcell("mim_cap", {"type": "sky130_fd_pr__model__cap_mim", "w": width, "l": length})
+        x = 1.5 + pitch * slot
+        for sign in (1, -1):
+            d.place(top, cap, sign * x, bottom, mirror=sign < 0)
+            strip_x = sign * (x + width + 1.4)
+            d.vwire(top, "m4", strip_x, rail_y, bottom + 0.5, 0.48)
+            plate_x = sign * (x + width / 2)
+            if slot == len(FILTER_SLOTS):
+                d.hwire(top, "m4", min(plate_x, strip_x), max(plate_x, strip_x), bottom + length / 2, 0.6)
+                continue
+            net = FILTER_SLOTS[slot]
+            line_x = sign * clear_x(abs(plate_x) - 2.0, abs(plate_x) + 2.0, taken)
+            d.vwire(top, "m4", line_x, bottom + length / 2, -DRAIN_Y[net], 0.6)
+            d.via(top, line_x, -DRAIN_Y[net], "m2", "m4")
+    edge = 1.5 + pitch * len(FILTER_SLOTS) + width + 2.0
+    d.hwire(top, "m4", -edge, edge, rail_y, 1.0)
+    return edge, rail_y
 def draw_cmfb(drawing):
     """One CMFB block, drawn to the left of x = 0 (the side facing the core).
 
@@ -321,6 +489,7 @@ def draw_cmfb(drawing):
     quarter_nf = CMFB_PAIR_NF // 2
     quarter_diffusion = quarter_nf * 0.8 + 0.3
     pair_pitch = quarter_diffusion + 2.3
+    vcm_gates = []
     for index, (drain, gate) in enumerate(pair_nets):
         x = -4.0 - pair_pitch * (len(pair_nets) - index)
         fet = Fet(d, cell, NFET, CMFB_PAIR_W / 2, CMFB_L, quarter_nf, x, 0.0)
@@ -336,8 +505,9 @@ def draw_cmfb(drawing):
             d.vwire(cell, "m3", gate_x, gate_y, track["sense"], 0.4)
             d.via(cell, gate_x, track["sense"], "m2", "m3")
         else:
-            d.vwire(cell, "m3", gate_x, gate_y, VCM_Y, 0.4)
-            d.via(cell, gate_x, VCM_Y, "m2", "m3")
+            d.vwire(cell, "m3", gate_x, gate_y, CMFB_VCM_Y, 0.4)
+            d.via(cell, gate_x, CMFB_VCM_Y, "m2", "m3")
+            vcm_gates.append(gate_x)
     pair_left = -4.0 - pair_pitch * len(pair_nets) - 0.7
     vss_y = fet.tie_y
 
@@ -352,13 +522,14 @@ def draw_cmfb(drawing):
         d.via(cell, source_x, tail.tie_y, "m1", "m3")
     bias_x = tail_x + 5.0
     gate_y = tail.gate_via(bias_x)
-    d.vwire(cell, "m3", bias_x, gate_y, TAIL_GATE_Y, 0.5)
-    d.via(cell, bias_x, TAIL_GATE_Y, "m2", "m3")
+    d.vwire(cell, "m3", bias_x, gate_y, CMFB_TAIL_GATE_Y, 0.5)
+    d.via(cell, bias_x, CMFB_TAIL_GATE_Y, "m2", "m3")
     block_left = tail_x - 2.0
     d.hwire(cell, "m1", block_left, 0.5, vss_y, 0.29)
 
     # diode loads, gate joined to drain on the channel track
     diode_diffusion = CMFB_DIODE_NF * 0.8 + 0.3
+    diode_left = 0.0
     for index, net in enumerate(["mirror", "amp_out"]):
         x = -5.0 - diode_diffusion - (diode_diffusion + 4.0) * index
         fet = Fet(d, cell, PFET, CMFB_DIODE_W, CMFB_L, CMFB_DIODE_NF, x, PFET_Y, gate_top=True, source_upper=True)
@@ -369,6 +540,8 @@ def draw_cmfb(drawing):
         d.vwire(cell, "m3", gate_x, gate_y, track[net], 0.4)
         d.via(cell, gate_x, track[net], "m2", "m3")
         fet.tie_to_m2()
+        diode_left = min(diode_left, fet.ring[0])
+        pfet_tie = fet.tie_y
         for source_x in (x + 1.9, x + diode_diffusion - 1.0):
             stub(d, cell, source_x, fet.source_y, fet.tie_y)
             d.via(cell, source_x, fet.tie_y, "m2", "m3")
@@ -421,6 +594,9 @@ def draw_cmfb(drawing):
         d.hwire(cell, "m2", start, 0.0 if net in ("out_p", "out_n") else -5.0, y, BUS_H)
     track["vss"] = vss_y
     track["bias_x"] = bias_x
+    track["pair_x"] = min(vcm_gates) - 0.3
+    track["pfet_tie"] = pfet_tie
+    track["diode_x"] = diode_left + 0.3
     return cell, track
 
 
@@ -435,181 +611,154 @@ def guard_ring(drawing, cell, box, implant):
             drawing.db.DBox(left - well, bottom - well, right + well, top + well))
 
 
-def draw_tail_bias(drawing, top):
-    """The replica PMOS pair, the tail stack and the tail diode, below the bottom buses.
+def draw_bias(drawing, top):
+    """Replica PMOS pair, tail stack and tail diode, centred on the axis above the loads.
 
     The pair is two rows, each one PCell with as many fingers as one device, its gates all
     on replica and its drain strips alternating between replica (xrep_diode) and tail_out
-    (xrep_copy), the order swapped in the second row for a common centroid.
+    (xrep_copy), the order swapped in the second row. The tail stack is split in halves on
+    both sides of the tail diode.
     """
     d = drawing
+    base = LOAD_Y + BIAS_Y
+
+    # tail stack halves and tail diode, tail_level on one lower strap across all three
+    finger = STACK_W / STACK_NF
+    diode_diffusion = TAIL_DIODE_NF * 0.8 + 0.3
+    stack_nf = STACK_NF // 2
+    stack_diffusion = stack_nf * 0.8 + 0.3
+    step = 2 * RING_INSET - RING_WIDTH
+    diode = Fet(d, top, NFET, TAIL_DIODE_W, CMFB_L, TAIL_DIODE_NF, -diode_diffusion / 2, base,
+                gate_top=True, source_upper=True)
+    stacks = []
+    for sign in (-1, 1):
+        x = diode_diffusion / 2 + step if sign > 0 else -diode_diffusion / 2 - step - stack_diffusion
+        stacks.append(Fet(d, top, NFET, STACK_W / 2, CMFB_L, stack_nf, x, base, gate_top=True))
+    d.hwire(top, "m2", stacks[0].strips[0] - 0.2, stacks[1].strips[-1] + 0.2, diode.drain_y, 0.4)
+    d.hwire(top, "m1", stacks[0].ring[0] + 0.1, stacks[1].ring[2] - 0.1, diode.tie_y, 0.29)
+    for sign in (-1, 1):
+        gate_x = sign * 2.0
+        gate_y = diode.gate_via(gate_x)
+        d.vwire(top, "m3", gate_x, gate_y, LOAD_Y + TAIL_GATE_Y, 0.4)
+        d.via(top, gate_x, LOAD_Y + TAIL_GATE_Y, "m2", "m3")
+        x = sign * BIAS_VSS_X
+        d.vwire(top, "m3", x, SHIELD_Y[-1], diode.source_y, 0.4)
+        d.via(top, x, SHIELD_Y[-1], "m2", "m3")
+        d.via(top, x, diode.tie_y, "m1", "m3")
+        d.via(top, x, diode.source_y, "m2", "m3")
+    stack_gates = []
+    for stack in stacks:
+        gate_x = (stack.strips[0] + stack.strips[-1]) / 2
+        gate_y = stack.gate_via(gate_x)
+        d.vwire(top, "m3", gate_x, gate_y, LOAD_Y + VCM_Y, 0.4)
+        d.via(top, gate_x, LOAD_Y + VCM_Y, "m2", "m3")
+        stack_gates.append(gate_x)
+    ring = (stacks[0].ring[0] - 1.0, base - 2.4, stacks[1].ring[2] + 1.0, stacks[0].ring[3] + 1.0)
+    guard_ring(d, top, ring, "psdm")
+
+    # replica pair
     finger = COPY_W / COPY_NF
     diffusion = COPY_NF * (COPY_L + 0.3) + 0.3
     left = -diffusion / 2
     straps = {"vdd": 0.8, "replica": finger / 2, "tail_out": finger - 0.8}
+    first_y = ring[3] + 4.5
     rows = []
     for row in range(2):
-        y = COPY_Y - COPY_ROW_PITCH * row
+        y = first_y + (finger + 3.5) * row
         fet = Fet(d, top, PFET, COPY_W, COPY_L, COPY_NF, left, y, gate_top=True, straps=False)
         drains = fet.strips[1::2]
-        diode, copy = (drains[0::2], drains[1::2]) if row == 0 else (drains[1::2], drains[0::2])
+        diode_strips, copy_strips = (drains[0::2], drains[1::2]) if row == 0 else (drains[1::2], drains[0::2])
         fet.strap(fet.strips[0::2], y + straps["vdd"])
-        fet.strap(diode, y + straps["replica"])
-        fet.strap(copy, y + straps["tail_out"])
+        fet.strap(diode_strips, y + straps["replica"])
+        fet.strap(copy_strips, y + straps["tail_out"])
         fet.tie_to_m2()
         rows.append(fet)
-    ring = (left - 1.5, rows[1].ring[1] - 0.9, -left + 1.5, rows[0].ring[3] + 0.9)
-    guard_ring(d, top, ring, "nsdm")
+    pair_ring = (left - 1.5, first_y - 1.6, -left + 1.5, rows[1].ring[3] + 0.9)
+    guard_ring(d, top, pair_ring, "nsdm")
+    top_y = pair_ring[3] + 0.5
 
-    # replica down the centre line, tail_out and vdd on source strips to the left
-    replica_x, tail_out_x, vdd_x = 0.0, rows[0].strips[4], rows[0].strips[2]
-    d.vwire(top, "m3", replica_x, REPLICA_Y, rows[1].y + straps["replica"], 0.5)
-    d.vwire(top, "m3", tail_out_x, TAIL_OUT_Y, rows[1].y + straps["tail_out"], 0.5)
-    d.vwire(top, "m3", vdd_x, VDD_LOW_Y, rows[1].y + straps["vdd"], 0.5)
-    d.via(top, replica_x, REPLICA_Y, "m2", "m3")
-    d.via(top, tail_out_x, TAIL_OUT_Y, "m2", "m3")
-    d.via(top, vdd_x, VDD_LOW_Y, "m2", "m3")
-    d.via(top, vdd_x, ring[3] + 0.25, "m1", "m3")
+    # replica up the axis from its bus, tail_out down to the stack, vdd on metal4 along the axis
+    d.vwire(top, "m3", 0.0, REPLICA_Y, (rows[1].gate[1] + rows[1].gate[3]) / 2, 0.4)
+    d.via(top, 0.0, REPLICA_Y, "m2", "m3")
+    d.vwire(top, "m4", 0.0, LOAD_Y + VDD_Y, top_y, 2.0)
     for fet in rows:
-        fet.gate_via(replica_x)
-        d.via(top, replica_x, fet.y + straps["replica"], "m2", "m3")
-        d.via(top, tail_out_x, fet.y + straps["tail_out"], "m2", "m3")
-        d.via(top, vdd_x, fet.y + straps["vdd"], "m2", "m3")
-        d.via(top, vdd_x, fet.tie_y, "m2", "m3")
-
-    # tail stack beside the pair, tail diode beyond it, tail_level on one strap across both
-    stack = Fet(d, top, NFET, STACK_W, CMFB_L, STACK_NF, STACK_X, BIAS_Y, gate_top=True)
-    diode = Fet(d, top, NFET, TAIL_DIODE_W, CMFB_L, TAIL_DIODE_NF, TAIL_DIODE_X, BIAS_Y,
-                gate_top=True, source_upper=True)
-    d.hwire(top, "m2", diode.strips[0], stack.strips[-1], stack.source_y, 0.4)
-    stack_drain_x = stack.strips[-1] + 0.6
-    stack.extend_strap(stack.drain_y, stack_drain_x)
-    stub(d, top, stack_drain_x, stack.drain_y, TAIL_OUT_Y + BUS_H / 2)
-    d.via(top, stack_drain_x, TAIL_OUT_Y, "m2", "m3")
-    d.hwire(top, "m2", stack_drain_x, tail_out_x, TAIL_OUT_Y, BUS_H)
-    for fet, net_y in ((stack, VCM_Y), (diode, TAIL_GATE_Y)):
-        gate_x = (fet.strips[0] + fet.strips[-1]) / 2
-        gate_y = fet.gate_via(gate_x)
-        d.vwire(top, "m3", gate_x, gate_y, net_y, 0.5)
-        d.via(top, gate_x, net_y, "m2", "m3")
-    source_x = diode.strips[0]
-    stub(d, top, source_x, diode.source_y, diode.tie_y)
-    d.via(top, source_x, diode.tie_y, "m1", "m3")
-    if abs(diode.tie_y - stack.tie_y) > 1e-6:
-        fail("the tail stack and the tail diode need the same finger width to share a vss rail")
-    d.hwire(top, "m1", VSS_DROP_X - 0.25, stack.ring[2] - 0.1, diode.tie_y, 0.29)
-    d.label(top, "m2", "tail_out", (stack_drain_x + tail_out_x) / 2, TAIL_OUT_Y)
-    return diode.tie_y, vdd_x
-
-
+        fet.gate_via(0.0)
+        d.via(top, 0.0, fet.y + straps["replica"], "m2", "m3")
+        for sign in (-1, 1):
+            tail_x = sign * 6.2
+            d.via(top, tail_x, fet.y + straps["tail_out"], "m2", "m3")
+            for y in (fet.y + straps["vdd"], fet.tie_y):
+                d.via(top, sign * 0.9, y, "m2", "m4")
+    for sign, stack in zip((-1, 1), stacks):
+        tail_x = sign * 6.2
+        d.vwire(top, "m3", tail_x, stack.drain_y, rows[1].y + straps["tail_out"], 0.4)
+        d.via(top, tail_x, stack.drain_y, "m2", "m3")
+    d.via(top, -0.9, pair_ring[3] + 0.25, "m1", "m4")
+    d.via(top, 0.9, pair_ring[3] + 0.25, "m1", "m4")
+    d.label(top, "m2", "tail_out", 0.0, rows[0].y + straps["tail_out"])
+    return stack_gates
 def build(db):
     drawing = Drawing(db)
     top = drawing.layout.create_cell("lahm_core")
     d = drawing
 
-    mixer, mixer_taps = draw_mixer_half(d)
-    loads, load_taps = draw_load_half(d)
-    filters, filter_taps = draw_filter_half(d)
-    for half in (mixer, loads, filters):
-        d.place(top, half, 0.0, 0.0)
-        d.place(top, half, 0.0, 0.0, mirror=True)
+    slots = draw_mixer(d, top)
+    draw_buses(d, top, slots)
+    mixer_stubs = [x + 2.95 for x, fet, replica in slots[:-1]] + [x + 4.71 for x, fet, replica in slots[:-1]]
+    mixer_stubs += [abs(x) for x in JOIN_X.values()] + [BIAS_VSS_X, 0.0]
+    load_edge = draw_loads(d, top, mixer_stubs)
+    filter_edge, rail_y = draw_filters(d, top, mixer_stubs)
+    d.vwire(top, "m4", 0.0, rail_y, -REPLICA_Y, 0.6)
+    d.via(top, 0.0, -REPLICA_Y, "m2", "m4")
+    draw_bias(d, top)
 
-    # a guard ring round each array, the pmos one in its own well and tied to vdd
-    array_edge = SLOT_PITCH * len(MIXER_SLOTS)
-    guard_ring(d, top, (-array_edge - 0.2, -2.4, array_edge + 0.2, 4.35), "psdm")
-    load_ring = (-32.8, 12.0, 32.8, 21.1)
-    guard_ring(d, top, load_ring, "nsdm")
+    # vdd: the loads' strap, the cmfb line and the bias copy meet on the axis only
+    cmfb_vdd_y = LOAD_Y + CMFB_VDD_Y
+    span = CMFB_X + 5.0
+    d.hwire(top, "m4", -span, span, cmfb_vdd_y, 1.5)
 
-    # mixing array buses and pins
-    for drain_x, source_x, gate_x, replica_x, (gate, drain), fet in mixer_taps:
-        for x, gate_net in ((gate_x, gate), (-gate_x, MIRROR_GATE[gate])):
-            d.label(top, "m3", gate_net, x, GATE_PIN_Y + 0.3)
-        for x in (drain_x, -drain_x):
-            d.via(top, x, DRAIN_BUS_Y[drain], "m2", "m3")
-        for x in (source_x, -source_x):
-            d.via(top, x, SRC_Y, "m2", "m3")
-        for x in (replica_x, -replica_x):
-            d.via(top, x, REPLICA_Y, "m2", "m3")
-    d.hwire(top, "m2", -array_edge, array_edge, SRC_Y, BUS_H)
-    d.hwire(top, "m2", -array_edge, array_edge, REPLICA_Y, BUS_H)
-    d.label(top, "m2", "src", 0.0, SRC_Y)
-
-    # vss rail on the ring ties of the mixing array
-    vss_y = mixer_taps[0][5].tie_y
-    d.hwire(top, "m1", -CMFB_X + 2.0, CMFB_X - 2.0, vss_y, 0.29)
-    d.label(top, "m1", "vss", 0.0, vss_y, size=0.29)
-
-    # loads
-    for drain_x, gate_x, (gate, drain), fet in load_taps:
-        for x, net in ((drain_x, drain), (-drain_x, LOAD_MIRROR[drain])):
-            d.via(top, x, DRAIN_BUS_Y[net], "m2", "m3")
-        for x in (gate_x, -gate_x):
-            d.via(top, x, PGATE_Y[gate], "m2", "m3")
-    vdd_y = load_taps[0][3].tie_y
-    for net, y in PGATE_Y.items():
-        span = max(abs(t[1]) for t in load_taps if t[2][0] == net)
-        d.hwire(top, "m2", -span - 0.5, span + 0.5, y, BUS_H)
-        d.label(top, "m2", net, 0.0, y)
-
-    # drain buses, the i pair runs out to the left cmfb and the q pair to the right
-    far = -min(tap[0] for tap in mixer_taps) + 0.5
-    for net, y in DRAIN_BUS_Y.items():
-        if net in ("mix_ip", "mix_in"):
-            d.hwire(top, "m2", -CMFB_X, far, y, BUS_H)
-        else:
-            d.hwire(top, "m2", -far, CMFB_X - 4.0 + 1.5 * (net == "mix_qn"), y, BUS_H)
-        d.label(top, "m2", net, -34.0 if net in ("mix_ip", "mix_in") else 34.0, y)
-    for source, target, x in (("mix_qp", "mix_ip", CMFB_X - 4.0), ("mix_qn", "mix_in", CMFB_X - 2.5)):
-        d.vwire(top, "m3", x, DRAIN_BUS_Y[source], DRAIN_BUS_Y[target], 0.5)
-        d.via(top, x, DRAIN_BUS_Y[source], "m2", "m3")
-        d.via(top, x, DRAIN_BUS_Y[target], "m2", "m3")
-        d.hwire(top, "m2", x, CMFB_X, DRAIN_BUS_Y[target], BUS_H)
-
-    # output filter caps
-    for cap_x, net in filter_taps:
-        for x, target in ((cap_x, net), (-cap_x, LOAD_MIRROR[net])):
-            line_x = x + (1.0 if x < 0 else -1.0) * 3.0
-            d.vwire(top, "m4", line_x, DRAIN_BUS_Y[target], FILTER_Y + FILTER_CAP / 2, 0.6)
-            d.via(top, line_x, DRAIN_BUS_Y[target], "m2", "m4")
-    filter_rail = FILTER_Y + FILTER_CAP + 2.0
-    rail_edge = CMFB_X - 1.0
-    d.hwire(top, "m4", -rail_edge, rail_edge, filter_rail, 1.0)
-    for x in (-rail_edge, rail_edge):
-        d.vwire(top, "m4", x, vss_y, filter_rail, 1.0)
-        d.via(top, x, vss_y, "m1", "m4")
+    # bias lines to both cmfb blocks
+    for net, y in (("vcm_ref", VCM_Y), ("tail_gate", TAIL_GATE_Y)):
+        d.hwire(top, "m2", -(CMFB_X + 3.5), CMFB_X + 3.5, LOAD_Y + y, BUS_H)
+        d.label(top, "m2", net, 0.0, LOAD_Y + y)
 
     # cmfb blocks, q mirrored
     cmfb, track = draw_cmfb(d)
-    d.hwire(top, "m1", -CMFB_X, CMFB_X, vss_y, 0.5)
-    for x in (-CMFB_X + 0.25, CMFB_X - 0.25):
-        d.vwire(top, "m1", x, vss_y, track["vss"], 0.5)
-    d.place(top, cmfb, -CMFB_X, 0.0)
-    d.place(top, cmfb, CMFB_X, 0.0, mirror=True)
-    d.label(top, "m2", "cmfb_out_i", -CMFB_X - 6.0, track["amp_out"])
-    d.label(top, "m2", "cmfb_out_q", CMFB_X + 6.0, track["amp_out"])
+    d.place(top, cmfb, -CMFB_X, CMFB_Y)
+    d.place(top, cmfb, CMFB_X, CMFB_Y, mirror=True)
+    for sign in (-1, 1):
+        edge = sign * CMFB_X
+        inner = sign * (CMFB_X - 0.5)
+        d.hwire(top, "m1", inner, sign * (ARRAY_EDGE + 0.25), CMFB_Y + track["vss"], 0.29)
+        for net, y, local_y, offset in (("vcm_ref", VCM_Y, CMFB_VCM_Y, 2.0),
+                                        ("tail_gate", TAIL_GATE_Y, CMFB_TAIL_GATE_Y, 3.0)):
+            x = edge + sign * offset
+            far = edge - sign * (track["bias_x"] if net == "tail_gate" else track["pair_x"])
+            d.hwire(top, "m2", min(x, far), max(x, far), CMFB_Y + local_y, BUS_H)
+            d.vwire(top, "m3", x, CMFB_Y + local_y, LOAD_Y + y, 0.4)
+            d.via(top, x, CMFB_Y + local_y, "m2", "m3")
+            d.via(top, x, LOAD_Y + y, "m2", "m3")
+        x = edge + sign * 4.0
+        tie_y = CMFB_Y + track["pfet_tie"]
+        d.hwire(top, "m2", x, edge - sign * track["diode_x"], tie_y, 0.6)
+        d.vwire(top, "m3", x, tie_y, cmfb_vdd_y, 0.4)
+        d.via(top, x, tie_y, "m2", "m3")
+        d.via(top, x, cmfb_vdd_y, "m3", "m4")
+    d.label(top, "m2", "cmfb_out_i", -CMFB_X - 6.0, CMFB_Y + track["amp_out"])
+    d.label(top, "m2", "cmfb_out_q", CMFB_X + 6.0, CMFB_Y + track["amp_out"])
 
-    # bottom buses shared by both blocks
-    outer = CMFB_X - track["bias_x"] + 1.0
-    for net, y in (("vcm_ref", VCM_Y), ("tail_gate", TAIL_GATE_Y)):
-        d.hwire(top, "m2", -outer, outer, y, BUS_H)
-        d.label(top, "m2", net, 0.0, y)
-
-    # vdd bus over the pfet ring ties
-    vdd_edge = CMFB_X + 32.0
-    d.hwire(top, "m2", -vdd_edge, vdd_edge, vdd_y, 0.6)
-    for x in (load_ring[0] - 0.25, load_ring[2] + 0.25):
-        d.box(top, "via1", x - 0.075, vdd_y - 0.075, x + 0.075, vdd_y + 0.075)
-    d.label(top, "m2", "vdd", 0.0, vdd_y)
-
-    # tail bias copy, with vdd and vss brought down beside the mixing array
-    bias_vss_y, bias_vdd_x = draw_tail_bias(d, top)
-    d.vwire(top, "m3", VSS_DROP_X, vss_y, bias_vss_y, 0.5)
-    d.via(top, VSS_DROP_X, vss_y, "m1", "m3")
-    d.via(top, VSS_DROP_X, bias_vss_y, "m1", "m3")
-    d.vwire(top, "m3", VDD_DROP_X, vdd_y, VDD_LOW_Y, 0.5)
-    d.via(top, VDD_DROP_X, vdd_y, "m2", "m3")
-    d.via(top, VDD_DROP_X, VDD_LOW_Y, "m2", "m3")
-    d.hwire(top, "m2", VDD_DROP_X, bias_vdd_x, VDD_LOW_Y, BUS_H)
+    # drain buses out to the cmfb blocks
+    span = ARRAY_EDGE - 0.6
+    out_p, out_n = CMFB_Y + track["out_p"], CMFB_Y + track["out_n"]
+    for sign, positive, negative in ((-1, "mix_ip", "mix_in"), (1, "mix_qp", "mix_qn")):
+        for net, target, jog in ((positive, out_p, 44.5), (negative, out_n, 46.0)):
+            y = DRAIN_Y[net]
+            if abs(y - target) < 1e-6:
+                d.hwire(top, "m2", sign * span, sign * CMFB_X, y, BUS_H)
+                continue
+            d.hwire(top, "m2", sign * span, sign * (jog + 0.3), y, BUS_H)
+            d.vwire(top, "m2", sign * jog, y, target, BUS_H)
+            d.hwire(top, "m2", sign * (jog - 0.3), sign * CMFB_X, target, BUS_H)
     return drawing, top
 
 
