@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
-"""Gate capacitance balance of the mixing pairs in the extracted lahm_core.
+"""Gate balance of the mixing pairs in the extracted lahm_core, with each coupling weighted by LO phase.
 
-A net's capacitance is the sum of every capacitor in the extracted netlist that has
-the net on either terminal. Magic writes the substrate (vss) as an ordinary net, so
-capacitance to ground is the capacitors to vss, and a coupling capacitor to another
-net counts in full on each of its two nets. Device gate capacitance is in the
-transistor models, not in these capacitors, and is the same for both devices of a
-pair by construction.
+A capacitance C_aj from gate a to net j draws C_aj (v_a - v_j), so with every gate at one
+LO amplitude it loads gate a as C_aj (1 - m_j e^{j(phi_j - phi_a)}), m_j being 1 for a gate
+and 0 for a net with no LO. The two gates of a pair keep their LO phasors alike only if these
+sums agree, and a difference moves one phasor against the other in amplitude and in phase.
+
+Magic writes the substrate (vss) as an ordinary net, and device gate capacitance is in the
+transistor models, the same for both devices of a pair by construction.
 """
 
+import cmath
+import math
 import os
 import sys
 
 CELL = "lahm_core"
 PAIRS = (("gate0", "gate4"), ("gate2", "gate6"), ("gate1", "gate5"), ("gate3", "gate7"))
+PHASE = {f"gate{index}": cmath.exp(1j * math.radians(45.0 * index)) for index in range(8)}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6, "k": 1e3}
 
 
@@ -71,8 +75,39 @@ def gate_capacitance(caps):
     return totals
 
 
-def balance(totals):
+def total_difference(totals):
     return max(abs(totals[a] - totals[b]) for a, b in PAIRS)
+
+
+def couplings(caps):
+    """Capacitance from every gate to every other net."""
+    matrix = {gate: {} for gate in PHASE}
+    for first, second, value in caps:
+        if first == second:
+            continue
+        for gate, other in ((first, second), (second, first)):
+            if gate in matrix:
+                matrix[gate][other] = matrix[gate].get(other, 0.0) + value
+    return matrix
+
+
+def gate_term(matrix, gate):
+    return sum(value * PHASE[other] / PHASE[gate] for other, value in matrix[gate].items() if other in PHASE)
+
+
+def weighted_load(matrix, gate):
+    return sum(matrix[gate].values()) - gate_term(matrix, gate)
+
+
+def pair_figures(caps):
+    """Per pair: the phase-weighted difference, its gate-only part, and the total difference."""
+    matrix = couplings(caps)
+    figures = {}
+    for a, b in PAIRS:
+        figures[(a, b)] = (abs(weighted_load(matrix, a) - weighted_load(matrix, b)),
+                           abs(gate_term(matrix, a) - gate_term(matrix, b)),
+                           abs(sum(matrix[a].values()) - sum(matrix[b].values())))
+    return figures
 
 
 def main(argv):
@@ -81,13 +116,20 @@ def main(argv):
         print("gate_balance.py: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 1
     try:
-        totals = gate_capacitance(capacitors(path))
+        caps = capacitors(path)
+        totals = gate_capacitance(caps)
     except NetlistError as error:
         print(f"gate_balance.py: {error}", file=sys.stderr)
         return 1
+    figures = pair_figures(caps)
     for gate in sorted(totals):
         print(f"{gate}_ff = {totals[gate] * 1e15:.4f}")
-    print(f"balance_ff = {balance(totals) * 1e15:.4f}")
+    for (a, b), (weighted, gates, total) in figures.items():
+        print(f"{a}_{b}_ff = {weighted * 1e15:.4f}")
+        print(f"{a}_{b}_gates_ff = {gates * 1e15:.4f}")
+    print(f"balance_ff = {max(f[0] for f in figures.values()) * 1e15:.4f}")
+    print(f"gate_term_ff = {max(f[1] for f in figures.values()) * 1e15:.4f}")
+    print(f"total_difference_ff = {total_difference(totals) * 1e15:.4f}")
     return 0
 
 

@@ -1,3 +1,5 @@
+import cmath
+import math
 import os
 import subprocess
 import sys
@@ -48,7 +50,7 @@ def test_known_answer():
     assert totals["gate1"] == pytest.approx(4.2e-15)
     assert totals["gate4"] == pytest.approx(4.5e-15)
     assert totals["gate2"] == pytest.approx(4.0e-15)
-    assert gate_balance.balance(totals) == pytest.approx(0.3e-15)
+    assert gate_balance.total_difference(totals) == pytest.approx(0.3e-15)
 
 
 def test_printed_figures():
@@ -59,13 +61,16 @@ def test_printed_figures():
     assert float(figures["gate2_ff"]) == pytest.approx(4.0)
     assert float(figures["gate6_ff"]) == pytest.approx(5.5)
     assert float(figures["balance_ff"]) == pytest.approx(1.5)
+    assert float(figures["gate2_gate6_ff"]) == pytest.approx(1.5)
+    assert float(figures["gate_term_ff"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures["total_difference_ff"]) == pytest.approx(1.5)
 
 
 def test_worst_pair_either_order():
     for name, (heavy, light) in (("first_heavy", ("gate3", "gate7")), ("second_heavy", ("gate7", "gate3"))):
         path = write_netlist(name, balanced_body([(heavy, "vss", "2e-15"), ("gate1", "vss", "1e-15")]))
         totals = gate_balance.gate_capacitance(gate_balance.capacitors(path))
-        assert gate_balance.balance(totals) == pytest.approx(2e-15)
+        assert gate_balance.total_difference(totals) == pytest.approx(2e-15)
 
 
 def test_other_subcircuit_ignored():
@@ -75,6 +80,48 @@ def test_other_subcircuit_ignored():
         handle.write(other)
     totals = gate_balance.gate_capacitance(gate_balance.capacitors(path))
     assert totals["gate0"] == pytest.approx(4e-15)
+
+
+# phase weighting
+
+def quadrature_case(name, coupled, quiet):
+    """2 fF from one gate of each of two pairs to a gate 90 degrees away, 2 fF to vss on their partners."""
+    extra = [(coupled[0], coupled[1], "2e-15")] + [(gate, "vss", "2e-15") for gate in quiet]
+    return write_netlist(name, balanced_body(extra))
+
+
+def test_quadrature_coupling_caught_either_order():
+    cases = (("quadrature_a", ("gate0", "gate2"), ("gate4", "gate6")),
+             ("quadrature_b", ("gate4", "gate6"), ("gate0", "gate2")))
+    for name, coupled, quiet in cases:
+        result = run(quadrature_case(name, coupled, quiet))
+        assert result.returncode == 0, result.stderr
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        assert float(figures["total_difference_ff"]) == pytest.approx(0.0, abs=1e-9)
+        assert float(figures["gate0_gate4_ff"]) == pytest.approx(2.0)
+        assert float(figures["gate2_gate6_ff"]) == pytest.approx(2.0)
+        assert float(figures["gate1_gate5_ff"]) == pytest.approx(0.0, abs=1e-9)
+        assert float(figures["gate_term_ff"]) == pytest.approx(2.0)
+        assert float(figures["balance_ff"]) == pytest.approx(2.0)
+        assert float(figures["balance_ff"]) > 1.0
+
+
+def test_known_phase_weights():
+    caps = gate_balance.capacitors(write_netlist("weights", balanced_body([
+        ("gate0", "gate1", "1e-15"), ("gate4", "vss", "1e-15"), ("gate5", "vss", "1e-15")])))
+    matrix = gate_balance.couplings(caps)
+    assert gate_balance.gate_term(matrix, "gate0") == pytest.approx(cmath.exp(1j * math.pi / 4) * 1e-15)
+    assert gate_balance.gate_term(matrix, "gate1") == pytest.approx(cmath.exp(-1j * math.pi / 4) * 1e-15)
+    figures = gate_balance.pair_figures(caps)
+    assert figures[("gate0", "gate4")][0] == pytest.approx(1e-15)
+    assert figures[("gate0", "gate4")][2] == pytest.approx(0.0, abs=1e-24)
+
+
+def test_antiphase_coupling_balanced():
+    caps = gate_balance.capacitors(write_netlist("antiphase", balanced_body([("gate0", "gate4", "3e-15")])))
+    figures = gate_balance.pair_figures(caps)
+    assert figures[("gate0", "gate4")][0] == pytest.approx(0.0, abs=1e-24)
+    assert gate_balance.weighted_load(gate_balance.couplings(caps), "gate0").real == pytest.approx(10e-15)
 
 
 # damaged input
