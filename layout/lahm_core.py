@@ -508,6 +508,7 @@ def draw_cmfb(drawing):
             d.vwire(cell, "m3", gate_x, gate_y, CMFB_VCM_Y, 0.4)
             d.via(cell, gate_x, CMFB_VCM_Y, "m2", "m3")
             vcm_gates.append(gate_x)
+    pair_drains = [-4.0 - pair_pitch * index + quarter_diffusion + 0.7 for index in range(1, len(pair_nets) + 1)]
     pair_left = -4.0 - pair_pitch * len(pair_nets) - 0.7
     vss_y = fet.tie_y
 
@@ -527,50 +528,71 @@ def draw_cmfb(drawing):
     block_left = tail_x - 2.0
     d.hwire(cell, "m1", block_left, 0.5, vss_y, 0.29)
 
-    # diode loads, gate joined to drain on the channel track
-    diode_diffusion = CMFB_DIODE_NF * 0.8 + 0.3
+    # diode loads, abba quarters with a dummy at each end, gate joined to drain on the track
+    quarter_nf = CMFB_DIODE_NF // 2
     diode_left = 0.0
-    for index, net in enumerate(["mirror", "amp_out"]):
-        x = -5.0 - diode_diffusion - (diode_diffusion + 4.0) * index
-        fet = Fet(d, cell, PFET, CMFB_DIODE_W, CMFB_L, CMFB_DIODE_NF, x, PFET_Y, gate_top=True, source_upper=True)
-        drain_x, gate_x = x + diode_diffusion - 0.6, x + 0.8
-        stub(d, cell, drain_x, fet.drain_y, track[net])
-        d.via(cell, drain_x, track[net], "m2", "m3")
-        gate_y = fet.gate_via(gate_x)
-        d.vwire(cell, "m3", gate_x, gate_y, track[net], 0.4)
-        d.via(cell, gate_x, track[net], "m2", "m3")
+    x = -5.0
+    for net in (None, "mirror", "amp_out", "amp_out", "mirror", None):
+        nf = quarter_nf if net else 2
+        diffusion = nf * 0.8 + 0.3
+        x -= diffusion + (0.0 if x == -5.0 else 3.5)
+        fet = Fet(d, cell, PFET, CMFB_DIODE_W / CMFB_DIODE_NF * nf, CMFB_L, nf, x, PFET_Y,
+                  gate_top=True, source_upper=True)
         fet.tie_to_m2()
         diode_left = min(diode_left, fet.ring[0])
-        pfet_tie = fet.tie_y
-        for source_x in (x + 1.9, x + diode_diffusion - 1.0):
-            stub(d, cell, source_x, fet.source_y, fet.tie_y)
-            d.via(cell, source_x, fet.tie_y, "m2", "m3")
+        if net is None:
+            fet.tie_off()
+        else:
+            gate_x = clear_x(x + 0.6, x + diffusion - 0.6, pair_drains)
+            drain_x = clear_x(x + 0.6, x + diffusion - 0.6, pair_drains + [gate_x])
+            stub(d, cell, drain_x, fet.drain_y, track[net])
+            d.via(cell, drain_x, track[net], "m2", "m3")
+            gate_y = fet.gate_via(gate_x)
+            d.vwire(cell, "m3", gate_x, gate_y, track[net], 0.4)
+            d.via(cell, gate_x, track[net], "m2", "m3")
+            for source_x in (x + 1.9, x + diffusion - 1.0):
+                stub(d, cell, source_x, fet.source_y, fet.tie_y)
+                d.via(cell, source_x, fet.tie_y, "m2", "m3")
+            pfet_tie = fet.tie_y
 
-    # sense resistors, each a chain of segments in series
+    # sense resistors, segments interleaved abbaabba with a shorted dummy at each end;
+    # out_p runs 0-3-4-7 and out_n 1-2-5-6, and both chains end at sense below 6 and 7
+    if SENSE_RES_SEGMENTS != 4:
+        fail("the sense resistor interleave is drawn for four segments a resistor")
     segment = SENSE_RES_L / SENSE_RES_SEGMENTS
     res_pitch = 3.5
-    res_x0 = block_left - 2.0
+    res_x0 = block_left - 3.0
     res_y = (track["out_p"] + track["amp_out"]) / 2
     heads = []
-    for index in range(2 * SENSE_RES_SEGMENTS):
+    for index in range(2 * SENSE_RES_SEGMENTS + 2):
         resistor = d.pcell("res_poly", {"type": "sky130_fd_pr__res_high_po_1p41", "len": segment,
                                         "w": SENSE_RES_W, "gr": 0})
         x = res_x0 - res_pitch * index
         d.place(cell, resistor, x, res_y)
         box = resistor.dbbox()
         heads.append((x, res_y + box.top - 1.2, res_y + box.bottom + 1.2))
-    for index in range(2 * SENSE_RES_SEGMENTS - 1):
-        x, top, bottom = heads[index]
-        x_next = heads[index + 1][0]
-        # each chain alternates ends, and the two meet at the top (sense)
-        at_top = index == SENSE_RES_SEGMENTS - 1 or (index % SENSE_RES_SEGMENTS) % 2 == 1
-        y = top if at_top else bottom
-        d.hwire(cell, "m1", x_next - 0.5, x + 0.5, y, 1.0)
-    ends = {"out_p": heads[0], "sense": heads[SENSE_RES_SEGMENTS - 1], "out_n": heads[-1]}
+    for x, top, bottom in (heads[0], heads[-1]):
+        d.vwire(cell, "m1", x, bottom, top, 0.5)
+    live = heads[1:-1]
+    joins = [(0, 3, 1, "m2"), (1, 2, 1, "m1"), (4, 7, 1, "m2"), (5, 6, 1, "m1"),
+             (3, 4, 2, "m1"), (2, 5, 2, "m2"), (6, 7, 2, "m1")]
+    for first, second, end, metal in joins:
+        right, left = live[first], live[second]
+        y = right[end]
+        if metal == "m1":
+            d.hwire(cell, "m1", left[0] - 0.5, right[0] + 0.5, y, 1.0)
+        else:
+            d.via(cell, right[0], y, "m1", "m2")
+            d.via(cell, left[0], y, "m1", "m2")
+            d.hwire(cell, "m2", left[0], right[0], y, 0.6)
+    ends = {"out_p": live[0], "out_n": live[1], "sense": live[7]}
     for net, (x, top, bottom) in ends.items():
-        d.via(cell, x, top, "m1", "m3")
-        d.vwire(cell, "m3", x, top, track[net], 0.5)
+        d.via(cell, x, bottom, "m1", "m3")
+        d.vwire(cell, "m3", x, bottom, track[net], 0.5)
         d.via(cell, x, track[net], "m2", "m3")
+    ring_right = heads[0][0] + 1.5
+    guard_ring(d, cell, (heads[-1][0] - 1.5, res_y + box.bottom - 0.7, ring_right, res_y + box.top + 0.7), "psdm")
+    d.hwire(cell, "m1", ring_right + 0.25, block_left, vss_y, 0.29)
     res_left = heads[-1][0] - 3.0
 
     # bypass caps, top plate to each output, bottom plate to sense
