@@ -2,7 +2,8 @@
 """Centroid offsets of the matched groups in the drawn lahm_core.
 
 KLayout extracts the devices of the GDS finger by finger, with each finger at the centre
-of its gate, plate or resistor body, and writes them as a device list. A member's centroid
+of its gate, plate or resistor body, and writes them as a device list. Its device counts
+must equal those of Magic's extraction in $SIGNOFF_NETLIST, so that both read one layout. A member's centroid
 is the mean of its fingers, and a group's figure is the largest distance between the
 centroids of its members.
 """
@@ -145,6 +146,43 @@ def groups(devices):
     return result
 
 
+def netlist_counts(path):
+    """Transistors, mims and resistors of the cell in Magic's extracted netlist."""
+    if not os.path.isfile(path):
+        raise DeviceError(f"{path}: no such netlist")
+    counts, inside, found = {"mos": 0, "cap": 0, "res": 0}, False, False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt" and len(fields) > 1 and fields[1] == CELL:
+                inside = found = True
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("x"):
+                model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
+                if "fet" in model:
+                    counts["mos"] += 1
+                elif "cap_mim" in model:
+                    counts["cap"] += 1
+                elif "res_" in model:
+                    counts["res"] += 1
+    if not found:
+        raise DeviceError(f"{path}: no subcircuit {CELL}")
+    return counts
+
+
+def check_counts(devices, netlist):
+    """The device list must hold the devices of the extracted netlist, so both come from one layout."""
+    drawn = {"mos": sum(d.kind in ("nmos", "pmos") for d in devices),
+             "cap": sum(d.kind == "cap" for d in devices), "res": sum(d.kind == "res" for d in devices)}
+    extracted = netlist_counts(netlist)
+    if drawn != extracted:
+        raise DeviceError(f"the layout holds {drawn} devices and the extracted netlist {extracted}")
+
+
 def figures(devices):
     return {name: spread(list(members.values())) for name, members in groups(devices).items()}
 
@@ -232,12 +270,18 @@ def main(argv):
         if len(argv) == 3 and argv[1] == "--devices":
             path = argv[2]
         elif len(argv) == 2:
+            netlist = os.environ.get("SIGNOFF_NETLIST")
+            if not netlist:
+                raise DeviceError("SIGNOFF_NETLIST is not set")
             folder = os.environ.get("SIGNOFF_DIR", ".")
             path = extract(argv[1], os.path.join(folder, "devices.txt"))
         else:
             print("usage: centroid.py LAYOUT.gds | --devices LIST", file=sys.stderr)
             return 2
-        results = figures(read_devices(path))
+        devices = read_devices(path)
+        if len(argv) == 2:
+            check_counts(devices, netlist)
+        results = figures(devices)
     except DeviceError as error:
         print(f"centroid.py: {error}", file=sys.stderr)
         return 1
