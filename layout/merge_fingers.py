@@ -11,6 +11,15 @@ import sys
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$")
 SUMMED = ("ad", "as", "pd", "ps")
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+
+def spice_number(text):
+    lowered = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * SUFFIXES[suffix]
+    return float(lowered)
 
 
 def parameters(text):
@@ -19,7 +28,10 @@ def parameters(text):
         name, equals, value = item.partition("=")
         if not equals:
             raise ValueError(f"unparsed parameter {item!r}")
-        values[name] = float(value)
+        try:
+            values[name] = spice_number(value)
+        except ValueError:
+            raise ValueError(f"unparsed value {item!r}") from None
     for name in SUMMED + ("w", "l"):
         if name not in values:
             raise ValueError(f"device without {name}")

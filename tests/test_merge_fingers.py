@@ -7,6 +7,9 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "merge_fingers")
 SCRIPT = os.path.join(ROOT, "layout", "merge_fingers.py")
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+import merge_fingers  # noqa: E402
 
 FINGERS = """* core, extracted by Magic
 .subckt core gate drain src vss
@@ -75,3 +78,17 @@ def test_netlist_without_transistors_fails():
     result = run(source, os.path.join(CASES, "empty_merged.spice"))
     assert result.returncode != 0
     assert "no transistor" in result.stderr
+
+
+def test_scaled_values():
+    lines = ["X0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.5 pd=10.6 as=204 ps=1.4416k w=5 l=0.5",
+             "X1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.5 pd=10.6 as=4 ps=1.4416 w=5 l=0.5"]
+    merged, devices = merge_fingers.merge(lines)
+    assert devices == 1
+    assert "ps=1443.04" in merged[0]
+    assert "as=208" in merged[0]
+
+
+def test_garbled_scaled_value():
+    with pytest.raises(ValueError, match="unparsed value"):
+        merge_fingers.merge(["X0 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2x w=3 l=0.5"])
