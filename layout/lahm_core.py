@@ -50,27 +50,27 @@ TRACK_PITCH = 1.3
 ARRAY_EDGE = 41.5
 PIN_X = 43.2
 
-# buses above the top row; the bottom row's are their mirror image
+# buses above the top row, a vss shield beside each drain; the bottom row's are their mirror image
 BUS_H = 0.6
-SRC_Y, SRC_H = 13.0, 2.0
-DRAIN_Y = {"mix_ip": 14.6, "mix_qp": 16.1, "mix_in": 17.6, "mix_qn": 19.1}
-SHIELD_Y = [15.35, 16.85, 18.35]
-REPLICA_Y = 20.1
+SRC_Y, SRC_H, SRC_AXIS_W = 13.0, 2.0, 2.0
+DRAIN_Y = {"mix_ip": 15.2, "mix_qp": 16.7, "mix_in": 18.2, "mix_qn": 19.7}
+SHIELD_Y = [14.45, 15.95, 17.45, 18.95, 20.45]
+REPLICA_Y = 21.2
 JOIN_X = {"mix_ip": -1.5, "mix_in": 1.5, "mix_qp": -2.5, "mix_qn": 2.5}
 BIAS_VSS_X = 0.8
 
 # loads, split like the mixing devices but on one row: each load's halves at +-x
 LOAD_SLOTS = ["mix_ip", "mix_qp", "mix_in", "mix_qn"]
 LOAD_GATE = {"mix_ip": "pgate_i", "mix_in": "pgate_i", "mix_qp": "pgate_q", "mix_qn": "pgate_q"}
-LOAD_Y, LOAD_X0, LOAD_PITCH = 22.8, 2.0, 10.0
+LOAD_Y, LOAD_X0, LOAD_PITCH = 23.9, 2.0, 10.0
 PGATE_Y = {"pgate_i": 7.8, "pgate_q": 9.0}
-VDD_Y, VDD_H = 11.0, 3.0
-CMFB_VDD_Y = 14.0
-VCM_Y, TAIL_GATE_Y = 15.5, 16.7
-BIAS_Y = 19.5
+VDD_Y, VDD_H = 12.0, 4.0
+CMFB_VDD_Y = 15.5
+VCM_Y, TAIL_GATE_Y = 17.0, 18.2
+BIAS_Y = 21.0
 
 # output filter: each mim split in two, one row below the bottom buses
-FILTER_TOP = -21.6
+FILTER_TOP = -22.7
 FILTER_SLOTS = ["mix_ip", "mix_qp", "mix_in", "mix_qn"]
 
 # cmfb blocks beside the loads, i left and q right
@@ -382,7 +382,7 @@ def draw_buses(drawing, top, slots):
                 d.via(top, x, sign * shield_y, "m1", "m2")
         for x in (-ring_x, ring_x):
             d.vwire(top, "m1", x, sign * RING_Y, sign * (SHIELD_Y[-1] + 0.3), 0.4)
-    d.vwire(top, "m4", 0.0, -SRC_Y, SRC_Y, 2.0)
+    d.vwire(top, "m4", 0.0, -SRC_Y, SRC_Y, SRC_AXIS_W)
     d.label(top, "m4", "src", 0.0, 0.0)
     for net, x in JOIN_X.items():
         d.vwire(top, "m3", x, -DRAIN_Y[net], DRAIN_Y[net], 0.4)
@@ -447,6 +447,8 @@ def draw_loads(drawing, top, mixer_stubs):
     for x in (-edge - 0.25, edge + 0.25):
         d.via(top, x, LOAD_Y + tie_y, "m1", "m2")
     d.hwire(top, "m4", -edge, edge, LOAD_Y + VDD_Y, VDD_H)
+    for sign in (-1, 1):
+        d.hwire(top, "m3", sign * 1.5, sign * edge, LOAD_Y + VDD_Y, VDD_H)
     d.label(top, "m4", "vdd", 0.0, LOAD_Y + VDD_Y)
     return edge
 
