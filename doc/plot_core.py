@@ -6,7 +6,7 @@ import sys
 
 import pya
 
-WIDTH, HEIGHT = 1400, 340
+WIDTH, HEIGHT = 1400, 500
 
 if not os.path.isfile(gds):  # noqa: F821 (given with -rd)
     print(f"plot_core.py: {gds}: no such layout", file=sys.stderr)  # noqa: F821

@@ -40,15 +40,17 @@ RING_INSET, RING_WIDTH = 0.615, 0.17
 
 # mixing array: two rows about the gate channel at y = 0, each device split in halves
 # placed as a cross-quad, so device a of a pair sits top left and bottom right
+# i pairs at the two end slots and q pairs in the middle two, so that the two pairs of a
+# channel see alike neighbours and their gates take the same phase-weighted load
 PAIRS = [("gate0", "gate4", "mix_ip"), ("gate1", "gate5", "mix_qp"),
-         ("gate2", "gate6", "mix_in"), ("gate3", "gate7", "mix_qn")]
+         ("gate3", "gate7", "mix_qn"), ("gate2", "gate6", "mix_in")]
 HALF_NF = MIXER_NF // 2
-MIX_GAP, MIX_PITCH = 4.0, 8.0
+MIX_GAP, MIX_PITCH, AXIS_DUMMY_STEP = 0.5, 8.0, 5.83
 ROW_Y = 7.0
 RING_Y = ROW_Y + 4.4
 TRACK_PITCH = 1.3
-ARRAY_EDGE = 41.5
-PIN_X = 43.2
+ARRAY_EDGE = 43.7
+PIN_X = 45.4
 
 # buses above the top row, a vss shield beside each drain; the bottom row's are their mirror image
 BUS_H = 0.6
@@ -257,7 +259,7 @@ def stub(drawing, cell, x, y1, y2, bottom_metal="m2", width=0.5):
 
 def mixer_slots():
     """Diffusion x of each half-device in the right half, pairs from the axis out, then the end dummy."""
-    return [MIX_GAP + RING_INSET + MIX_PITCH * slot for slot in range(len(PAIRS) + 1)]
+    return [MIX_GAP + RING_INSET + AXIS_DUMMY_STEP + MIX_PITCH * slot for slot in range(len(PAIRS) + 1)]
 
 
 def track_y(slot):
@@ -275,6 +277,7 @@ def draw_mixer_row(drawing, live_replicas):
     d = drawing
     half = d.layout.create_cell("mixer_top" if live_replicas else "mixer_bottom")
     replica_step = HALF_NF * 0.8 + 0.3 + 2 * RING_INSET - RING_WIDTH
+    Fet(d, half, NFET, MIXER_W / 2, MIXER_L, HALF_NF, MIX_GAP + RING_INSET, 0.0).tie_off()
     slots = []
     for slot, x in enumerate(mixer_slots()):
         fet = Fet(d, half, NFET, MIXER_W / 2, MIXER_L, HALF_NF, x, 0.0)
@@ -323,7 +326,7 @@ def draw_mixer(drawing, top):
     for index in range(len(PAIRS) + 1):
         y = TRACK_PITCH * index
         for sign in ((1,) if index == 0 else (1, -1)):
-            d.hwire(top, "m2", -ring_x, ring_x, sign * y, 0.3)
+            d.hwire(top, "m2", -PIN_X - 0.6, PIN_X + 0.6, sign * y, 0.3)
             for x in (-ring_x, ring_x):
                 d.via(top, x, sign * y, "m1", "m2")
     for slot, (gate_a, gate_b, drain) in enumerate(PAIRS):
@@ -344,6 +347,14 @@ def draw_mixer(drawing, top):
             d.via(top, drop_x, start, "m1", "m3")
             d.vwire(top, "m3", drop_x, start, end, 0.4)
             d.via(top, drop_x, end, "m2", "m3")
+
+        # grounded lines beside every drop, between the two long ones, so that no pair
+        # couples more to its partner or to vss than another pair does, whatever the depth
+        # of its tracks
+        tie_y = h + 1.5 * TRACK_PITCH if h + 1.5 * TRACK_PITCH < len(PAIRS) * TRACK_PITCH else h - 1.5 * TRACK_PITCH
+        for shield_x in (x + 1.75, -(x + 2.5)):
+            d.vwire(top, "m3", shield_x, -ROW_Y + 1.2, ROW_Y - 1.2, 0.3)
+            d.via(top, shield_x, tie_y, "m2", "m3")
 
     # vss: row ties, the array's ring, shields
     tie_y = ROW_Y + fet.tie_y
@@ -775,7 +786,7 @@ def build(db):
     span = ARRAY_EDGE - 0.6
     out_p, out_n = CMFB_Y + track["out_p"], CMFB_Y + track["out_n"]
     for sign, positive, negative in ((-1, "mix_ip", "mix_in"), (1, "mix_qp", "mix_qn")):
-        for net, target, jog in ((positive, out_p, 44.5), (negative, out_n, 46.0)):
+        for net, target, jog in ((positive, out_p, 47.5), (negative, out_n, 49.0)):
             y = DRAIN_Y[net]
             if abs(y - target) < 1e-6:
                 d.hwire(top, "m2", sign * span, sign * CMFB_X, y, BUS_H)
