@@ -268,6 +268,138 @@ Device probes lost in the extraction
    tail's current, since its source is inside the core. The noise share counts every PMOS of the core, the loads and the
    CMFB devices together, since the extraction names them alike.
 
+Mixing pairs mirror-symmetric, not common-centroid
+   The first drawing placed each pair's two devices one on each side of the
+   axis, up to 76.2 um apart, so a linear threshold gradient put a first
+   harmonic residue on every pair. Each mixing device is now drawn as two
+   halves of four fingers in two rows about a gate channel, device a of a pair
+   top left and bottom right, device b top right and bottom left, with a dummy
+   half at the axis and at each end of both rows. The loads and the filter
+   MIMs are split in halves placed at mirror positions about the axis, the
+   CMFB input pairs and diode loads are drawn ABBA with end dummies, and the
+   sense resistor segments are interleaved ABBAABBA between shorted dummies
+   inside their own guard ring. The centroid row (benches/centroid.py on
+   KLayout's device extraction of the drawn GDS, ``signoff run
+   signoff/lahm_core.toml``) reads 0.000 um for every group, and the fault
+   that trades the top left halves of gate0 and gate1 reads 8.0 um.
+
+No exact mirror image for split gate routes
+   A device whose halves sit on both sides of a mirror line has a route that
+   crosses that line, and the route of its partner crosses it at the same
+   point, so no reflection of the array can map one gate route onto the other.
+   Each gate has a full-width track in the channel (a above the centre, b
+   below it, vss shields between the tracks) and two drops that together span
+   the channel once, so every gate crosses every other track exactly once. The
+   two drops that cross the whole channel run side by side with a grounded
+   line between them. On the extracted core the phase-weighted balance is
+   0.137 fF (gate-only part 0.153 fF, total difference 0.050 fF, gate
+   balance row of the same run).
+
+I offset from unequal gate loads between the pairs of a channel
+   The first cross-quad drawing gave 6.96 mV of I offset at tt (rejection
+   bench, extracted core, no mismatch) against 0.03 mV on the landed core. The
+   gate balance row held, but the I+ gates carried 25.79 fF of phase-weighted
+   load against 24.80 fF on the I- gates: the innermost pair coupled to its
+   own partner across the axis (weight 2) and its long drops ran beside each
+   other over the whole channel. A vss shield beside the src bus changed
+   nothing. A dummy half at the axis, the I pairs in the two end slots and the
+   Q pairs between them, grounded lines beside every drop and channel shields
+   run past the pins leave 27.26 against 26.98 fF (I) and 26.99 against
+   26.91 fF (Q), and the offset reads 2.13 mV (conversion bench, tt,
+   extracted core). Roughly 7 mV of output offset follows each femtofarad of
+   difference between the I+ and I- gates.
+
+Source and load supply drops
+   src is a 2 um metal2 bus under a 2 um metal4 strap above and below the
+   array, fed from the pin at the centre by a 2 um metal4 strap along the
+   axis. The loads' vdd is a 4 um metal3 and metal4 strap fed from the pin on
+   the axis, and the CMFB blocks and the bias copy take their supply from
+   their own line, joined to it on the axis only. layout/ir_drop.py computes
+   the drop from each pin to each device's taps from the drawn widths and
+   lengths, at 143 uA a mixing device and 286 uA a load, with the sheet
+   resistance of each of the kit's Magic extraction variants.
+
+   =================  ==================  ==========  ==========
+   variant (m2, m4)   src drop            src spread  vdd spread
+   =================  ==================  ==========  ==========
+   nominal (125, 47)  211 to 270 uV       58.6 uV     50.4 uV
+   high (145, 56)     252 to 321 uV       69.3 uV     60.1 uV
+   low (105, 38)      171 to 219 uV       47.9 uV     40.8 uV
+   =================  ==================  ==========  ==========
+
+   Sheet resistances are in milliohms a square. Because the I pairs sit in the
+   end slots, the spread lies between I+ and I- (about 1 mV of output offset
+   at 58.6 uV), and the loads' spread lies between the ip and in loads. The
+   capacitance-only extraction does not simulate either.
+
+Drain net capacitances of the redrawn core
+   Each drain bus has a vss shield on both sides. From the extraction of the
+   final drawing (``signoff extract signoff/lahm_core.toml lahm_core``):
+
+   ======  ======  =====  =====  =====  ======  ======  ======
+   net     total   vss    src    sense  to ip   to qp   to qn
+   ======  ======  =====  =====  =====  ======  ======  ======
+   mix_ip  119.2   68.9   13.2   5.5    \-      3.56    1.38
+   mix_in  120.5   66.2   12.3   10.8   3.83    1.13    4.18
+   mix_qp  118.2   69.4   11.9   5.5    3.56    \-      3.17
+   mix_qn  120.8   66.9   11.5   10.8   1.38    3.17    \-
+   ======  ======  =====  =====  =====  ======  ======  ======
+
+   Values are in fF. The net I-to-Q coupling, (C(ip,qp) - C(ip,qn)) -
+   (C(in,qp) - C(in,qn)), is 5.23 fF, against 4.35 fF on the landed core: the
+   drain stubs of the rows, the loads and the filter MIMs cross the other
+   buses in unequal numbers. The sense node still couples twice as much to
+   out_n as to out_p.
+
+Rule and connection faults while drawing the split core
+   The redraw failed the kit's checks on implant spacing between the PCell
+   rings and the outer guard rings (psdm.1 and nsdm.1, rings moved out), a
+   filter MIM via stack on the same spot as a drain stub via (via2 longer than
+   0.2 um, the MIM lines now avoid the stubs), a bias vss line within 0.3 um
+   of a drain join (m3.2, moved to 0.8 um from the axis) and a shield via near
+   a drop pad (m3.2). LVS found the second replica PMOS row's gates open (the
+   replica line stopped at its strap), a single-finger dummy PMOS whose ring
+   tie sat 0.7 um lower than the diode quarters' rail, and a CMFB diode drain
+   stub shorted to an input pair drain stub, which joined mirror to amp_out.
+
+KLayout device extraction shorted the filter plates
+   In the centroid bench's extraction every drain net and vss first came out
+   as one net: a via3 on a MIM's top plate also sits over the metal3 bottom
+   plate. The bench now lands via3 on metal3 only outside the MIM layer.
+
+Finger merge stopped on scaled values
+   Magic writes the dummies' large junction perimeters with a SPICE suffix
+   (ps=1.4416k), which layout/merge_fingers.py could not read, so make
+   extracted failed. It now reads scaled values.
+
+Output filter size
+   The filter MIM of each output is drawn as two halves of FILTER_CAP / 2 by
+   FILTER_CAP um, set in layout/lahm_core.py, which must follow xcfilt in
+   spice/lahm_core.spice. The half pitch, the plate lines and the shorted end
+   dummies follow FILTER_CAP, so a MIM up to about 25% smaller is drawn by
+   changing that value alone.
+
+Whole circuit on the redrawn core
+   The landed and the redrawn extracted cores were run with the same commands
+   (``signoff sim signoff/lahm.toml BENCH``, no samples, one deck at a time
+   beside one other), every other block from its schematic:
+
+   =======================  =========  ==========  ========  ==========
+   figure                   landed     time        redrawn   time
+   =======================  =========  ==========  ========  ==========
+   gain, tt                 16.84 dB   73 s        16.65 dB  72 s
+   offset, tt               0.22 mV                2.13 mV
+   rejection, tt, nominal   84.2 dB    96 s        73.4 dB   117 s
+   bandwidth, ss_hot        12.32 MHz  78 s        11.47 MHz 87 s
+   =======================  =========  ==========  ========  ==========
+
+   The shields beside the drain buses add about 30 fF to vss on each output,
+   which takes 0.85 MHz off the ss_hot bandwidth. The nominal rejection is now
+   set by Q (73.4 dB against 84.7 dB for I), from the small phase differences
+   left between the Q+ and Q- gates. The merged deck has 36 transistors
+   against 23 before, the extra ones being the shorted dummies, and its run
+   time moved within the spread of a loaded machine.
+
 Bias
 ----
 
