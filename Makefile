@@ -18,7 +18,7 @@ MERGED := build/extracted/lahm_core_merged.spice
 DEPS := build/deps.installed
 
 .PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity records
-.PHONY: layout-venv layout layout-plot extracted
+.PHONY: layout-venv layout layout-plot extracted ir-drop
 
 # main job: the whole circuit downconverting at typical
 sim: $(DEPS) $(MERGED)
@@ -109,3 +109,7 @@ $(EXTRACTED): $(CORE_GDS) $(CORE_SOURCES) signoff/lahm_core.toml
 
 $(MERGED): $(EXTRACTED) layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $(EXTRACTED) $@
+
+# static drop along the drawn src and vdd straps at the typical current
+ir-drop:
+	$(PYTHON) layout/ir_drop.py

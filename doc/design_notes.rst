@@ -374,8 +374,28 @@ Output pole with Rb at 5 kohm
    xcfilt was left at 14.3 um. With Rb at 5 kohm alone it is 15.81 MHz
    (same bench and corner).
 
-Stretch rows
-------------
+Rows still missed
+-----------------
+
+Noise figure with the LO running (33 dB, project row)
+   Each attempt ran ``signoff sim signoff/lahm.toml noise_lo --corner tt`` on
+   the extracted core, and rejection over the 10 samples at ss_hot_low
+   (table on gate-side noise above).
+
+   1. Rb 5 kohm: 33.94 dB, worst rejection 33.73 dB. This is the circuit now.
+   2. Rb 5 kohm with the replica at 1 x Iref: 32.75 dB, but a worst
+      rejection sample of 32.63 dB, below the 33 dB that the rejection budget
+      keeps on the extracted core.
+   3. Rb 2.5 kohm: 34.24 dB, because Rb then loads rf_gate through the eight
+      Crf and the gain falls by 0.96 dB.
+
+   With the resistors' share down to 30%, the mixing devices' flicker (44%,
+   scaled) and thermal noise (11%) set the figure. Their flicker falls with
+   gate area, and their current falls with a narrower conduction angle, but
+   both raise the mismatch residue or the gate load that the rejection budget
+   and the input match pay for. The row needs the pair's current and area
+   chosen again together with the rejection budget, or gain ahead of the
+   mixer. It stays on the pending list with its best figure, 33.94 dB.
 
 DSB noise figure from .noise (12 dB)
    Each attempt ran ``signoff sim signoff/lahm.toml noise --corner tt`` on

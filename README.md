@@ -64,7 +64,7 @@ The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds every row and main 
 
 ![lahm_core](doc/lahm_core.png)
 
-The drawn core (`layout/lahm_core.py`) holds the eight mixing devices in one row, dummy at each end, with each pair's two devices and gate routes mirror images about the centre and I and Q interleaved. A replica finger sits beside each mixing device inside the same mirror. The four PMOS loads and their output capacitors lie above, the two CMFB blocks at the sides with common-centroid input pairs, and the replica PMOS pair with the tail stack below. Each array has a guard ring. The core measures 311.4 x 73.6 um (22,931 um²), and in its extraction the two gate nets of each pair differ by at most 0.0042 fF. Its KLayout and Magic DRC, LVS and extraction pass in `signoff run signoff/lahm_core.toml`.
+The drawn core (`layout/lahm_core.py`) is common-centroid in every matched group. Each mixing device is split into two halves placed as a cross-quad about a gate channel, with the I pairs at the ends and the Q pairs between them, so that all eight devices, each pair's two devices and the pairs of each channel share one centroid. Every gate has a full-width track in the channel with grounded shields between the tracks. The PMOS loads and the output filter capacitors are split in halves about the axis, the CMFB input pairs and diode loads are drawn ABBA, and the sense resistors are interleaved. Every array has dummies at its ends and a guard ring. The source strap and the loads' supply strap are fed on the axis, where the replica PMOS pair, the tail stack and the tail diode also sit, so the static drop differs by at most 59 uV between mixing devices and 50 uV between loads (`layout/ir_drop.py`, drawn widths and lengths at the typical current). The core measures 311.4 x 112.1 um (34,908 um²). Its KLayout and Magic DRC, LVS and extraction pass in `signoff run signoff/lahm_core.toml`, which also reads the phase-weighted gate balance of each pair from the extraction and the centroid of each matched group from the drawn devices (results above).
 
 ## Pins
 
@@ -82,8 +82,8 @@ The drawn core (`layout/lahm_core.py`) holds the eight mixing devices in one row
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block; `lahm.spice` only wires them |
-| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py`, which reads the extracted core, and `outside_ci.toml` with the crossings and the longer decks |
-| layout/ | `lahm_core.py`, which draws the core, and `merge_fingers.py`, which joins the extraction's parallel fingers for the whole-circuit benches |
+| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py` and `centroid.py`, which read the extracted and the drawn core, and `outside_ci.toml` with the crossings and the longer decks |
+| layout/ | `lahm_core.py`, which draws the core, `merge_fingers.py`, which joins the extraction's parallel fingers for the whole-circuit benches, and `ir_drop.py`, which computes the static drop along the drawn supply straps |
 | signoff/ | the locked limits, the configurations `lahm.toml` (whole circuit) and `lahm_core.toml` (drawn core) and the pending list |
 | tests/ | tests of the measurement, layout, model, fit, records and datasheet scripts (inputs written under tests/cases/ by the tests, and a made-up run and model records in tests/cases/datasheet/) and the planted faults |
 | model/ | `lahm_model.sv`, the real-number SystemVerilog model, `run.py`, which runs it in Icarus, the model bench `bench.py` with its block decks and `fit.py`, and `records.py`, which makes the long records |
@@ -113,6 +113,7 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison | not timed since the core was redrawn |
 | `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic | over 10 min (not timed whole) |
 | `make layout-plot` | doc/lahm_core.png | 5 s |
+| `make ir-drop` | the static drop from the src and vdd pins to each device's tap, at the kit's nominal, high and low metal resistance | 1 s |
 | `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) | RECORDS_TIME |
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
