@@ -824,19 +824,20 @@ mixing device from a DC sweep. In this measured mode the model gives the model_a
 model_gain_tt rows of the table.
 
 For the long records the model runs in its law mode. Each device's current
-and transconductance follow the fitted law along its own gate waveform (its
+and transconductance follow the law of the DC sweep, scaled to the pairs'
+measured g0, along its own gate waveform (its
 first three LO harmonics with phase), with the RF's second- and third-order
 terms and the lower sideband that the LO-modulated gate capacitance leaves on
 each gate. The drain conductance is the sense resistors', the pairs' own
 averaged along their gate waveforms and the load's at the pair current, each
 from DC sweeps at the running drain level. The LO sweep scales the gate
 waveform's harmonics. Fitted once at the nominal drive and scaled, law mode
-reads 1.4 dB high at 0.3 V, 0.8 dB high at 0.4 V and 0.3 dB high at 0.5 V
+reads 1.0 dB high at 0.3 V, 0.5 dB high at 0.4 V and 0.03 dB low at 0.5 V
 (record model_vs_transistors, ``make records`` of 2026-12-23, model fitted
 to the whole circuit with lahm_core extracted), because the gate sideband
-grows faster with the drive than the model scales it (Design notes, Swept LO
-from one fit). The LO sweep's gain is therefore a guide within about a
-decibel near the nominal swing and not beyond it.
+grows faster with the drive than the model scales it (Design notes, Law
+level from the running core). The LO sweep's gain is therefore a guide
+within about a decibel near the nominal swing and not beyond it.
 
 The model's DC offset is given as a sigma per output over every device class
 that mismatches, each with its own measured one-sigma mismatch and its

@@ -563,29 +563,23 @@ Gate sideband born at the LO buffer
    Cgg harmonic separately would follow the drive from the 0.4 V fit. This
    was not built.
 
-Sideband term too strong at the fitting drive
-   Before the buffer's part was built, the model was run in law mode from
-   the 0.4 V fit of ``make records`` (tt, Rb at 5 kohm) with each drive's own
-   measured gate sideband in place of the scaled one, which is the best any
-   law for the sideband's size could do. It reads 15.93, 16.71 and 16.84 dB
-   against 15.35, 15.87 and 16.00 dB on the transistors at 0.3, 0.4 and
-   0.5 V, that is +0.58, +0.84 and +0.84 dB, so the buffer's part alone
-   cannot meet the 0.5 dB aim and was not built. The larger error is the
-   term's level. At 0.4 V the law's own Gc is 0.36 dB below the measured Gc,
-   yet the sideband term adds 1.19 dB (15.52 dB without it). Without the
-   term the model reads +0.44, -0.35 and -1.02 dB. The measured Gc lies
-   -0.49, +0.36 and +0.74 dB from the Gc of the law fitted at each drive,
-   so at 0.3 V, where the sideband is only 0.0092, the transistors lose
-   0.5 dB that the sideband does not explain. Turning every sideband phase
-   by -90, +90 and 180 degrees gives 15.80, 15.42 and 14.14 dB at 0.4 V, so
-   the term is nearly in phase with the main mixing. With
-   the measured sideband at each drive and the term at 0.3 of its strength
-   the model reads +0.48, +0.02 and -0.42 dB, inside the aim but only
-   through a factor set at the fitting drive. The cause of the overshoot
-   (the term's reference phase, or the sideband's own charge current that
-   the quasi-static law does not see) must be found before the buffer's
-   part is added. These were hand runs of model/run.py on the fitted
-   parameters of those records, and the model itself is unchanged.
+Law level from the running core
+   Along the running gate waveforms the law from the DC sweep gave 6.5,
+   7.7 and 7.6% more g0 than the probe run measured on the pairs at 0.3,
+   0.4 and 0.5 V, and at 0.4 V the sideband term then added 1.19 dB on top
+   of a law Gc only 0.36 dB below the measured one. The sweep now sets the
+   law's shape and the probe run its level, so law_is is scaled until the
+   law's g0 along the fitted waveforms is the pairs' measured g0 (law_level
+   0.939, 0.928 and 0.930 at the three drives). Fitted once at 0.4 V, law
+   mode reads +0.98, +0.46 and -0.03 dB at 0.3, 0.4 and 0.5 V, where it read
+   +1.40, +0.84 and +0.32 dB (record model_vs_transistors of ``make
+   records``, run with -j 2, tt). Fitted at each drive it reads +0.26, +0.46
+   and +0.73 dB, and measured mode is unchanged (-0.01, +0.02 and +0.05 dB).
+   The 0.5 dB aim is still missed at 0.3 V. Hand runs of model/run.py on the
+   0.4 V fit with each drive's own measured sideband in place of the scaled
+   one, the best a law for the sideband's size can give, read +0.17, +0.46
+   and +0.49 dB, so the buffer's part described above would meet the aim,
+   with little margin. It was not built.
 
 Offset from every device class
    The offset record once came from a stated 2 mV on one mixing device. The

@@ -475,6 +475,7 @@ def main():
         "law_n": fitted["law_n"],
         "law_theta": fitted["law_theta"],
         "law_fit_error_pct": 100 * report["law_fit_error"],
+        "law_level": report["law_level"],
         "law_vgs_low_v": report["law_span"][0],
         "law_vgs_high_v": report["law_span"][1],
         "running_vgs_low_v": report["vgs_low"],

@@ -560,6 +560,23 @@ def law_figures(gate, current, ut, vgs_low, vgs_high, src_dc):
     return fit_law(vgs[inside], current[inside], ut)
 
 
+def law_level(fitted, law):
+    """Factor on law_is that makes the law's g0 along the fitted gate waveforms the pairs' measured g0.
+
+    The lone device of the sweep sets the law's shape and the running core its level.
+    """
+    try:
+        measured = [fitted[f"pair_{p}_g0"] for p in PAIRS]
+    except KeyError as error:
+        raise FitError(f"no measured g0 for the law's level: {error}") from None
+    slope = lo_average(fitted, lambda vgs: law_slope(vgs, law))
+    swept = [0.5 * (slope[a] + slope[b]) for a, b, _ in PAIRS.values()]
+    level = float(np.mean(measured) / np.mean(swept))
+    if not (math.isfinite(level) and level > 0):
+        raise FitError(f"the law's level comes out {level:g}")
+    return level
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
@@ -588,8 +605,11 @@ def fit_blocks(free, probe_path, sweep_path, load_path, rsense_path, tones_path,
     gate, current, higher = read_sweep(sweep_path)
     low, high = swept_span(op, span)
     law, error = law_figures(gate, current, thermal_voltage(temp_c), low, high, op["src_dc"])
+    level = law_level(fitted, law)
+    law["law_is"] *= level
     fitted.update(law)
     report["law_fit_error"] = error
+    report["law_level"] = level
     report["law_span"] = (low, high)
     report.update(op)
     fitted.update(gds_table(gate, current, higher, op["src_dc"]))

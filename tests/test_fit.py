@@ -173,6 +173,51 @@ def test_law_errors_pick_the_worst_pair_in_either_order():
     assert g0 == pytest.approx(-30.0)
 
 
+
+# law level
+
+LEVEL_LAW = {"law_is": 9.0e-4, "law_vt": 0.76, "law_n": 1.49, "law_theta": 43.0, "law_ut": UT}
+
+
+def steady_gates(vgs):
+    fitted = {"src_dc": 0.1}
+    for k in range(fit.DEVICES):
+        fitted[f"gate{k}_dc"] = vgs + 0.1
+        for h in range(1, fit.HARMONICS + 1):
+            fitted[f"gate{k}_h{h}_amp"], fitted[f"gate{k}_h{h}_phase"] = 0.0, 0.0
+    return fitted
+
+
+def test_law_level_meets_the_measured_g0():
+    fitted = steady_gates(0.9)
+    slope = fit.law_slope(0.9, LEVEL_LAW)
+    fitted |= {f"pair_{p}_g0": 0.5 * slope for p in fit.PAIRS}
+    assert fit.law_level(fitted, LEVEL_LAW) == pytest.approx(0.5, rel=1e-6)
+    fitted["pair_ip_g0"] = 1.5 * slope
+    assert fit.law_level(fitted, LEVEL_LAW) == pytest.approx(0.75, rel=1e-6)
+
+
+def test_law_level_along_a_waveform():
+    fitted = steady_gates(0.6)
+    fitted["gate3_h1_amp"] = 0.3
+    slope = fit.lo_average(fitted, lambda vgs: fit.law_slope(vgs, LEVEL_LAW))
+    assert slope[3] > 1.5 * slope[0]
+    fitted |= {f"pair_{p}_g0": 2.0 * 0.5 * (slope[a] + slope[b]) for p, (a, b, _) in fit.PAIRS.items()}
+    assert fit.law_level(fitted, LEVEL_LAW) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["missing", "negative", "nan"])
+def test_law_level_fails_on_a_bad_g0(garble):
+    fitted = steady_gates(0.9)
+    fitted |= {f"pair_{p}_g0": 1e-3 for p in fit.PAIRS}
+    if garble == "missing":
+        del fitted["pair_qn_g0"]
+    else:
+        fitted |= {f"pair_{p}_g0": -1e-3 if garble == "negative" else math.nan for p in fit.PAIRS}
+    with pytest.raises(fit.FitError):
+        fit.law_level(fitted, LEVEL_LAW)
+
+
 # readers
 
 def write_columns(name, columns, rows):
