@@ -715,6 +715,24 @@ Gate sideband born at the LO buffer
    Cgg harmonic separately would follow the drive from the 0.4 V fit. This
    was not built.
 
+Law level from the running core
+   Along the running gate waveforms the law from the DC sweep gave 6.5,
+   7.7 and 7.6% more g0 than the probe run measured on the pairs at 0.3,
+   0.4 and 0.5 V, and at 0.4 V the sideband term then added 1.19 dB on top
+   of a law Gc only 0.36 dB below the measured one. The sweep now sets the
+   law's shape and the probe run its level, so law_is is scaled until the
+   law's g0 along the fitted waveforms is the pairs' measured g0 (law_level
+   0.939, 0.928 and 0.930 at the three drives). Fitted once at 0.4 V, law
+   mode reads +0.98, +0.46 and -0.03 dB at 0.3, 0.4 and 0.5 V, where it read
+   +1.40, +0.84 and +0.32 dB (record model_vs_transistors of ``make
+   records``, run with -j 2, tt). Fitted at each drive it reads +0.26, +0.46
+   and +0.73 dB, and measured mode is unchanged (-0.01, +0.02 and +0.05 dB).
+   The 0.5 dB aim is still missed at 0.3 V. Hand runs of model/run.py on the
+   0.4 V fit with each drive's own measured sideband in place of the scaled
+   one, the best a law for the sideband's size can give, read +0.17, +0.46
+   and +0.49 dB, so the buffer's part described above would meet the aim,
+   with little margin. It was not built.
+
 Offset from every device class
    The offset record once came from a stated 2 mV on one mixing device. The
    bench now measures each class's one-sigma mismatch from 100 fixed-seed
