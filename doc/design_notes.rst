@@ -561,6 +561,18 @@ KLayout device extraction shorted the filter plates
    as one net: a via3 on a MIM's top plate also sits over the metal3 bottom
    plate. The bench now lands via3 on metal3 only outside the MIM layer.
 
+Floating sense-resistor dummies
+   The end dummies of the sense resistors were shorted end to end but tied
+   to nothing, so each formed a net joined to the rest only by coupling
+   capacitors. In the first clean-clone run on the redrawn core every
+   operating point was singular at those nets and converged only through
+   ngspice's transient fallback, which found the bias reference at zero
+   current, so the startup bench gave no value at any corner, and the
+   noise_lo transient stopped on a time step too small at its servo. Each
+   dummy is now tied to its resistor array's guard ring. The startup bench at
+   tt then read 20.56 uA at its operating point and settled at once, and
+   noise_lo at tt read 34.06 dB (``signoff sim`` of each bench at tt).
+
 Finger merge stopped on scaled values
    Magic writes the dummies' large junction perimeters with a SPICE suffix
    (ps=1.4416k), which layout/merge_fingers.py could not read, so make

@@ -280,6 +280,111 @@ Review of the first cut
        clone took 998 s (816 s for the spec rows of lahm, 87 s for its
        faults), before the model landed, and 1123 s (879 s and 89 s) with
        the model bench and its fault.
+   * - R19
+     - The mixing pairs were mirror-symmetric but not common-centroid. A
+       linear threshold gradient put gradient x spacing (9.0 to 76.2 um)
+       between a pair's devices, a first-harmonic residue that the mismatch
+       samples never contain.
+     - serious
+     - Each mixing device is two halves in a cross-quad about a gate
+       channel, and every other matched group is split, ABBA or interleaved
+       about one centre, with end dummies and a guard ring per array.
+     - Row centroid on the drawn core (lahm_core configuration): the
+       largest distance between the centroids of the members of any matched
+       group, read from KLayout's device extraction of the GDS, is
+       CENTROID um against 0.5 um. The layout fault half_moved (two halves
+       traded, one slot each) reads 8.0 um and is caught.
+   * - R20
+     - The shared source bus left a systematic offset that a
+       capacitance-only extraction cannot show (1.0 mV between the I pairs'
+       sources, 1.67 mV between the Q pairs').
+     - serious
+     - src is a metal2 and metal4 bus on each side, fed from the pin on the
+       axis by a metal4 strap. The loads' vdd is a 4 um metal3 and metal4
+       strap fed on the axis.
+     - ``make ir-drop`` from the drawn widths and lengths at 143 uA a
+       device: the src drop differs by at most 58.6 uV between any two mixing
+       devices and the vdd drop by 50.4 uV between loads, at the kit's
+       nominal metal resistance (69.3 and 60.1 uV at its high value).
+   * - R21
+     - The bias devices in the core broke its symmetry and kept the top level
+       from routing the eight gates as mirror images.
+     - serious
+     - The replica PMOS pair (interleaved), the tail stack and the tail diode
+       (each split in halves) sit on the axis and are fed there. The CMFB
+       blocks and the bias devices have their own vdd line, joined to the
+       loads' strap on the axis only.
+     - As R19 and R20. Gate pins are at both ends of each gate track, so a
+       top level can reach every gate from either side.
+   * - R22
+     - Loads, filter capacitors, CMFB diodes and sense resistors were
+       mirror-symmetric only, with no dummies outside the mixing row, and the
+       drain buses ran in an unbalanced order.
+     - minor
+     - As R19, and each drain bus has a vss shield on both sides, in the same
+       order above and below the array.
+     - Row centroid. The extraction's drain capacitances are in the
+       design notes (drain net capacitances of the redrawn core). The net
+       I-to-Q coupling is 5.23 fF, against 4.35 fF before. The nominal
+       rejection on the redrawn core is 84.7 dB on I and 73.4 dB on Q
+       (``signoff sim`` of the rejection bench at tt, no samples).
+   * - R23
+     - The noise figure was estimated where the circuit does not run.
+     - serious for a receiver
+     - The noise_lo bench gives the DSB figure with the LO running by
+       periodic transfers of each noise class. Rb is 5 kohm in wide poly. The
+       replica stays at 2 x Iref, since 1 x Iref took the worst rejection
+       sample to 32.63 dB.
+     - noise_lo at tt: NF_LO dB, with Rb RB_SHARE, the mixing devices'
+       flicker FLICKER_SHARE (scaled from .noise at the held bias) and their
+       thermal noise THERMAL_SHARE. The project row noise_lo_running (33 dB)
+       is missed and on the pending list with three recorded attempts
+       (design notes). Worst rejection sample REJ_WORST.
+   * - R24
+     - The model's offset covered one stated device, and its swept-LO law
+       and its pole were pinned at the nominal drive and at 5 MHz.
+     - serious
+     - The model bench measures each device class's threshold sigma from
+       100 seeded copies and takes each class's sensitivity from the block
+       simulations. The load enters as its fitted admittance, and the RF
+       path as its measured transfer at each RF tone. The law is fitted over
+       1.5 times the swept gate span.
+     - Model bench at tt: offset sigma OFFSET_SIGMA mV per output (loads
+       70%, mixing devices 27%), against the samples' spread in the
+       datasheet. -3 dB point MODEL_BW against TRANS_BW MHz at tt, and 15.59
+       against 15.81 MHz at ss_hot. Fitted once at 0.4 V, law mode reads
+       DRIFT at 0.3, 0.4 and 0.5 V (``make records``), so the 0.5 dB aim is
+       missed at 0.3 V. The gate's lower sideband, which grows faster than
+       the drive, starts at the LO buffer (design notes).
+   * - R25
+     - A new user waited in silence, saw an error line from pip in a passing
+       run, and had the core redrawn by every target.
+     - minor
+     - Progress lines at each long step, the layout, the extraction and the
+       installed packages as file targets, pip's conflict report turned off
+       for packages that the project does not import, prerequisites before
+       the commands, and usual durations.
+     - The README's two commands on a clean clone with an empty HOME
+       (``.ci/run`` of CI_DATE).
+   * - R27
+     - A narrower conduction angle takes its gain out of the bandwidth at
+       ss_hot.
+     - serious
+     - The replica stays at 2 x Iref, and Rb at 5 kohm moved the gate
+       network's pole out, so the output filter capacitor was kept.
+     - bandwidth at ss_hot on the redrawn extracted core: BW_SSHOT MHz
+       (12.32 MHz before the change, 11.47 MHz on the redrawn core with Rb
+       at 30 kohm).
+   * - R28
+     - Splitting each mixing device could unbalance a pair's gates in phase
+       while their totals stay equal.
+     - serious
+     - Each gate has a full-width track with vss shields between tracks, and
+       each gate crosses every other track once. The gate-balance row now
+       weights each coupling by its LO phase.
+     - Row gate_balance: BALANCE fF against 1 fF (gate-only part
+       BALANCE_GATES fF). The fault gate4_detour reads 2.59 fF and is
+       caught.
 
 Crossings
 ---------

@@ -584,8 +584,10 @@ def draw_cmfb(drawing):
         d.place(cell, resistor, x, res_y)
         box = resistor.dbbox()
         heads.append((x, res_y + box.top - 1.2, res_y + box.bottom + 1.2))
-    for x, top, bottom in (heads[0], heads[-1]):
+    # dummies tied to the ring, since a floating pair of nets leaves the operating point singular
+    for (x, top, bottom), ring_x in ((heads[0], heads[0][0] + 1.75), (heads[-1], heads[-1][0] - 1.75)):
         d.vwire(cell, "m1", x, bottom, top, 0.5)
+        d.hwire(cell, "m1", min(x, ring_x), max(x, ring_x), (top + bottom) / 2, 0.5)
     live = heads[1:-1]
     joins = [(0, 3, 1, "m2"), (1, 2, 1, "m1"), (4, 7, 1, "m2"), (5, 6, 1, "m1"),
              (3, 4, 2, "m1"), (2, 5, 2, "m2"), (6, 7, 2, "m1")]
