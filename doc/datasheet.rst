@@ -786,17 +786,22 @@ netlist is.
 
 .. end of generated unmet
 
-The noise figure is an estimate from .noise on the circuit linearised at its
-running bias. The noise bench holds the gates at the DC level that draws the
-LO-averaged pair current measured in a transient of the same deck, since
-ngspice has no periodic noise analysis. The estimate therefore leaves out
-the noise near the LO that one device converts through its own first
-harmonic. Baseband noise on each gate reaches the output through that
-device's LO-averaged transconductance, with no cancellation between the
-gates, and the eight gate-bias resistors give the largest share of the output
-noise (the table gives it at each corner). Rb is bounded above by the gates' settling
-after the LO starts. A noise figure of 12 dB needs gain ahead of the mixing
-devices, which the low-noise amplifier of a later step will provide.
+The stretch noise row is an estimate from .noise on the circuit linearised
+at its running bias. The noise bench holds the gates at the DC level that
+draws the LO-averaged pair current measured in a transient of the same deck,
+since ngspice has no periodic noise analysis, and so gives the mixing devices
+more transconductance than they average with the LO running.
+
+The project row noise_lo_running gives the DSB noise figure with the LO
+running, from periodic transfers: each class of noise source is injected as
+small current tones at abs(k f_LO + f_o) for k = -4 to 4, separated by DFT,
+and weighted by its density. Flicker is scaled from the held copy's density
+by the baseband transfer, not injected. With Rb at 5 kohm the mixing
+devices' flicker is the largest share, ahead of Rb itself (the table of the
+noise_lo figures above gives each share). The row's 33 dB is missed at tt by
+about 1 dB, and the design notes record three attempts on it (Rows still
+missed). A noise figure of 12 dB needs gain ahead of the mixing devices,
+which the low-noise amplifier of a later step will provide.
 
 The rejection is set by random mismatch, and every sample is untrimmed. In
 the rejection sensitivity deck (Design notes, Rejection sensitivity, run on
@@ -965,16 +970,21 @@ Drawn core
 
    The drawn core, from layout/lahm_core.py.
 
-The core holds the eight mixing devices in one row with a dummy at each end.
-Each pair's two devices and gate routes are mirror images about the centre,
-and I and Q are interleaved. A replica finger sits beside each mixing device
-inside the same mirror. The four PMOS loads and their output capacitors lie
-above, the two CMFB blocks at the sides with common-centroid input pairs, and
-the replica PMOS pair with the tail stack below. Each array has a guard ring.
-The drawn core measures 311.4 by 73.6 um (22,931 um2, the bounding box of
-the layout that ``make layout`` draws). The gate_balance row of the table
-bounds the difference in extracted capacitance between the two gate nets of
-each pair.
+Every matched group of the core is common-centroid. Each mixing device is
+split into two halves placed as a cross-quad about a gate channel, the I
+pairs at the ends and the Q pairs between them, so that the eight devices,
+each pair's two devices and the two pairs of each channel share one centroid.
+Every gate has a full-width track in the channel with grounded shields
+between tracks. The PMOS loads and the output filter capacitors are split in
+halves about the axis, the CMFB input pairs and diode loads are drawn ABBA,
+and the sense resistors are interleaved. Every array has dummies at its ends
+and a guard ring. The source and load supply straps are fed on the axis,
+where the replica PMOS pair, the tail stack and the tail diode also sit. The
+drawn core measures 311.4 by 112.1 um (34,908 um2, the bounding box of the
+layout that ``make layout`` draws). The gate_balance row bounds the
+difference between the phase-weighted loads of the two gate nets of each
+pair in the extraction, and the centroid row bounds the distance between the
+centroids of the members of every matched group in the drawn devices.
 
 .. generated core: doc/datasheet.py
 

@@ -120,12 +120,15 @@ def test_whole_datasheet(case):
 def test_rows_not_met(case):
     text = datasheet.part_unmet(datasheet.read_run(str(case / "run"), "lahm"))
     rows = text.split("   * - ")[2:]
-    assert [row.split("\n")[0] for row in rows] == ["``model_agreement``", "``noise_figure``", "``rejection_stretch``"]
+    assert [row.split("\n")[0] for row in rows] == [
+        "``model_agreement``", "``noise_figure``", "``rejection_stretch``", "``noise_lo_running``"]
     assert "no figure" in rows[0] and "not measured" in rows[0]
     assert [line.strip("- ").strip() for line in rows[1].splitlines()[1:8]] == [
         "at most 12 dB", "41 dB", "tt", "40 dB", "ss_cold", "0 of 2 corners", "missed on the schematic (stretch)"]
     assert [line.strip("- ").strip() for line in rows[2].splitlines()[1:7]] == [
         "at least 40 dB", "36 dB", "ss_cold sample 1", "45 dB", "tt sample 1", "2 of 4 samples"]
+    assert [line.strip("- ").strip() for line in rows[3].splitlines()[1:8]] == [
+        "at most 33 dB", "34 dB", "tt", "34 dB", "tt", "0 of 1 corner", "missed on the schematic"]
 
 
 # output offset

@@ -16,3 +16,4 @@
 | Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
 | DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 41 | dB | tt | 40 | 41 | missed on the schematic (stretch) |
 | Fundamental rejection against the stretch goal | at least 40 | 36 | dB | ss_cold sample 1 | 36 | 45 | missed on the schematic (stretch) |
+| DSB noise figure with the LO running, from periodic transfers of each noise class injected as tones (flicker scaled by the baseband transfer) | at most 33 | 34 | dB | tt | 34 | 34 | missed on the schematic |
