@@ -64,7 +64,7 @@ deps: $(DEPS)
 $(DEPS): requirements.txt
 	@echo "== installing the python packages of requirements.txt"
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-conflicts -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-conflicts --root-user-action=ignore -r requirements.txt
 	touch $@
 
 # README results table from the last whole run
@@ -82,7 +82,7 @@ datasheet: $(DEPS)
 $(VENV)/installed: layout/requirements.txt
 	@echo "== building $(VENV) with gdsfactory 8.0 for the kit's pcells (about 40 s, once)"
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-warn-conflicts -r layout/requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-warn-conflicts --root-user-action=ignore -r layout/requirements.txt
 	touch $@
 
 layout-venv: $(VENV)/installed

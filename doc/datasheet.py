@@ -517,8 +517,8 @@ def offset_comparison(lines, found):
     return (f"At tt the model gives an offset sigma of {meta['offset_sigma_i_mv']:.1f} mV on I and "
             f"{meta['offset_sigma_q_mv']:.1f} mV on Q (doc/records/offset.csv), against a standard deviation over "
             f"the {line['samples']} samples of {line['sigma_i_mv']:.1f} mV on I and {line['sigma_q_mv']:.1f} mV on Q. "
-            f"With {line['samples']} samples a standard deviation lies within {chi_band(line['samples'])} of its "
-            "true value nine times in ten.")
+            f"With {line['samples']} samples a standard deviation lies within {chi_band(line['samples'])} "
+            "its true value nine times in ten.")
 
 
 def chi_band(samples):

@@ -360,9 +360,21 @@ figure. The mixing devices' flicker is now the largest class.
      - ss_hot_low
      - 61.0 degrees, tail loop 80.7 degrees
 
-The gain at tt fell by 0.96 dB. Rejection at tt, ss_hot and ff_cold, the
-other benches at the other corners, the crossings and the model bench were
-not run after the change.
+The gain at tt fell by 0.96 dB. These trials ran on the core before its
+redraw. The clean-clone run of ``.ci/run`` of 2026-12-23 then ran every bench
+at every corner on the redrawn core with Rb at 5 kohm, with a worst rejection
+sample of 35.80 dB (ss_hot_low sample 5) and 34.06 dB with the LO running at
+tt.
+
+Input match and gain margins after the change
+   In the clean-clone run of ``.ci/run`` of 2026-12-23 on the redrawn core
+   with Rb at 5 kohm, the worst S11 is -7.64 dB at ss_hot against -9.00 dB
+   before (row at most -7 dB), and the worst gain 14.11 dB at ss_hot_low
+   against 15.08 dB. Rb now loads each gate with 5 kohm to vrep at the RF,
+   which adds a real part to the gate branches that the series gate coil
+   resonates, so the match moves. The change of Rb and the redraw were not
+   run apart for S11, so their shares of the move are not known. Both rows
+   keep their margin at every corner.
 
 Output pole with Rb at 5 kohm
    The design review expected the bandwidth at ss_hot to fall with a

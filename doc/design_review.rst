@@ -8,15 +8,19 @@ came from a review of the first cut (its netlists, benches and the records of
 a whole run) and of the revised plan. Each row names the failing case, its
 severity, the fix taken and the run that covers it.
 
-Unless a row names another run, results come from the whole run
-``make signoff`` of 2026-12-23 (``signoff run signoff/lahm.toml`` and
-``signoff run signoff/lahm_core.toml``). In
-that run lahm_core is simulated from its extracted layout (Magic,
-capacitance only, parallel fingers joined) and every other block from its
-schematic. Findings R1 to R18 were checked against the run before the
-model landed, which ended SIGNOFF OPEN for lahm, with only the model's items
-open, and SIGNOFF PASS for lahm_core. The model rows come from the run of
-``.ci/run`` after it landed.
+Findings R19 to R28 came from a review of the landing with the drawn core
+and the model, and of the revised plan.
+
+Unless a row names another run, results for R1 to R18 come from the whole
+run ``make signoff`` of 2026-12-23 before the core was redrawn (``signoff run
+signoff/lahm.toml`` and ``signoff run signoff/lahm_core.toml``), and results
+for R19 to R28 from the clean-clone run of ``.ci/run`` of 2026-12-23 on the
+redrawn core with Rb at 5 kohm. In both runs lahm_core is simulated from its
+extracted layout (Magic, capacitance only, parallel fingers joined) and every
+other block from its schematic. The earlier run ended SIGNOFF OPEN for lahm,
+with only the model's items open, and SIGNOFF PASS for lahm_core. The later
+run ended SIGNOFF OPEN for lahm, with only the noise_lo_running row open, and
+SIGNOFF PASS for lahm_core.
 
 Findings
 --------
@@ -292,7 +296,7 @@ Review of the first cut
      - Row centroid on the drawn core (lahm_core configuration): the
        largest distance between the centroids of the members of any matched
        group, read from KLayout's device extraction of the GDS, is
-       CENTROID um against 0.5 um. The layout fault half_moved (two halves
+       0.000 um against 0.5 um in every group. The layout fault half_moved (two halves
        traded, one slot each) reads 8.0 um and is caught.
    * - R20
      - The shared source bus left a systematic offset that a
@@ -335,11 +339,11 @@ Review of the first cut
        periodic transfers of each noise class. Rb is 5 kohm in wide poly. The
        replica stays at 2 x Iref, since 1 x Iref took the worst rejection
        sample to 32.63 dB.
-     - noise_lo at tt: NF_LO dB, with Rb RB_SHARE, the mixing devices'
-       flicker FLICKER_SHARE (scaled from .noise at the held bias) and their
-       thermal noise THERMAL_SHARE. The project row noise_lo_running (33 dB)
+     - noise_lo at tt: 34.06 dB (31.17 dB without flicker), with Rb 30%, the mixing devices'
+       flicker 43% (scaled from .noise at the held bias) and their
+       thermal noise 12%. The project row noise_lo_running (33 dB)
        is missed and on the pending list with three recorded attempts
-       (design notes). Worst rejection sample REJ_WORST.
+       (design notes). Worst rejection sample 35.80 dB (ss_hot_low sample 5). The mixing devices average 1.06 mS of gm with the LO running against 1.53 mS at the held point.
    * - R24
      - The model's offset covered one stated device, and its swept-LO law
        and its pole were pinned at the nominal drive and at 5 MHz.
@@ -349,11 +353,11 @@ Review of the first cut
        simulations. The load enters as its fitted admittance, and the RF
        path as its measured transfer at each RF tone. The law is fitted over
        1.5 times the swept gate span.
-     - Model bench at tt: offset sigma OFFSET_SIGMA mV per output (loads
-       70%, mixing devices 27%), against the samples' spread in the
-       datasheet. -3 dB point MODEL_BW against TRANS_BW MHz at tt, and 15.59
+     - Model bench at tt: offset sigma 23.8 mV per output (loads
+       69%, mixing devices 28%), against the samples' spread in the
+       datasheet. -3 dB point 21.11 against 21.70 MHz at tt, and 15.59
        against 15.81 MHz at ss_hot. Fitted once at 0.4 V, law mode reads
-       DRIFT at 0.3, 0.4 and 0.5 V (``make records``), so the 0.5 dB aim is
+       +0.98, +0.46 and -0.03 dB at 0.3, 0.4 and 0.5 V (``make records``), so the 0.5 dB aim is
        missed at 0.3 V. The gate's lower sideband, which grows faster than
        the drive, starts at the LO buffer (design notes).
    * - R25
@@ -365,14 +369,14 @@ Review of the first cut
        for packages that the project does not import, prerequisites before
        the commands, and usual durations.
      - The README's two commands on a clean clone with an empty HOME
-       (``.ci/run`` of CI_DATE).
+       (``.ci/run`` of 2026-12-23).
    * - R27
      - A narrower conduction angle takes its gain out of the bandwidth at
        ss_hot.
      - serious
      - The replica stays at 2 x Iref, and Rb at 5 kohm moved the gate
        network's pole out, so the output filter capacitor was kept.
-     - bandwidth at ss_hot on the redrawn extracted core: BW_SSHOT MHz
+     - bandwidth at ss_hot on the redrawn extracted core: 14.40 MHz
        (12.32 MHz before the change, 11.47 MHz on the redrawn core with Rb
        at 30 kohm).
    * - R28
@@ -382,8 +386,8 @@ Review of the first cut
      - Each gate has a full-width track with vss shields between tracks, and
        each gate crosses every other track once. The gate-balance row now
        weights each coupling by its LO phase.
-     - Row gate_balance: BALANCE fF against 1 fF (gate-only part
-       BALANCE_GATES fF). The fault gate4_detour reads 2.59 fF and is
+     - Row gate_balance: 0.137 fF against 1 fF (gate-only part
+       0.153 fF). The fault gate4_detour reads 2.59 fF and is
        caught.
 
 Crossings

@@ -30,33 +30,35 @@ From `signoff run signoff/lahm.toml` of 2026-12-23:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Voltage conversion gain, RF port at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q | at least 10 | 15.082 | dB | ff_cold | 15.082 | 17.462 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Baseband -3 dB bandwidth of the conversion gain, worse of I and Q | at least 10 | 12.318 | MHz | ss_hot | 12.318 | 27.901 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Rejection of a 1.225 GHz tone brought to 5 MHz by the LO fundamental, against the 2.445 GHz product, untrimmed, worse of I and Q | at least 30 | 33.193 | dB | ss_hot_low sample 3 | 33.193 | 51.778 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency | at most -7 | -8.9985 | dB | ss_hot | -11.475 | -8.9985 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Gain compression at -25 dBm available input power, against the small-signal gain | at most 1 | 0.065706 | dB | ss_cold | 0.030183 | 0.065706 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Supply power with the LO running | at most 28 | 26.694 | mW | tt | 26.694 | 26.694 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference | at most 1 | 0.095536 | dB | tt | 0.095536 | 0.095536 | met on the schematic | model, fitted to extracted lahm_core, other blocks schematic |
-| Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical | at least 10 | 16.836 | dB | tt | 16.836 | 16.836 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.017016 | deg | ss_cold | 0.0081857 | 0.017016 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Phase margin of each common-mode feedback loop, worse of I and Q | at least 45 | 59.771 | deg | ff_cold | 59.771 | 72.399 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Voltage conversion gain, RF port at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q | at least 10 | 14.106 | dB | ss_hot_low | 14.106 | 16.597 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Baseband -3 dB bandwidth of the conversion gain, worse of I and Q | at least 10 | 14.395 | MHz | ss_hot | 14.395 | 32.458 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Rejection of a 1.225 GHz tone brought to 5 MHz by the LO fundamental, against the 2.445 GHz product, untrimmed, worse of I and Q | at least 30 | 35.8 | dB | ss_hot_low sample 5 | 35.8 | 48.959 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Input reflection at the RF port from 2.40 to 2.48 GHz with the LO running, worst frequency | at most -7 | -7.6356 | dB | ss_hot | -9.8219 | -7.6356 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Gain compression at -25 dBm available input power, against the small-signal gain | at most 1 | 0.046359 | dB | ss_hot | 0.025595 | 0.046359 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Supply power with the LO running | at most 28 | 26.204 | mW | tt | 26.204 | 26.204 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Conversion gain of the SystemVerilog model against the transistors, magnitude of the difference | at most 1 | 0.014174 | dB | tt | 0.014174 | 0.014174 | met on the schematic | model, fitted to extracted lahm_core, other blocks schematic |
+| Whole circuit downconverts a 2.445 GHz tone to 5 MHz I and Q at typical | at least 10 | 15.772 | dB | tt | 15.772 | 15.772 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Phase of Q against I at 5 MHz, distance from +90 degrees (Q leads for RF above twice the LO) | at most 5 | 0.084584 | deg | ss_hot_low | 0.055239 | 0.084584 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Phase margin of each common-mode feedback loop, worse of I and Q | at least 45 | 60.314 | deg | ff_cold | 60.314 | 72.791 | met on the schematic | extracted lahm_core, other blocks schematic |
 | Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic | extracted lahm_core, other blocks schematic |
-| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 42.379 | dB | ff_cold | 40.084 | 42.379 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
-| Fundamental rejection against the stretch goal | at least 40 | 33.193 | dB | ss_hot_low sample 3 | 33.193 | 51.778 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
-| Smallest VSD - VSDsat of the PMOS loads over the window with the LO running, VSDsat taken as VSG - \|VTP\| | at least 0.1 | 0.35909 | V | tt | 0.35909 | 0.39342 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Phase margin of the local loop that sets the CMFB tails from the pair-current replicas, worse of the LO stopped and running | at least 45 | 80.651 | deg | ss_hot_low | 80.651 | 81.411 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Rejection of the 1.225 GHz tone at typical with no mismatch | at least 30 | 84.248 | dB | tt | 84.248 | 84.248 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Conversion gain of the SystemVerilog model at typical, fitted to the block simulations | at least 14 | 16.74 | dB | tt | 16.74 | 16.74 | met on the schematic | model, fitted to extracted lahm_core, other blocks schematic |
+| DSB noise figure, an estimate from .noise on the circuit linearised at its LO bias | at most 12 | 37.57 | dB | ff_cold | 34.099 | 37.57 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| Fundamental rejection against the stretch goal | at least 40 | 35.8 | dB | ss_hot_low sample 5 | 35.8 | 48.959 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| DSB noise figure with the LO running, from periodic transfers of each noise class injected as tones (flicker scaled by the baseband transfer) | at most 33 | 34.06 | dB | tt | 34.06 | 34.06 | missed on the schematic | extracted lahm_core, other blocks schematic |
+| Smallest VSD - VSDsat of the PMOS loads over the window with the LO running, VSDsat taken as VSG - \|VTP\| | at least 0.1 | 0.37985 | V | tt | 0.37985 | 0.41114 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Phase margin of the local loop that sets the CMFB tails from the pair-current replicas, worse of the LO stopped and running | at least 45 | 80.347 | deg | ss_hot_low | 80.347 | 81.22 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Rejection of the 1.225 GHz tone at typical with no mismatch | at least 30 | 73.804 | dB | tt | 73.804 | 73.804 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Conversion gain of the SystemVerilog model at typical, fitted to the block simulations | at least 14 | 15.787 | dB | tt | 15.787 | 15.787 | met on the schematic | model, fitted to extracted lahm_core, other blocks schematic |
 
 From `signoff run signoff/lahm_core.toml` of 2026-12-23:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Largest difference in extracted capacitance between the two gate nets of a mixing pair | at most 1 | 0.0042 | fF | tt | 0.0042 | 0.0042 | met | extracted layout |
+| Largest difference between the two gates of a mixing pair in extracted capacitance, each coupling weighted by the LO phase between its nets | at most 1 | 0.1367 | fF | tt | 0.1367 | 0.1367 | met | extracted layout |
+| Largest distance between the centroids of the members of any matched group in the drawn core | at most 0.5 | 0 | um | tt | 0 | 0 | met | extracted layout |
 
 <!-- end of results -->
 
-In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias, and it stays far from its goal in this topology (the gate-bias resistors give about half of the output noise, as the design review's noise row shows). The model rows come from the model bench, which fits the real-number model to block simulations at typical and compares it with the transistors' conversion bench in the same run.
+In the whole-circuit run lahm_core is simulated from its drawn layout, extracted by Magic with capacitance only and with each set of parallel fingers joined into one multi-finger device. Every other block is simulated from its schematic, with estimated pad and wire loads. The Status column is signoff's own wording, which calls a figure schematic while any block of its netlist is, and the Source column names the netlist that each figure came from. The rejection rows hold over 10 fixed-seed mismatch samples at each corner. The stretch noise row is an estimate from `.noise` on the circuit linearised at its running-equivalent bias. The project row noise_lo_running gives the DSB noise figure with the LO running, from periodic transfers of each class of noise source injected as tones, with flicker scaled from `.noise` by the baseband transfer. It misses its 33 dB by about 1 dB and is on `signoff/pending` with three recorded attempts (doc/design_notes.rst, Rows still missed). The mixing devices' flicker is now its largest share, ahead of the 5 kohm gate-bias resistors. The model rows come from the model bench, which fits the real-number model to block simulations at typical and compares it with the transistors' conversion bench in the same run.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds every row and main figure of the whole run over the corners, the baseband response and S11 curves, the output offset over the mismatch samples and the model's figures, each with its source.
 
@@ -96,7 +98,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 Two commands do all the set-up on a fresh machine. They install the Python packages of `requirements.txt`, and `make sim` also builds a venv in build/venv with gdsfactory 8.0 for the kit's PCells, draws the core and extracts it. Each long step prints a line that starts with `==`. Durations are for an unloaded 8-core machine.
 
 ```
-make sim     # the whole circuit at typical: conversion gain, I/Q phase error, supply power (about 3 min the first time, 2 min after)
+make sim     # the whole circuit at typical: conversion gain, I/Q phase error, supply power (about 2 min the first time, 80 s after)
 make test    # tests of the measurement, layout, model and datasheet scripts (about 2 min)
 ```
 
@@ -109,13 +111,13 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make bench BENCH=bandwidth CORNER=ss_hot` | one bench at one corner | 1 to 4 min |
 | `make layout` | draws build/layout/lahm_core.gds, always | 5 s |
 | `make extracted` | extracts the core and joins its fingers, when the layout or the core's schematic changed | 15 s |
-| `make signoff` | `signoff run` on every configuration in signoff/ | SIGNOFF_TIME |
+| `make signoff` | `signoff run` on every configuration in signoff/ | about 26 min |
 | `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison | not timed since the core was redrawn |
 | `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic | over 10 min (not timed whole) |
 | `make layout-plot` | doc/lahm_core.png | 5 s |
 | `make ir-drop` | the static drop from the src and vdd pins to each device's tap, at the kit's nominal, high and low metal resistance | 1 s |
-| `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) | RECORDS_TIME |
+| `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) | about 8 min |
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores it took 1123 s of wall time on 2026-12-23 and ended SIGNOFF PASS for both lahm and lahm_core, with an empty pending list. The results above and the datasheet come from that run.
+CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 1569 s of wall time on 2026-12-23 and ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core. Its 87 simulations of lahm add up to about 135 minutes of single-thread run time (from the run folders' file times), so on a 2-core machine the same run is expected to take about 80 minutes, which was not run. The results above and the datasheet come from that run.
