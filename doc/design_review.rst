@@ -343,7 +343,7 @@ Review of the first cut
        flicker 43% (scaled from .noise at the held bias) and their
        thermal noise 12%. The project row noise_lo_running (33 dB)
        is missed and on the pending list with three recorded attempts
-       (design notes). Worst rejection sample 35.80 dB (ss_hot_low sample 5). The mixing devices average 1.06 mS of gm with the LO running against 1.53 mS at the held point.
+       (design notes). Worst rejection sample 35.80 dB (ss_hot_low sample 5). The mixing devices average 1.06 mS of gm with the LO running against 1.53 mS at the held point. The largest settle drift of any bench, corner and sample is 0.13 mV against the 1 mV bound.
    * - R24
      - The model's offset covered one stated device, and its swept-LO law
        and its pole were pinned at the nominal drive and at 5 MHz.
