@@ -812,7 +812,7 @@ samples with n - 1.
      - -0.8
      - 27.7
 
-At tt the model gives an offset sigma of 24.0 mV on I and 24.0 mV on Q
+At tt the model gives an offset sigma of 23.9 mV on I and 23.9 mV on Q
 (doc/records/offset.csv), against a standard deviation over the 10 samples of
 24.2 mV on I and 27.9 mV on Q. With 10 samples a standard deviation lies within
 0.61 to 1.37 times its true value nine times in ten.
@@ -942,7 +942,7 @@ figure here comes from the model, except the transistor column of the
 comparison, and each record names the command and date that made it.
 
 With tones at 1, 4, 5.5, 7.25 and 9.75 MHz, the model's multitone spectrum is
-flat within 0.766 dB, and its largest product lies at -50.6 dBc.
+flat within 0.905 dB, and its largest product lies at -50.9 dBc.
 
 The first lines of doc/records/multitone.csv read::
 
@@ -950,8 +950,8 @@ The first lines of doc/records/multitone.csv read::
    # model in law mode, fitted at tt and an LO drive of 0.4 V by signoff sim signoff/lahm.toml model --corner tt --at lo_amp=... in build/records (extracted lahm_core, other blocks schematic)
    # five RF tones at 2.44 GHz plus the baseband tones, -30 dBm available each, window 200 ns to 4.2 us
    # tones_hz = 1e+06, 4e+06, 5.5e+06, 7.25e+06, 9.75e+06
-   # flatness_db = 0.766
-   # largest_product_dbc = -50.6
+   # flatness_db = 0.905
+   # largest_product_dbc = -50.9
 
 .. figure:: datasheet_multitone.png
    :alt: multitone spectrum of the model
@@ -972,24 +972,24 @@ The LO sweep runs the model at 11 LO amplitudes.
      - 1.5
      - ratio
    * - Gate LO amplitude, first harmonic
-     - 0.1733
-     - 0.52
+     - 0.1647
+     - 0.4941
      - V
    * - Conversion gain, I
-     - 12.52
-     - 16.47
+     - 11.79
+     - 16.19
      - dB
    * - Conversion gain, Q
-     - 12.52
-     - 16.46
+     - 11.79
+     - 16.18
      - dB
    * - Pair current
-     - 57.33
-     - 591.1
+     - 52.49
+     - 537.2
      - uA
    * - Drain resistance at DC
-     - 3810
-     - 11847
+     - 4085
+     - 12188
      - ohm
 
 The first lines of doc/records/lo_sweep.csv read::
@@ -1000,7 +1000,7 @@ The first lines of doc/records/lo_sweep.csv read::
    # rl_ohm is the drain's resistance at dc in law mode
 
 At the 3 LO drives where the model was compared with the transistors, the
-largest difference in gain is 0.9831 dB.
+largest difference in gain is 0.7432 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1011,36 +1011,36 @@ largest difference in gain is 0.9831 dB.
      - Transistor gain (dB)
      - Difference (dB)
    * - 0.3
-     - 0.2851
-     - 16.33
-     - 15.35
-     - 0.9831
+     - 0.2708
+     - 15.96
+     - 15.21
+     - 0.7432
    * - 0.4
-     - 0.3467
-     - 16.34
-     - 15.87
-     - 0.4646
+     - 0.3294
+     - 16.18
+     - 15.77
+     - 0.4082
    * - 0.5
-     - 0.3809
-     - 15.97
-     - 16
-     - -0.02883
+     - 0.362
+     - 15.92
+     - 15.88
+     - 0.04018
 
 The first lines of doc/records/model_vs_transistors.csv read::
 
    # made by model/records.py (make records) on 2026-12-23
    # model in law mode, fitted at tt and an LO drive of 0.4 V by signoff sim signoff/lahm.toml model --corner tt --at lo_amp=... in build/records (extracted lahm_core, other blocks schematic), with lo_scale set to each drive's gate0 first harmonic over the nominal one
    # transistors: the conversion bench at each drive, in the same runs
-   # model in measured mode refitted at each drive, less the transistors: -0.01 dB at 0.3 V, +0.02 dB at 0.4 V, +0.05 dB at 0.5 V
-   # model in law mode fitted at each drive with its own gate waveform, less the transistors: +0.26 dB at 0.3 V, +0.46 dB at 0.4 V, +0.73 dB at 0.5 V
-   # ro0 I0 fitted at each drive: 2.225 V at 0.3 V, 2.476 V at 0.4 V, 2.601 V at 0.5 V
+   # model in measured mode refitted at each drive, less the transistors: -0.01 dB at 0.3 V, +0.01 dB at 0.4 V, +0.03 dB at 0.5 V
+   # model in law mode fitted at each drive with its own gate waveform, less the transistors: +0.21 dB at 0.3 V, +0.41 dB at 0.4 V, +0.68 dB at 0.5 V
+   # ro0 I0 fitted at each drive: 2.164 V at 0.3 V, 2.415 V at 0.4 V, 2.544 V at 0.5 V
 
 .. figure:: datasheet_lo_sweep.png
    :alt: gain and pair current against the LO amplitude
 
    Conversion gain and pair current of the model against the gate LO amplitude, with the transistors' gain at the compared drives.
 
-The model's output offset is 23.97 mV (one sigma) on I and 23.97 mV on Q, from
+The model's output offset is 23.85 mV (one sigma) on I and 23.85 mV on Q, from
 every device class below, each device mismatching on its own.
 
 .. list-table::
@@ -1056,26 +1056,26 @@ every device class below, each device mismatching on its own.
      - 2
      - 1.347
      - mV
-     - 14.17
-     - 69.93
+     - 14.05
+     - 69.45
    * - mixer
      - 4
      - 1.137
      - mV
-     - 6.295
-     - 27.59
+     - 6.316
+     - 28.07
    * - lo_device
      - 4
      - 2.204
      - mV
-     - 1.181
-     - 0.9707
+     - 1.175
+     - 0.9712
    * - lo_load
      - 4
      - 0.2543
      - %
-     - 0.7703
-     - 0.4132
+     - 0.7477
+     - 0.3932
    * - cmfb_input
      - 2
      - 1.058
@@ -1087,22 +1087,22 @@ every device class below, each device mismatching on its own.
      - 2.072
      - mV
      - 1.748
-     - 1.064
+     - 1.074
    * - sink
      - 2
      - 0.4496
      - mV
      - 0.3229
-     - 0.0363
+     - 0.03667
 
 The first lines of doc/records/offset.csv read::
 
    # made by model/records.py (make records) on 2026-12-23
    # model bench at tt and an LO drive of 0.4 V: signoff sim signoff/lahm.toml model --corner tt --at lo_amp=... in build/records (extracted lahm_core, other blocks schematic)
    # sigma: one-sigma threshold (lo_load: resistance) of one device, from 100 fixed-seed mismatch samples at dc; offset: the output offset of one device at one sigma; share: of the I output's variance
-   # offset_sigma_i_mv = 23.97
-   # offset_sigma_q_mv = 23.97
-   # offset sigma at each drive, I and Q: 23.48 and 23.47 mV at 0.3 V, 23.97 and 23.97 mV at 0.4 V, 23.92 and 23.92 mV at 0.5 V
+   # offset_sigma_i_mv = 23.85
+   # offset_sigma_q_mv = 23.85
+   # offset sigma at each drive, I and Q: 23.06 and 23.06 mV at 0.3 V, 23.85 and 23.85 mV at 0.4 V, 23.95 and 23.95 mV at 0.5 V
 
 .. end of generated model
 

@@ -751,7 +751,11 @@ Law level from the running core
    +1.40, +0.84 and +0.32 dB (record model_vs_transistors of ``make
    records``, run with -j 2, tt). Fitted at each drive it reads +0.26, +0.46
    and +0.73 dB, and measured mode is unchanged (-0.01, +0.02 and +0.05 dB).
-   The 0.5 dB aim is still missed at 0.3 V. Hand runs of model/run.py on the
+   These runs were on the core before its redraw. On the redrawn core
+   (``make records`` with -j 3, tt, after the clean-clone run of
+   2026-12-23) law mode fitted once at 0.4 V reads +0.74, +0.41 and +0.04 dB,
+   and measured mode -0.01, +0.01 and +0.03 dB. The 0.5 dB aim is still
+   missed at 0.3 V. Hand runs of model/run.py on the
    0.4 V fit with each drive's own measured sideband in place of the scaled
    one, the best a law for the sideband's size can give, read +0.17, +0.46
    and +0.49 dB, so the buffer's part described above would meet the aim,

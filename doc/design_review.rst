@@ -60,7 +60,8 @@ Findings
        separate pins. The probe_short deck (``make crossings``) solves the
        operating point of spice/lahm.spice and of the same circuit with each
        loop joined through a zero-valued Tian probe. The outputs and load
-       gates agree within 1.1 uV at all five corners (extracted core).
+       gates agree within 1.1 uV at all five corners (extracted core, before the
+       redraw) and within 0.0002 uV on the redrawn core (Crossings below).
    * - R3
      - A bandwidth window from 0 ns includes the LO start-up. The gates dip
        and recover through Rb, which moves the bandwidth figure by about
@@ -356,8 +357,9 @@ Review of the first cut
      - Model bench at tt: offset sigma 23.8 mV per output (loads
        69%, mixing devices 28%), against the samples' spread in the
        datasheet. -3 dB point 21.11 against 21.70 MHz at tt, and 15.59
-       against 15.81 MHz at ss_hot. Fitted once at 0.4 V, law mode reads
-       +0.98, +0.46 and -0.03 dB at 0.3, 0.4 and 0.5 V (``make records``), so the 0.5 dB aim is
+       against 15.81 MHz at ss_hot on the core before its redraw (the model
+       bench at ss_hot was not run on the redrawn core). Fitted once at 0.4 V, law mode reads
+       +0.74, +0.41 and +0.04 dB at 0.3, 0.4 and 0.5 V (``make records`` on the redrawn core), so the 0.5 dB aim is
        missed at 0.3 V. The gate's lower sideband, which grows faster than
        the drive, starts at the LO buffer (design notes).
    * - R25
@@ -395,7 +397,7 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at the crossings that the
 five corners leave out, on the extracted core, outside CI. Results of its run
-of 2026-12-23 follow. All passives vary together (res and cap).
+of 2026-12-23 on the redrawn core with Rb at 5 kohm follow. All passives vary together (res and cap).
 
 .. list-table::
    :header-rows: 1
@@ -411,58 +413,60 @@ of 2026-12-23 follow. All passives vary together (res and cap).
      - Power (mW)
      - Start-up (us)
    * - ff, 1.7 V, 85 C, low
-     - 16.26
-     - -9.61
-     - 57.0
-     - 80.9
-     - +23.5
-     - 0.320
-     - 27.49
+     - 14.82
+     - -8.53
+     - 57.6
+     - 80.7
+     - +24.5
+     - 0.341
+     - 27.20
      - 0
    * - ff, 1.7 V, 85 C, high
-     - 17.63
-     - -8.64
-     - 61.9
-     - 81.7
-     - +22.0
-     - 0.296
-     - 21.72
+     - 16.77
+     - -7.38
+     - 62.4
+     - 81.6
+     - +23.2
+     - 0.317
+     - 21.41
      - 0
    * - ss, 1.7 V, -40 C, low
-     - 15.54
-     - -10.92
-     - 68.5
-     - 80.4
-     - -18.8
-     - 0.388
-     - 26.58
+     - 14.36
+     - -9.46
+     - 68.2
+     - 80.3
+     - -17.4
+     - 0.407
+     - 25.99
      - 0
    * - tt, 1.8 V, 27 C, low
-     - 15.78
-     - -10.44
-     - 60.3
-     - 80.8
-     - +5.4
-     - 0.375
-     - 30.05
+     - 14.51
+     - -9.13
+     - 60.9
+     - 80.6
+     - +6.4
+     - 0.396
+     - 29.58
      - 0
    * - tt, 1.8 V, 27 C, high
-     - 17.51
-     - -9.14
-     - 64.6
-     - 81.5
-     - +3.9
-     - 0.351
-     - 24.49
+     - 16.69
+     - -7.76
+     - 65.1
+     - 81.4
+     - +5.2
+     - 0.372
+     - 24.01
      - 0
 
 The CMFB and tail-loop margins are the worse of the LO stopped and running.
-Every row holds at every crossing. The power row bounds the typical corner
-only, and tt with low-resistance passives draws 30.05 mW, because the beta
-multiplier's current rises as its resistor falls and the LO buffers follow
-it. The same target also runs the 1 ms supply ramp (startup_slow, 0 us at
-all five corners, references 14.6 to 27.9 uA) and the probe-short
-comparison (R2).
+Every row holds at every crossing. The closest is S11 at ff, 1.7 V, 85 C
+with high passives, -7.38 dB against the row's -7 dB. The power row bounds
+the typical corner only, and tt with low-resistance passives draws
+29.58 mW, because the beta multiplier's current rises as its resistor falls
+and the LO buffers follow it. The same target also runs the 1 ms supply ramp
+(startup_slow, 0 us at all five corners, references 14.6 to 27.9 uA) and the
+probe-short comparison (R2), where the outputs agree within 0.0002 uV at
+all five corners.
 
 Changes to the plan
 -------------------
@@ -515,3 +519,20 @@ The circuit departs from the plan in the points below.
        the gate network, so the load is fitted with that path and taken at
        5 MHz. The degeneration coil puts 0.16 of the gate RF on src, common
        to every pair.
+   * - Rb 5 kohm in 1.41 um poly in place of 30 kohm, replica kept at
+       2 x Iref
+     - R23. The gate-bias resistors gave 61% of the output noise with the
+       LO running. The 1 x Iref replica lowered the noise further but took
+       the worst rejection sample below 33 dB.
+   * - Project row noise_lo_running (the DSB noise figure with the LO
+       running at tt, at most 33 dB), missed and on the pending list
+     - R23. The figure that a receiver designer uses, beside the
+       specification's .noise estimate.
+   * - Each mixing device in two halves as a cross-quad, gate tracks with
+       shields in place of mirror-image routes, project row centroid and
+       the layout fault half_moved
+     - R19, R21, R22 and R28. A route that crosses the mirror line meets
+       its partner's there, so exact mirror routes do not exist for split
+       devices. The fault trades the top-left halves of gate0 and gate1, so
+       each moves by one slot into a place that is already drawn, and DRC
+       and LVS still pass.
