@@ -33,9 +33,22 @@ test: $(DEPS)
 	@echo "== running the tests (about 2 min)"
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, each to its verdict
+# every configuration, each to its verdict; they run side by side, since the receiver's
+# and the core's runs fill the cores that lahm's last long decks leave idle
 signoff: $(DEPS) $(MERGED)
-	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (log in build/$$name.signoff.log)"; \
+	  signoff run $$config > build/$$name.signoff.log 2>&1 & echo $$! > build/$$name.signoff.pid; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/$$name.signoff.pid) || status=1; \
+	  echo "== signoff run $$config"; cat build/$$name.signoff.log; \
+	done; \
+	exit $$status
 
 # outside ci: the model bench at three lo drives, then the model's long records
 records: $(DEPS) $(MERGED)

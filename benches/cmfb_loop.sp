@@ -15,7 +15,7 @@ istep 0 loop_i dc 0 pulse(0 10u 300n 1n 1n 1 2)
 
 * core alone, gates held at vrep plus goff, each loop broken by a tian probe, the
 * tail bias loop too
-xbias_b vrep_b vbias_lo_b vbn_b vcm_ref_b vdd 0 bias
+xbias_b vrep_b vbias_lo_b vbn_b vcm_ref_b lna_bias_b vdd 0 bias
 egate gate_ref 0 vrep_b 0 1
 vgoff gate_b gate_ref dc 0
 xcore_b gate_b gate_b gate_b gate_b gate_b gate_b gate_b gate_b src_b mix_ip_b mix_in_b mix_qp_b mix_qn_b
@@ -42,7 +42,7 @@ eload_s load_s 0 vdd 0 1
 eload_d load_d 0 mix_ip_b 0 1
 eload_g load_g 0 pgate_i_b 0 1
 
-.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) @l.xdut.xmatch.ls[i]
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) @l.xdut.xsource_coil.ls[i]
 .save i(vsrc_b) v(cmfb_i_b) v(pgate_i_b) i(vprobe_i) v(cmfb_q_b) v(pgate_q_b) i(vprobe_q)
 .save v(mix_ip_b) v(mix_in_b) v(mix_qp_b) v(mix_qn_b) v(vcm_ref_b)
 .save v(tail_out_b) v(tail_gate_b) i(vprobe_t)
@@ -54,7 +54,7 @@ set wr_vecnames
 
 * lo-averaged current of the four pairs
 tran 5p 400n 0 5p
-let pairs = @l.xdut.xmatch.ls[i]
+let pairs = @l.xdut.xsource_coil.ls[i]
 wrdata cmfb_step.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) pairs
 meas tran pair_avg avg pairs from=200n to=300n
 set target = "$&pair_avg"

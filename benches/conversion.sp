@@ -48,7 +48,7 @@ iamplifier amplifier_s 0 dc 0
 set wr_singlescale
 set wr_vecnames
 op
-let half_tail = @l.xdut.xo.xmatch.ls[i] * 3 / 16
+let half_tail = @l.xdut.xo.xsource_coil.ls[i] * 3 / 16
 alter iamplifier dc = $&half_tail
 op
 let load = @m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vth]

@@ -389,9 +389,8 @@ def tone_label(offset_hz):
     return f"{offset_hz / 1e6:g}".replace(".", "p")
 
 
-def figures_bandwidth(run_dir, window=BANDWIDTH_WINDOW):
-    record = read_wrdata(os.path.join(run_dir, "bandwidth.dat"))
-    check_settled(record, window, settle_nodes(record))
+def baseband_response(record, window=BANDWIDTH_WINDOW):
+    """Response at each bandwidth tone and the -3 dB point of I and Q, in MHz."""
     time = column(record, "time")
     rf = column(record, "v(rf)")
     figures = {}
@@ -409,6 +408,50 @@ def figures_bandwidth(run_dir, window=BANDWIDTH_WINDOW):
         if not crossed:
             print(f"note: {label} stays within 3 dB up to the highest tone; its figure is that tone")
     figures["bw_mhz"] = worst(corners, min)
+    return figures
+
+
+def figures_bandwidth(run_dir, window=BANDWIDTH_WINDOW):
+    record = read_wrdata(os.path.join(run_dir, "bandwidth.dat"))
+    check_settled(record, window, settle_nodes(record))
+    return baseband_response(record, window)
+
+
+# receiver: the lna ahead of lahm's blocks, in each gain mode
+
+RX_MODES = ("high", "low")
+
+
+def rx_mode(mode, small, large):
+    """Figures of one gain mode from its small multitone run and its large single-tone run."""
+    drift = max(check_settled(small, BANDWIDTH_WINDOW, settle_nodes(small)),
+                check_settled(large, WINDOW, settle_nodes(large)), key=abs)
+    linear = conversion(small, BANDWIDTH_WINDOW)
+    loud = conversion(large)
+    change = [abs(linear["gain_i_db"] - loud["gain_i_db"]), abs(linear["gain_q_db"] - loud["gain_q_db"])]
+    s11 = [db(abs(reflection(small, freq, BANDWIDTH_WINDOW))) for freq in S11_HZ]
+    return {
+        f"gain_{mode}_db": worst([linear["gain_i_db"], linear["gain_q_db"]], min),
+        f"gain_i_{mode}_db": linear["gain_i_db"],
+        f"gain_q_{mode}_db": linear["gain_q_db"],
+        f"compression_{mode}_db": worst(change, max),
+        f"s11_{mode}_db": max(s11),
+        f"bw_{mode}_mhz": baseband_response(small)["bw_mhz"],
+        f"iq_phase_error_{mode}_deg": phase_error_deg(linear["i_phasor"], linear["q_phasor"]),
+        f"settle_drift_{mode}_mv": 1e3 * drift,
+    }
+
+
+def figures_rx_response(run_dir):
+    figures = {}
+    for mode in RX_MODES:
+        small = read_wrdata(os.path.join(run_dir, f"rx_small_{mode}.dat"))
+        large = read_wrdata(os.path.join(run_dir, f"rx_large_{mode}.dat"))
+        figures |= rx_mode(mode, small, large)
+        if mode == "high":
+            figures["power_mw"] = supply_power_mw(small, BANDWIDTH_WINDOW)
+    figures["gain_step_db"] = min(figures["gain_i_high_db"] - figures["gain_i_low_db"],
+                                  figures["gain_q_high_db"] - figures["gain_q_low_db"])
     return figures
 
 
@@ -715,8 +758,8 @@ def device_density(path, device):
     return parts["id"], parts["1overf"]
 
 
-def noise_lo(record, operating, densities, window=NOISE_WINDOW):
-    """DSB noise figure with the lo running, and each class's share of the output noise.
+def lahm_noise(record, operating, densities, window=NOISE_WINDOW):
+    """Output noise of each class of lahm's blocks and of the source, with the source's transfers.
 
     densities holds each noise copy's (thermal, flicker) drain-current density at
     its held point. Thermal noise is scaled to the lo-averaged gm of the running
@@ -760,22 +803,41 @@ def noise_lo(record, operating, densities, window=NOISE_WINDOW):
         "load": NOISE_COUNTS["load"] * total("drain", white("load")),
         "load_flicker": NOISE_COUNTS["load"] * densities["load"][1] * sums["drain"][0],
     }
-    reference = source_density * source_wanted
+    return {
+        "noise": noise,
+        "reference": source_density * source_wanted,
+        "source": source,
+        "gm": gm,
+        "drift": drift,
+    }
+
+
+def noise_figures(output, reference, noise, flicker_names):
+    """Noise figure and shares from the output noise of every class."""
     if reference <= 0:
         raise MeasureError("the source has no transfer through k = +-2")
-    output = sum(noise.values())
-    flicker = sum(value for name, value in noise.items() if name.endswith("_flicker"))
+    flicker = sum(noise[name] for name in flicker_names)
     figures = {
         "nf_lo_running_db": 10 * math.log10(output / reference),
         "nf_lo_running_white_db": 10 * math.log10((output - flicker) / reference),
-        "gain_from_source_db": 10 * math.log10(source_wanted / 2 / SOURCE_OHMS ** 2),
         "output_noise_nv": 1e9 * math.sqrt(output),
     }
     for name, value in noise.items():
         figures[f"share_{name}_pct"] = 100 * value / output
-    figures["gm_mixer_running_ms"] = 1e3 * gm["mixer"]
+    return figures
+
+
+def noise_lo(record, operating, densities, window=NOISE_WINDOW):
+    """DSB noise figure with the lo running, and each class's share of the output noise."""
+    found = lahm_noise(record, operating, densities, window)
+    noise = found["noise"]
+    source_wanted = found["reference"] / (4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS)
+    figures = noise_figures(sum(noise.values()), found["reference"], noise,
+                            [name for name in noise if name.endswith("_flicker")])
+    figures["gain_from_source_db"] = 10 * math.log10(source_wanted / 2 / SOURCE_OHMS ** 2)
+    figures["gm_mixer_running_ms"] = 1e3 * found["gm"]["mixer"]
     figures["gm_mixer_held_ms"] = 1e3 * operating["mixer_held_gm"]
-    figures["settle_drift_mv"] = 1e3 * drift
+    figures["settle_drift_mv"] = 1e3 * found["drift"]
     return figures
 
 
@@ -785,6 +847,97 @@ def figures_noise_lo(run_dir):
     densities = {device: device_density(os.path.join(run_dir, f"noise_lo_{device}.txt"), device)
                  for device in ("mixer", "buffer", "load")}
     return noise_lo(record, operating, densities)
+
+
+# the receiver's lna classes: two tones each at k = +-2, offsets in MHz, amplitude in
+# microamps. the lna is linear, so each class is read at rf_gate against the source
+# there and goes on through the source's own conversion to the i output. source_far
+# brackets them in frequency for the source's rf_gate transfer.
+RX_NOISE_TONES = {
+    "source_far": ("v(tone_source_far)", {2: 58, -2: 59}, 10),
+    "lna_gate_coil": ("v(tone_lna_gate_coil)", {2: 45, -2: 46}, 10),
+    "lna_rbias": ("v(tone_lna_rbias)", {2: 50, -2: 51}, 1),
+    "lna_input": ("v(tone_lna_input)", {2: 52, -2: 53}, 10),
+    "lna_load_coil": ("v(tone_lna_load_coil)", {2: 54, -2: 55}, 10),
+    "lna_cascode": ("v(tone_lna_cascode)", {2: 56, -2: 57}, 10),
+}
+RF_GATE = "v(xdut.rf_gate)"
+
+
+def rf_gate_transfers(record, drive_column, offsets, amplitude_ua, window=NOISE_WINDOW):
+    """Transfer from injected current to rf_gate at each tone, V/A, by k: (rf_hz, H)."""
+    time = column(record, "time")
+    drive = column(record, drive_column)
+    node = column(record, RF_GATE)
+    found = {}
+    for k, offset in offsets.items():
+        rf_hz = injection_hz(k, offset)
+        injected = INJECTED_A_PER_V * tone(time, drive, rf_hz, window)
+        if abs(abs(injected) / (amplitude_ua * 1e-6) - 1) > TONE_TOLERANCE:
+            raise MeasureError(f"{drive_column} tone k = {k} at {offset} MHz: {abs(injected) * 1e6:.4g} uA injected, "
+                               f"{amplitude_ua:g} uA planned")
+        found[k] = (rf_hz, tone(time, node, rf_hz, window) / injected)
+    return found
+
+
+def lna_noise(record, source, densities, window=NOISE_WINDOW):
+    """Output noise at i of each lna class, each density given in A^2/Hz."""
+    near_plan = {k: NOISE_TONES["source"][2][k][0][0] for k in (2, -2)}
+    near = rf_gate_transfers(record, NOISE_TONES["source"][0], near_plan, NOISE_TONES["source"][2][2][1], window)
+    drive, far_plan, far_amplitude = RX_NOISE_TONES["source_far"]
+    far = rf_gate_transfers(record, drive, far_plan, far_amplitude, window)
+    noise = {}
+    for name, density in densities.items():
+        drive, plan, amplitude = RX_NOISE_TONES[name]
+        found = rf_gate_transfers(record, drive, plan, amplitude, window)
+        total = 0.0
+        for k, (rf_hz, transfer) in found.items():
+            (near_hz, near_h), (far_hz, far_h) = near[k], far[k]
+            if not min(near_hz, far_hz) <= rf_hz <= max(near_hz, far_hz):
+                raise MeasureError(f"{name} tone k = {k} lies outside the source's two tones")
+            share = (rf_hz - near_hz) / (far_hz - near_hz)
+            reference = abs(near_h) ** 2 + share * (abs(far_h) ** 2 - abs(near_h) ** 2)
+            if reference <= 0:
+                raise MeasureError("the source has no transfer to rf_gate")
+            converted = sum(abs(h_i) ** 2 for _, h_i, _ in source[k])
+            total += abs(transfer) ** 2 / reference * converted
+        noise[name] = density * total
+    return noise
+
+
+def noise_rx(record, operating, densities, window=NOISE_WINDOW):
+    """Receiver's DSB noise figure with the lo running: lahm's classes, the source and the lna's."""
+    for name in ("lna_gate_coil_ohm", "lna_load_coil_ohm", "lna_rbias_ohm"):
+        if name not in operating:
+            raise MeasureError(f"no {name} in the operating-point figures")
+    found = lahm_noise(record, operating, densities, window)
+    four_kt = 4 * BOLTZMANN * operating["kelvin"]
+    lna = lna_noise(record, found["source"], {
+        "lna_gate_coil": four_kt / operating["lna_gate_coil_ohm"],
+        "lna_rbias": four_kt / operating["lna_rbias_ohm"],
+        "lna_input": densities["lna"][0],
+        "lna_load_coil": four_kt / operating["lna_load_coil_ohm"],
+        "lna_cascode": densities["cascode"][0],
+    }, window)
+    noise = found["noise"] | lna
+    figures = noise_figures(sum(noise.values()), found["reference"], noise,
+                            [name for name in noise if name.endswith("_flicker")])
+    source_wanted = found["reference"] / (4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS)
+    figures["gain_from_source_db"] = 10 * math.log10(source_wanted / 2 / SOURCE_OHMS ** 2)
+    figures["settle_drift_mv"] = 1e3 * found["drift"]
+    return figures
+
+
+def figures_rx_noise_lo(run_dir):
+    record = read_wrdata(os.path.join(run_dir, "noise_lo.dat"))
+    operating = read_figures(os.path.join(run_dir, "noise_lo_op.txt"))
+    densities = {device: device_density(os.path.join(run_dir, f"noise_lo_{device}.txt"), device)
+                 for device in ("mixer", "buffer", "load", "lna", "cascode")}
+    figures = noise_rx(record, operating, densities)
+    time = column(record, "time")
+    power = column(record, "v(vdd)") * column(record, "i(vdut)")
+    figures["power_mw"] = 1e3 * mean(time, power, *NOISE_WINDOW)
+    return figures
 
 
 RAMP_END = 10e-6
@@ -852,6 +1005,48 @@ def figures_startup(run_dir, name="startup", ramp_end=RAMP_END):
     }
 
 
+def s_parameters(record):
+    """S11, S21, S12, S22 of a two-port from its two ac runs, each port's source 1 V behind 50 ohm.
+
+    The record holds, in this order, port 1 and port 2 with port 1 driven, then
+    port 1 and port 2 with port 2 driven.
+    """
+    names = [name for name in record if name != "frequency"]
+    if len(names) != 4:
+        raise MeasureError(f"expected four port voltages, found {len(names)}")
+    first_1, first_2, second_1, second_2 = (column(record, name) for name in names)
+    return 2 * first_1 - 1, 2 * first_2, 2 * second_1, 2 * second_2 - 1
+
+
+def stability_mu(s11, s21, s12, s22):
+    """Edwards-Sinsky mu of port 1: above 1 at every frequency is unconditional stability."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def at_frequency(frequency, value, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep")
+    return np.interp(np.log(target), np.log(frequency), value)
+
+
+def figures_rx_stability(run_dir):
+    figures = read_figures(os.path.join(run_dir, "rx_stability_op.txt"))
+    gains = {}
+    for mode in RX_MODES:
+        record = read_wrdata(os.path.join(run_dir, f"rx_stability_{mode}.dat"))
+        frequency = column(record, "frequency")
+        s11, s21, s12, s22 = s_parameters(record)
+        mu = stability_mu(s11, s21, s12, s22)
+        figures[f"mu_{mode}"] = float(np.min(mu))
+        figures[f"mu_{mode}_at_ghz"] = float(frequency[np.argmin(mu)] / 1e9)
+        gains[mode] = db(at_frequency(frequency, abs(s21), PUMP_HZ))
+        figures[f"lna_s21_{mode}_db"] = gains[mode]
+    figures["mu"] = min(figures["mu_high"], figures["mu_low"])
+    figures["lna_step_db"] = gains["high"] - gains["low"]
+    return figures
+
+
 BENCHES = {
     "noise": figures_noise,
     "noise_lo": figures_noise_lo,
@@ -864,6 +1059,9 @@ BENCHES = {
     "s11": figures_s11,
     "compression": figures_compression,
     "bandwidth": figures_bandwidth,
+    "rx_response": figures_rx_response,
+    "rx_noise_lo": figures_rx_noise_lo,
+    "rx_stability": figures_rx_stability,
 }
 
 

@@ -17,7 +17,8 @@ xadc_q out_qp out_qn adc_load
 vrf_n rf_src_n 0 dc 0 ac 1
 rrf_n rf_src_n rf_n 50
 xlo_n nlo0 nlo1 nlo2 nlo3 nlo4 nlo5 nlo6 nlo7 lo_idle
-xmatch_n rf_n rf_gate_n src_n 0 input_match
+xgate_coil_n rf_n rf_gate_n gate_coil
+xsource_coil_n src_n 0 source_coil
 vsrc_n core_src_n src_n dc 0
 xfeed_n rf_gate_n gate_bias_n ng0 ng1 ng2 ng3 ng4 ng5 ng6 ng7 0 gate_feed
 xlo0_n nlo0 ng0 vbias_lo_n vdd 0 lo_buffer
@@ -34,19 +35,19 @@ xbb_ip_n nmix_ip nout_ip vbn_n vdd 0 bb_buffer
 xbb_in_n nmix_in nout_in vbn_n vdd 0 bb_buffer
 xbb_qp_n nmix_qp nout_qp vbn_n vdd 0 bb_buffer
 xbb_qn_n nmix_qn nout_qn vbn_n vdd 0 bb_buffer
-xbias_n vrep_n vbias_lo_n vbn_n vcm_ref_n vdd 0 bias
+xbias_n vrep_n vbias_lo_n vbn_n vcm_ref_n lna_bias_n vdd 0 bias
 xadc_in nout_ip nout_in adc_load
 xadc_qn nout_qp nout_qn adc_load
 egate_n gate_ref_n 0 vrep_n 0 1
 vgoff_n gate_bias_n gate_ref_n dc 0
 
-.save v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) @l.xdut.xmatch.ls[i] i(vsrc_n)
+.save v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) @l.xdut.xsource_coil.ls[i] i(vsrc_n)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5p 400n 0 5p
-let pairs = @l.xdut.xmatch.ls[i]
+let pairs = @l.xdut.xsource_coil.ls[i]
 wrdata noise_tran.dat v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.gate0) pairs
 meas tran pair_avg avg pairs from=200n to=400n
 set target = "$&pair_avg"

@@ -39,7 +39,7 @@ vdrive_q_high drive_q2 drive_qn dc 0 sin(0 {probe_amp} 50meg)
 rdrive_qp drive_qp xdut.xo.mix_qp 1meg
 rdrive_qn drive_qn xdut.xo.mix_qn 1meg
 
-.save v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) @l.xdut.xo.xmatch.ls[i] v(xdut.xo.rf_gate)
+.save v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) @l.xdut.xo.xsource_coil.ls[i] v(xdut.xo.rf_gate)
 .save v(xdut.xo.gate0) v(xdut.xo.gate1) v(xdut.xo.gate2) v(xdut.xo.gate3)
 .save v(xdut.xo.gate4) v(xdut.xo.gate5) v(xdut.xo.gate6) v(xdut.xo.gate7)
 .save v(xdut.xo.xlo0.drain) v(xdut.xo.xlo1.drain) v(xdut.xo.xlo2.drain) v(xdut.xo.xlo3.drain)
@@ -58,7 +58,7 @@ let body = @r.xdut.xo.xlo2.xrlo.rbody[resistance]
 let head = @r.xdut.xo.xlo2.xrlo.rhead[resistance]
 alter @r.xdut.xo.xlo2.xrlo.rbody[resistance] = body + load_step_cs * (body + head)
 tran 5p 400n 199n 5p
-wrdata core_free.dat v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) @l.xdut.xo.xmatch.ls[i] v(xdut.xo.rf_gate)
+wrdata core_free.dat v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) @l.xdut.xo.xsource_coil.ls[i] v(xdut.xo.rf_gate)
 + v(xdut.xo.gate0) v(xdut.xo.gate1) v(xdut.xo.gate2) v(xdut.xo.gate3)
 + v(xdut.xo.gate4) v(xdut.xo.gate5) v(xdut.xo.gate6) v(xdut.xo.gate7)
 + v(xdut.xo.xlo0.drain) v(xdut.xo.xlo1.drain) v(xdut.xo.xlo2.drain) v(xdut.xo.xlo3.drain)

@@ -39,7 +39,7 @@ cprobe5 probe_qp xdut.xo.gate5 2f
 cprobe3 probe_qn xdut.xo.gate3 2f
 cprobe7 probe_qn xdut.xo.gate7 2f
 
-.save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vshort_i) i(vshort_q) @l.xdut.xo.xmatch.ls[i]
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vshort_i) i(vshort_q) @l.xdut.xo.xsource_coil.ls[i]
 .save v(xdut.xo.gate0) v(xdut.xo.gate1) v(xdut.xo.gate2) v(xdut.xo.gate3)
 .save v(xdut.xo.gate4) v(xdut.xo.gate5) v(xdut.xo.gate6) v(xdut.xo.gate7)
 .save v(xdut.xo.mix_ip) v(xdut.xo.mix_in) v(xdut.xo.mix_qp) v(xdut.xo.mix_qn) v(xdut.xo.src)
@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 5p 400n 199n 5p
-wrdata core_probe.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vshort_i) i(vshort_q) @l.xdut.xo.xmatch.ls[i]
+wrdata core_probe.dat v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vshort_i) i(vshort_q) @l.xdut.xo.xsource_coil.ls[i]
 + v(xdut.xo.gate0) v(xdut.xo.gate1) v(xdut.xo.gate2) v(xdut.xo.gate3)
 + v(xdut.xo.gate4) v(xdut.xo.gate5) v(xdut.xo.gate6) v(xdut.xo.gate7)
 + v(xdut.xo.mix_ip) v(xdut.xo.mix_in) v(xdut.xo.mix_qp) v(xdut.xo.mix_qn) v(xdut.xo.src)

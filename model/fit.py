@@ -60,7 +60,7 @@ PROBES = {
     "qn": (20e6, 45e6),
 }
 
-COIL = "@l.xdut.xo.xmatch.ls[i]"
+COIL = "@l.xdut.xo.xsource_coil.ls[i]"
 
 
 class FitError(Exception):

@@ -1,7 +1,7 @@
 lahm baseband follower at the running drain level, threshold steps on its devices
 vdd vdd 0 {vdd}
 vin in 0 dc {drain_v}
-xbias vrep vbias_lo vbn vcm_ref vdd 0 bias
+xbias vrep vbias_lo vbn vcm_ref lna_bias vdd 0 bias
 xbuffer in out vbn vdd 0 bb_buffer
 
 .param step = 0.01

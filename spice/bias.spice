@@ -1,4 +1,4 @@
-.subckt bias vrep vbias_lo vbn vcm_ref vdd vss
+.subckt bias vrep vbias_lo vbn vcm_ref lna_bias vdd vss
 
 * beta multiplier core
 xp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ lvt, headroom at 1.7 v
@@ -19,6 +19,8 @@ xp4 vbias_lo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.86 as=9.
 xn4 vbias_lo vbias_lo vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 nf=4 ad=0.5075 as=0.5075 pd=4.95 ps=4.95 $ lo buffer diode, four of its 0.7 um fingers for matching
 xp5 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 2 x iref, vgs about 50 mv under vth
 xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=64 ad=28.3 as=28.3 pd=211.3 ps=211.3 $ all eight mixing devices' width, so vrep stays stiff while the gates recover from the lo start
+
+xp6 lna_bias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.61 as=5.61 pd=41.47 ps=41.47 $ 4 x iref for the lna's mirror, open in lahm
 
 * common-mode reference
 xrtop vdd vcm_ref vss sky130_fd_pr__res_high_po w=1.41 l=57.2 $ 0.35 of the divider, about 38 kohm in all for a 27 ns settling

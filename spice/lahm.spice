@@ -1,7 +1,8 @@
 * loop-break ports brought out for the common-mode stability bench
 .subckt lahm_open rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 out_ip out_in out_qp out_qn
 + cmfb_out_i pgate_i cmfb_out_q pgate_q vdd vss
-xmatch rf rf_gate src vss input_match
+xgate_coil rf rf_gate gate_coil
+xsource_coil src vss source_coil
 xfeed rf_gate vrep gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 vss gate_feed
 
 xlo0 lo0 gate0 vbias_lo vdd vss lo_buffer
@@ -21,7 +22,7 @@ xbb_in mix_in out_in vbn vdd vss bb_buffer
 xbb_qp mix_qp out_qp vbn vdd vss bb_buffer
 xbb_qn mix_qn out_qn vbn vdd vss bb_buffer
 
-xbias vrep vbias_lo vbn vcm_ref vdd vss bias
+xbias vrep vbias_lo vbn vcm_ref lna_bias vdd vss bias
 
 * pad and wire loads between blocks, estimated; the core's own wiring, the
 * source net to all eight devices among it, comes with its extraction
