@@ -1052,6 +1052,7 @@ BENCHES = {
     "noise_lo": figures_noise_lo,
     "cmfb_loop": figures_cmfb_loop,
     "startup": figures_startup,
+    "rx_startup": figures_startup,
     "startup_slow": lambda run_dir: figures_startup(run_dir, "startup_slow", SLOW_RAMP_END),
     "conversion": figures_conversion,
     "rejection": figures_rejection,

@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 README = os.path.join(ROOT, "README.md")
 BEGIN = "<!-- results: written by doc/results.py from the whole signoff runs -->"
 END = "<!-- end of results -->"
-RUNS = ("lahm", "lahm_core")
+RUNS = ("lahm", "lahm_core", "lahm_rx")
 
 
 def load(config):
