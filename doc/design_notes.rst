@@ -632,6 +632,75 @@ Start without the start-up branch
    branch), which would hide a broken start-up branch.
    A 1.8 pF MIM on ng holds the zero-current state until the branch acts.
 
+LNA and receiver
+----------------
+
+The LNA (spice/lna.spice) is a cascode common-source stage with inductive
+source degeneration ahead of LAHM's gate feed. Its coils are lumped with
+Q = 10 in spice/lna_coils.spice, and its output drives rf_gate through the
+load coil from vdd. The receiver (spice/lahm_rx.spice) keeps the mixer's
+source coil and leaves out its gate coil. Figures in this section come from
+``signoff sim signoff/lahm_rx.toml`` runs at tt on the extracted core unless
+an entry names another corner.
+
+Input device and coils
+   At 2.4 mA a 150 um device (L = 0.15 um) has about 31 mS and 0.26 pF at its
+   input with the DC block. The series resonance then needs about 17 nH,
+   whose loss (27 ohm at Q = 10) gives about half of the 50 ohm. A narrower
+   device raises the input Q and the transconductance seen from the source,
+   but the gate coil grows and its loss takes over the match and the noise.
+   The degeneration coil is only 0.1 nH for the same reason.
+
+Load
+   The eight gate branches load rf_gate with about 430 ohm in parallel with
+   0.71 pF, so the load coil (5.2 nH) leaves about 280 ohm. A capacitively
+   tapped load (a series capacitor from the cascode drain to rf_gate, a
+   larger coil at the drain) was tried on an RC model of rf_gate: it gave
+   about 1.5 dB more gain but moved the input reflection to -6.8 dB through
+   the cascode's feedback, and rf_gate then needs its own DC path. The load
+   drives rf_gate directly.
+
+Low gain lost the match
+   The first LNA steered its current with one device from mid to vdd, nine
+   times the cascode's width, its gate on gain_lo. In low gain S11 rose to
+   -5.1 dB at tt (rx_response). Turning the steering device on lowered mid's
+   impedance, and with it the Miller part of the input device's capacitance.
+   The cascode is now three devices whose total width switched on at mid is
+   the same in both modes: one always on to the load (10 um) and two of
+   80 um, one to the load in high gain and one to vdd in low gain, driven
+   from gain_lo through an inverter and a buffer. Low gain is 1/9 of the
+   current, about 19 dB down.
+
+The two modes still differed at the input
+   With 0.15 um cascodes, S11 was -10.0 dB in high gain and -6.6 dB in low
+   gain at tt (rx_response), with input reactances 18 ohm apart. The high
+   gain's swing at rf_gate reaches mid through the short cascodes' low
+   output resistance, so mid's impedance differs between the modes after
+   all. Cascodes at L = 0.25 um bring the two reactances within about 5 ohm
+   (RC model of rf_gate, ac), at the cost of about 1 dB of gain. The gate
+   coil was then tuned again for both modes.
+
+Stability
+   The stability factor mu of the two-port from the RF pin to rf_gate
+   (rx_stability, 50 ohm ports) stays above 1 from 0.1 to 10 GHz in both
+   modes at tt, ss_hot, ss_hot_low and ff_cold, so the stage is stable with
+   any passive load, the gate branches among them. It is smallest, about
+   1.013, at 10 GHz in low gain, where both ports reflect almost fully. At tt
+   it stays above 1.009 up to 40 GHz (ac run of the same deck by hand).
+
+Noise with the LO running
+   benches/rx_noise_lo.sp injects LAHM's classes as benches/noise_lo.sp does,
+   and each LNA class (the gate coil's loss, the bias resistor, the input
+   device, the cascode, the load coil's loss) as two tones at twice the LO
+   plus and minus an offset. Since the LNA is linear, each LNA class is read
+   at rf_gate against the source's own tones there, interpolated between
+   tones near and far from twice the LO, and carried to the I output by the
+   source's conversion. LNA noise near 0, f_LO, 3 f_LO and 4 f_LO is left
+   out, because the load coil shorts rf_gate near DC and the tuned load and
+   the mixer's rejection take the rest far below. The receiver's supply power
+   is read through its own supply source, apart from the copies of the
+   deck, which draw from vdd too.
+
 Model
 -----
 
