@@ -8,6 +8,7 @@ CORNER ?= tt
 CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,tt_low,tt_high
 CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
 OUTSIDE := benches/outside_ci.toml
+CHARACTERISE := signoff sim benches/characterise.toml two_tone two_tone_mismatch p1db lo_leakage gain_band power -j 3 --out build/characterise
 
 VENV := build/venv
 CORE_GDS := build/layout/lahm_core.gds
@@ -17,7 +18,7 @@ EXTRACTED := build/extracted/lahm_core.spice
 MERGED := build/extracted/lahm_core_merged.spice
 DEPS := build/deps.installed
 
-.PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity records
+.PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity records characterise
 .PHONY: layout-venv layout layout-plot extracted ir-drop
 
 # main job: the whole circuit downconverting at typical
@@ -54,6 +55,13 @@ crossings: $(DEPS) $(MERGED)
 sensitivity: $(DEPS) $(MERGED)
 	mkdir -p build
 	signoff sim $(OUTSIDE) rejection_sensitivity --corner tt,ss_cold --schematic -j 2 --out build/sensitivity 2>&1 | tee build/sensitivity.log
+
+# outside ci: intercepts, compression point, lo leakage, i/q balance, gain over the band and
+# the power of each block, at tt and at each figure's worst corner (reasons in the configuration)
+characterise: $(DEPS) $(MERGED)
+	@echo "== characterisation benches, 20 mismatch samples where they count (about 40 min)"
+	$(CHARACTERISE)
+	$(PYTHON) doc/characterisation.py build/characterise --command "$(CHARACTERISE)"
 
 pending:
 	@cat signoff/pending

@@ -2,8 +2,8 @@
 * a pulse source starts its transient at its first level whatever its dc value,
 * so each trapezoid is scaled by an envelope that rises from 0 v over 20 ns.
 * the operating point and the start of the transient both see 0 v.
-.subckt lo_drive lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 amp=0.4
-.param period = {1/1.22g} edge = 60p ramp = 20n
+.subckt lo_drive lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 amp=0.4 freq=1.22g
+.param period = {1/freq} edge = 60p ramp = 20n
 vlo0 wave0 0 dc 0 pulse({-amp} {amp} {0*period/8} {edge} {edge} {period/2-edge} {period})
 vlo1 wave1 0 dc 0 pulse({-amp} {amp} {1*period/8} {edge} {edge} {period/2-edge} {period})
 vlo2 wave2 0 dc 0 pulse({-amp} {amp} {2*period/8} {edge} {edge} {period/2-edge} {period})

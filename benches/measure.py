@@ -163,14 +163,14 @@ def phase_error_deg(i_phasor, q_phasor):
     return abs((lead - 90.0 + 180.0) % 360.0 - 180.0)
 
 
-def conversion(record, window=WINDOW, rf_hz=WANTED_HZ):
+def conversion(record, window=WINDOW, rf_hz=WANTED_HZ, lo_hz=LO_HZ):
     """Gain of I and Q from the RF pin to the differential outputs."""
     time = column(record, "time")
     drift = check_settled(record, window, settle_nodes(record))
     rf = abs(tone(time, column(record, "v(rf)"), rf_hz, window))
     if rf == 0:
         raise MeasureError("no RF tone at the pin")
-    bb_hz = abs(rf_hz - PUMP_HZ)
+    bb_hz = abs(rf_hz - 2 * lo_hz)
     i, q = outputs(record)
     i_phasor = tone(time, i, bb_hz, window)
     q_phasor = tone(time, q, bb_hz, window)
@@ -787,6 +787,274 @@ def figures_noise_lo(run_dir):
     return noise_lo(record, operating, densities)
 
 
+# characterisation
+
+TWO_TONE_HZ = (2.4475e9, 2.4525e9)
+TWO_TONE_WINDOW = (200e-9, 600e-9)
+BAND_RF_HZ = (2.405e9, 2.425e9, 2.445e9, 2.465e9, 2.485e9)
+BAND_LEVEL_DBM = -40.0
+LEVEL_TOLERANCE_DB = 0.05
+MILLIWATT = 1e-3
+COMPRESSION_DB = 1.0
+SUPPLY_PREFIX = "supply_"
+
+
+def available_dbm(emf):
+    """Available power of a 50 ohm source whose EMF is this tone."""
+    power = abs(emf) ** 2 / (8 * PORT_OHMS)
+    if power <= 0:
+        raise MeasureError("no source tone")
+    return 10 * math.log10(power / MILLIWATT)
+
+
+def delivered_dbm(amplitude):
+    """Power that a tone of this amplitude at the port delivers into the 50 ohm source."""
+    power = abs(amplitude) ** 2 / (2 * PORT_OHMS)
+    if power <= 0:
+        raise MeasureError("no tone at the port")
+    return 10 * math.log10(power / MILLIWATT)
+
+
+def reflected_offset_mv(leak_dbm, gamma, gain_db):
+    """Largest DC offset from leakage that the source reflects back into the port.
+
+    The leaked wave returns with |gamma| and acts as a 50 ohm source of EMF
+    2 |gamma| times the leaked amplitude; gain_db is from the source's EMF to
+    the output at DC, and the worse channel sees the whole of it.
+    """
+    amplitude = math.sqrt(2 * PORT_OHMS * MILLIWATT * 10 ** (leak_dbm / 10))
+    return 1e3 * 2 * abs(gamma) * amplitude * 10 ** (gain_db / 20)
+
+
+def pole_response(points):
+    """Gain at any baseband frequency through two measured ones, with 1/G^2 linear in f^2 (one pole)."""
+    (f1, g1), (f2, g2) = points
+    if g1 <= 0 or g2 <= 0:
+        raise MeasureError("a fundamental is missing")
+    slope = (g2 ** -2 - g1 ** -2) / (f2 ** 2 - f1 ** 2)
+    base = g1 ** -2 - slope * f1 ** 2
+
+    def response(freq):
+        inverse = base + slope * freq ** 2
+        if inverse <= 0:
+            raise MeasureError(f"the one-pole fit has no gain at {freq / 1e6:g} MHz")
+        return inverse ** -0.5
+
+    return response
+
+
+def signed_phase_deg(i_phasor, q_phasor):
+    """Phase of Q against I less 90 degrees, within +-180."""
+    lead = math.degrees(np.angle(q_phasor / i_phasor))
+    return (lead - 90.0 + 180.0) % 360.0 - 180.0
+
+
+def largest(values):
+    return max(values, key=abs)
+
+
+def two_tone(record, window=TWO_TONE_WINDOW, lo_hz=LO_HZ):
+    """Intercepts and I/Q balance of one two-tone record.
+
+    Each product is referred to the pin through the gain at its own baseband
+    frequency, from a one-pole fit through the two fundamentals, and each
+    intercept is given as available power of the 50 ohm source.
+    """
+    time = column(record, "time")
+    drift = check_settled(record, window, settle_nodes(record))
+    pins = [tone(time, column(record, "v(rf)"), freq, window) for freq in TWO_TONE_HZ]
+    emfs = [tone(time, column(record, "v(rf_src)"), freq, window) for freq in TWO_TONE_HZ]
+    levels = [available_dbm(emf) for emf in emfs]
+    if min(abs(pin) for pin in pins) == 0:
+        raise MeasureError("a tone is missing at the pin")
+    first, second = (freq - 2 * lo_hz for freq in TWO_TONE_HZ)
+    result = {"levels_dbm": levels, "drift": drift}
+    for index, label in ((0, "i"), (1, "q")):
+        out = outputs(record)[index]
+        fundamentals = [tone(time, out, first, window), tone(time, out, second, window)]
+        response = pole_response([(first, abs(fundamentals[0]) / abs(pins[0])),
+                                  (second, abs(fundamentals[1]) / abs(pins[1]))])
+
+        def referred(freq):
+            return abs(tone(time, out, freq, window)) / response(freq)
+
+        im3_low, im3_high = 2 * first - second, 2 * second - first
+        result[label] = {
+            "fundamentals": fundamentals,
+            "im3_out": [abs(tone(time, out, freq, window)) for freq in (im3_low, im3_high)],
+            "im2_out": abs(tone(time, out, second - first, window)),
+            "iip3_low_dbm": levels[0] + 0.5 * db(abs(pins[0]) / referred(im3_low)),
+            "iip3_high_dbm": levels[1] + 0.5 * db(abs(pins[1]) / referred(im3_high)),
+            "iip2_dbm": 0.5 * (levels[0] + levels[1])
+            + db(math.sqrt(abs(pins[0]) * abs(pins[1])) / referred(second - first)),
+            "gain_dc_source_db": db(response(0.0) * abs(pins[0]) / abs(emfs[0])),
+        }
+        result[label]["iip3_dbm"] = min(result[label]["iip3_low_dbm"], result[label]["iip3_high_dbm"])
+    result["gain_imbalance_db"] = [db(abs(i) / abs(q)) for i, q in
+                                   zip(result["i"]["fundamentals"], result["q"]["fundamentals"])]
+    result["phase_imbalance_deg"] = [signed_phase_deg(i, q) for i, q in
+                                     zip(result["i"]["fundamentals"], result["q"]["fundamentals"])]
+    return result
+
+
+def two_tone_figures(result):
+    return {
+        "tone_dbm": 0.5 * sum(result["levels_dbm"]),
+        "iip3_dbm": worst([result["i"]["iip3_dbm"], result["q"]["iip3_dbm"]], min),
+        "iip3_i_dbm": result["i"]["iip3_dbm"],
+        "iip3_q_dbm": result["q"]["iip3_dbm"],
+        "iip2_dbm": worst([result["i"]["iip2_dbm"], result["q"]["iip2_dbm"]], min),
+        "iip2_i_dbm": result["i"]["iip2_dbm"],
+        "iip2_q_dbm": result["q"]["iip2_dbm"],
+        "iq_gain_imbalance_db": largest(result["gain_imbalance_db"]),
+        "iq_phase_imbalance_deg": largest(result["phase_imbalance_deg"]),
+        "gain_dc_source_db": worst([result["i"]["gain_dc_source_db"], result["q"]["gain_dc_source_db"]], max),
+        "settle_drift_mv": 1e3 * result["drift"],
+    }
+
+
+def slopes(low, high):
+    """Rise of each product in dB per dB of tone level, I and Q, lower and upper side."""
+    step = 0.5 * (sum(high["levels_dbm"]) - sum(low["levels_dbm"]))
+    if step < 3:
+        raise MeasureError(f"the two levels are {step:.2f} dB apart, too close for a slope")
+    im3, im2 = [], []
+    for label in ("i", "q"):
+        for before, after in zip(low[label]["im3_out"], high[label]["im3_out"]):
+            im3.append(db(after / before) / step)
+        im2.append(db(high[label]["im2_out"] / low[label]["im2_out"]) / step)
+    return im3, im2
+
+
+def figures_two_tone(run_dir):
+    low = two_tone(read_wrdata(os.path.join(run_dir, "two_tone_low.dat")))
+    high = two_tone(read_wrdata(os.path.join(run_dir, "two_tone_high.dat")))
+    im3, im2 = slopes(low, high)
+    figures = two_tone_figures(low)
+    upper = two_tone_figures(high)
+    figures |= {
+        "tone_high_dbm": upper["tone_dbm"],
+        "iip3_high_level_dbm": upper["iip3_dbm"],
+        "iip2_high_level_dbm": upper["iip2_dbm"],
+        "im3_slope_min": min(im3),
+        "im3_slope_max": max(im3),
+        "im2_slope_min": min(im2),
+        "im2_slope_max": max(im2),
+    }
+    return figures
+
+
+def figures_two_tone_mismatch(run_dir):
+    return two_tone_figures(two_tone(read_wrdata(os.path.join(run_dir, "two_tone_mismatch.dat"))))
+
+
+def figures_lo_leakage(run_dir, window=WINDOW, lo_hz=LO_HZ):
+    """LO power that the port delivers into the 50 ohm source, with no RF tone."""
+    record = read_wrdata(os.path.join(run_dir, "lo_leakage.dat"))
+    drift = check_settled(record, window, settle_nodes(record))
+    time = column(record, "time")
+    pin = column(record, "v(rf)")
+    return {
+        "leak_lo_dbm": delivered_dbm(tone(time, pin, lo_hz, window)),
+        "leak_2lo_dbm": delivered_dbm(tone(time, pin, 2 * lo_hz, window)),
+        "settle_drift_mv": 1e3 * drift,
+    }
+
+
+def compression_point(levels, gains, loss_db=COMPRESSION_DB):
+    """Input level at which the gain has fallen loss_db below the gain at the lowest level.
+
+    The crossing is interpolated linearly in dB between the two levels that
+    bracket it.
+    """
+    order = np.argsort(levels)
+    levels = np.asarray(levels, dtype=float)[order]
+    loss = np.asarray(gains, dtype=float)[order][0] - np.asarray(gains, dtype=float)[order]
+    above = np.nonzero(loss >= loss_db)[0]
+    if len(above) == 0:
+        raise MeasureError(f"no level compresses the gain by {loss_db:g} dB; the highest gives {loss[-1]:.3f} dB")
+    upper = above[0]
+    lower = upper - 1
+    return levels[lower] + (loss_db - loss[lower]) * (levels[upper] - levels[lower]) / (loss[upper] - loss[lower])
+
+
+def figures_p1db(run_dir, rf_hz=WANTED_HZ):
+    steps = read_figures(os.path.join(run_dir, "p1db_steps.txt"))
+    if "steps" not in steps or steps["steps"] < 3:
+        raise MeasureError("p1db_steps.txt gives fewer than three levels")
+    levels, gains_i, gains_q = [], [], []
+    for index in range(1, int(steps["steps"]) + 1):
+        record = read_wrdata(os.path.join(run_dir, f"p1db_{index}.dat"))
+        result = conversion(record, rf_hz=rf_hz)
+        levels.append(available_dbm(tone(column(record, "time"), column(record, "v(rf_src)"), rf_hz)))
+        gains_i.append(result["gain_i_db"])
+        gains_q.append(result["gain_q_db"])
+    points = [compression_point(levels, gains_i), compression_point(levels, gains_q)]
+    smallest = int(np.argmin(levels))
+    figures = {
+        "p1db_dbm": worst(points, min),
+        "p1db_i_dbm": points[0],
+        "p1db_q_dbm": points[1],
+        "gain_small_db": min(gains_i[smallest], gains_q[smallest]),
+        "level_small_dbm": levels[smallest],
+    }
+    for index, level in enumerate(levels, start=1):
+        figures[f"level_{index}_dbm"] = level
+        figures[f"compression_{index}_db"] = max(gains_i[smallest] - gains_i[index - 1],
+                                                 gains_q[smallest] - gains_q[index - 1])
+    return figures
+
+
+def figures_gain_band(run_dir):
+    """Gain with the channel tuned across the band, the RF 5 MHz above twice the LO."""
+    gains = []
+    figures = {}
+    for index, rf_hz in enumerate(BAND_RF_HZ, start=1):
+        record = read_wrdata(os.path.join(run_dir, f"band_{index}.dat"))
+        level = available_dbm(tone(column(record, "time"), column(record, "v(rf_src)"), rf_hz))
+        if abs(level - BAND_LEVEL_DBM) > LEVEL_TOLERANCE_DB:
+            raise MeasureError(f"band_{index}.dat has {level:.2f} dBm at {rf_hz / 1e6:g} MHz, "
+                               f"not the {BAND_LEVEL_DBM:g} dBm tone")
+        result = conversion(record, rf_hz=rf_hz, lo_hz=(rf_hz - BASEBAND_HZ) / 2)
+        gains.append(worst([result["gain_i_db"], result["gain_q_db"]], min))
+        figures[f"gain_{rf_hz / 1e6:.0f}_db"] = gains[-1]
+        figures[f"iq_phase_error_{rf_hz / 1e6:.0f}_deg"] = phase_error_deg(result["i_phasor"], result["q_phasor"])
+    figures["band_gain_min_db"] = min(gains)
+    figures["band_gain_spread_db"] = max(gains) - min(gains)
+    return figures
+
+
+def supply_split(record, window=WINDOW):
+    """Supply power of each block named in a supply_ column, the rest of the total as the core."""
+    time = column(record, "time")
+    supply = column(record, "v(vdd)")
+    total = 1e3 * mean(time, -supply * column(record, "i(vdd)"), *window)
+    blocks = {}
+    for name in record:
+        if name.startswith(SUPPLY_PREFIX):
+            power = 1e3 * mean(time, supply * record[name], *window)
+            if power <= 0:
+                raise MeasureError(f"{name} draws no current from the supply")
+            blocks[name[len(SUPPLY_PREFIX):]] = power
+    if not blocks:
+        raise MeasureError(f"record has no {SUPPLY_PREFIX} column")
+    blocks["core"] = total - sum(blocks.values())
+    if blocks["core"] <= 0:
+        raise MeasureError("the listed blocks draw more than the whole supply")
+    return total, blocks
+
+
+def figures_power(run_dir):
+    record = read_wrdata(os.path.join(run_dir, "power.dat"))
+    drift = check_settled(record, WINDOW, settle_nodes(record))
+    total, blocks = supply_split(record)
+    figures = {"power_mw": total}
+    for name, power in blocks.items():
+        figures[f"power_{name}_mw"] = power
+    figures["settle_drift_mv"] = 1e3 * drift
+    return figures
+
+
 RAMP_END = 10e-6
 SLOW_RAMP_END = 1e-3
 REFERENCE_DESIGN_A = 20e-6
@@ -864,6 +1132,12 @@ BENCHES = {
     "s11": figures_s11,
     "compression": figures_compression,
     "bandwidth": figures_bandwidth,
+    "two_tone": figures_two_tone,
+    "two_tone_mismatch": figures_two_tone_mismatch,
+    "lo_leakage": figures_lo_leakage,
+    "p1db": figures_p1db,
+    "gain_band": figures_gain_band,
+    "power": figures_power,
 }
 
 

@@ -2,6 +2,7 @@
 """Writes the generated parts of doc/datasheet.rst and doc/records/transistor_curves.csv from a whole signoff run."""
 
 import argparse
+import csv
 import json
 import math
 import os
@@ -30,6 +31,41 @@ MODEL_RECORDS = {
     "offset": ("model's offset record", ("class", "devices_per_output", "sigma", "unit", "offset_mv", "share_pct")),
     "model_vs_transistors": ("record of the model against the transistors",
                              ("lo_drive_v", "gate_h1_v", "model_gain_db", "transistor_gain_db", "error_db")),
+}
+
+CHARACTERISATION = "characterisation.csv"
+CHARACTERISATION_COLUMNS = ("figure", "corner", "samples", "worst", "where", "least", "greatest", "unit", "source",
+                            "run")
+CHARACTERISATION_FIGURES = {
+    "two_tone.iip3_dbm": "Input IP3, two tones at -30 dBm each, worst of I, Q and both products",
+    "two_tone.iip3_high_level_dbm": "Input IP3 from the same tones at -24 dBm each",
+    "two_tone.im3_slope_min": "Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB",
+    "two_tone.im3_slope_max": "Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB",
+    "two_tone.iip2_dbm": "Input IP2 with no mismatch, worse of I and Q",
+    "two_tone.gain_dc_source_db": "Gain from the source EMF, extrapolated to DC, higher of I and Q",
+    "p1db.p1db_dbm": "Input 1 dB compression point, worse of I and Q",
+    "p1db.gain_small_db": "Conversion gain at -40 dBm in the compression sweep",
+    "two_tone_mismatch.iip2_dbm": "Input IP2 over the mismatch samples, worse of I and Q",
+    "two_tone_mismatch.iip3_dbm": "Input IP3 over the mismatch samples",
+    "two_tone_mismatch.iq_gain_imbalance_db": "I/Q gain imbalance, I over Q",
+    "two_tone_mismatch.iq_phase_imbalance_deg": "I/Q phase imbalance, Q against I less 90 degrees",
+    "lo_leakage.leak_lo_dbm": "LO leakage into the RF source at f_LO (1.22 GHz)",
+    "lo_leakage.leak_2lo_dbm": "LO leakage into the RF source at 2 f_LO (2.44 GHz)",
+    "computed.reflected_offset_gamma_1_mv": "DC offset from the 2 f_LO leakage fully reflected (computed)",
+    "computed.reflected_offset_gamma_0p32_mv": "DC offset from the 2 f_LO leakage with 10 dB return loss "
+                                              "(computed)",
+    "gain_band.gain_2405_db": "Conversion gain, channel at 2.405 GHz",
+    "gain_band.gain_2425_db": "Conversion gain, channel at 2.425 GHz",
+    "gain_band.gain_2445_db": "Conversion gain, channel at 2.445 GHz",
+    "gain_band.gain_2465_db": "Conversion gain, channel at 2.465 GHz",
+    "gain_band.gain_2485_db": "Conversion gain, channel at 2.485 GHz",
+    "gain_band.band_gain_min_db": "Lowest conversion gain over the band",
+    "gain_band.band_gain_spread_db": "Conversion gain spread over the band",
+    "power.power_mw": "Supply power, whole circuit",
+    "power.power_lo_buffers_mw": "Supply power, eight LO buffers",
+    "power.power_core_mw": "Supply power, lahm_core (the total less the other blocks)",
+    "power.power_bb_buffers_mw": "Supply power, four baseband buffers",
+    "power.power_bias_mw": "Supply power, bias",
 }
 
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
@@ -725,6 +761,67 @@ def part_model(found, missing):
                          for part in text)
 
 
+# characterisation record
+
+def read_characterisation(path):
+    """Comment lines and rows of the characterisation record; None when it has not been made."""
+    if not os.path.isfile(path):
+        return None
+    with open(path, newline="") as handle:
+        lines = handle.read().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    body = [line for line in lines if not line.startswith("#")]
+    if not any(comment.startswith("command: ") for comment in comments):
+        raise DatasheetError(f"{path}: no comment line naming the command of its run")
+    if not body or tuple(next(csv.reader(body[:1]))) != CHARACTERISATION_COLUMNS:
+        raise DatasheetError(f"{path}: header is not {','.join(CHARACTERISATION_COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(csv.reader(body[1:]), start=len(comments) + 2):
+        if not fields:
+            continue
+        if len(fields) != len(CHARACTERISATION_COLUMNS):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(CHARACTERISATION_COLUMNS)}")
+        row = dict(zip(CHARACTERISATION_COLUMNS, fields))
+        if row["figure"] not in CHARACTERISATION_FIGURES:
+            raise DatasheetError(f"{path}:{number}: unknown figure {row['figure']!r}")
+        for name in ("worst", "least", "greatest"):
+            row[name] = finite(row[name], f"{path}:{number}")
+        if not row["samples"].isdigit():
+            raise DatasheetError(f"{path}:{number}: unparsed sample count {row['samples']!r}")
+        row["samples"] = int(row["samples"])
+        rows.append(row)
+    if not rows:
+        raise DatasheetError(f"{path}: no data rows")
+    return comments, rows
+
+
+def part_characterisation(found):
+    if found is None:
+        return wrap(f"The characterisation record (doc/records/{CHARACTERISATION}) has not been made.")
+    comments, rows = found
+    lines = []
+    for row in rows:
+        worst = number(row["worst"])
+        spread = ""
+        if row["samples"]:
+            worst += f" ({row['where'].split(' ', 1)[1]})"
+            spread = f"{number(row['least'])} to {number(row['greatest'])}"
+        lines.append([escape(CHARACTERISATION_FIGURES[row["figure"]]), row["corner"], str(row["samples"]), worst,
+                      spread, row["unit"], escape(row["source"]), row["run"]])
+    runs = []
+    for run in sorted({row["run"] for row in rows}):
+        command, _, date = run.rpartition(", ")
+        runs.append(f"``{command}`` of {date}" if command else run)
+    intro = (f"Copied by doc/datasheet.py from doc/records/{CHARACTERISATION}, which doc/characterisation.py "
+             f"wrote from the run {' and '.join(runs)}. Samples counts the fixed-seed mismatch samples at the corner, "
+             "and for those rows Worst names the sample and Spread gives the least and greatest over them. "
+             "The worst is the lowest intercept, compression point and gain, the highest leakage, offset and "
+             "power, and the largest imbalance of either sign.")
+    table = list_table(["Parameter", "Corner", "Samples", "Worst", "Spread", "Unit", "Source", "Run"], lines,
+                       widths=[30, 9, 7, 12, 12, 5, 15, 10])
+    return wrap(intro) + "\n\n" + table + "\n\n" + header_block("characterisation", comments)
+
+
 # datasheet
 
 def markers(part):
@@ -758,6 +855,9 @@ def main(argv=None):
             raise DatasheetError("no model record " + ", ".join(f"{name}.csv" for name in missing)
                                  + f" in {args.records}")
         rows, with_response = curves(main_run)
+        characterised = read_characterisation(os.path.join(args.records, CHARACTERISATION))
+        if characterised is None and args.require_records:
+            raise DatasheetError(f"no record {CHARACTERISATION} in {args.records}")
         parts = {
             "figures": part_figures(main_run, core_run),
             "unmet": part_unmet(main_run),
@@ -765,6 +865,7 @@ def main(argv=None):
             "offset": part_offset(main_run, found),
             "core": part_core(core_run),
             "model": part_model(found, missing),
+            "characterisation": part_characterisation(characterised),
         }
         if not os.path.isfile(args.datasheet):
             raise DatasheetError(f"{args.datasheet}: no such datasheet")
@@ -778,7 +879,7 @@ def main(argv=None):
     write_curves(os.path.join(args.records, CURVES), main_run, rows, with_response)
     with open(args.datasheet, "w") as handle:
         handle.write(text)
-    for name in missing:
+    for name in missing + ([] if characterised else [CHARACTERISATION[:-4]]):
         print(f"datasheet: no {name}.csv in {args.records}, so the datasheet says that it has not been made")
     if not with_response:
         print(f"datasheet: the run of {main_run['date']} printed no per-tone baseband response")

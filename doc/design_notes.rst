@@ -891,3 +891,20 @@ Held points lost after the transient
 Comments beside devices
    A mid-line asterisk is not a comment in ngspice. Size reasons on a device
    line follow a dollar sign.
+
+Compression sweep stepped the wrong levels
+   The first p1db deck listed its levels as ``compose levels_dbm values -40
+   -20 -14 -10 -7 -4 -1 2``. compose reads its list as expressions, so the
+   negative levels ran together into one value of -96 and the vector held two
+   entries. The first step ran at -96 dBm and every later step at +2 dBm, with
+   ngspice warning "upper limit 2 should be 1", and the measurement found a
+   1 dB point at -87 dBm. Each level now has its own parentheses, and the
+   measurement takes each step's level from the source column of its record,
+   not from the list.
+
+Bias supply read negative
+   The power deck first subtracted the bias PMOS currents, taking [id] as the
+   current into the drain. ngspice gives a PMOS [id] as positive for current
+   that leaves the drain, so the bias block read -0.39 mW at tt. The deck now
+   adds them, and the measurement fails any block that draws no current from
+   the supply.

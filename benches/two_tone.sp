@@ -1,0 +1,30 @@
+lahm two-tone intermodulation at two levels
+.include spice/lahm.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive
+
+* tones 5 mhz apart, 7.5 and 12.5 mhz above twice the lo, each -30 dbm available, then -24 dbm
+.param tone_amp = {2*sqrt(2*50*1e-3*10^(-30/10))}
+vrf1 rf_src rf_mid dc 0 sin(0 {tone_amp} 2.4475g)
+vrf2 rf_mid 0 dc 0 sin(0 {tone_amp} 2.4525g)
+rrf rf_src rf 50
+xdut rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 out_ip out_in out_qp out_qn vdd 0 lahm
+xadc_i out_ip out_in adc_load
+xadc_q out_qp out_qn adc_load
+
+.save v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xo.gate0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 600n 199n 5p
+wrdata two_tone_low.dat v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xo.gate0)
+let high_amp = 2 * sqrt(2 * 50 * 1e-3 * 10 ^ (-24 / 10))
+alterparam tone_amp = $&high_amp
+reset
+tran 5p 600n 199n 5p
+wrdata two_tone_high.dat v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xo.gate0)
+.endc
+.end
