@@ -57,9 +57,11 @@ sensitivity: $(DEPS) $(MERGED)
 	signoff sim $(OUTSIDE) rejection_sensitivity --corner tt,ss_cold --schematic -j 2 --out build/sensitivity 2>&1 | tee build/sensitivity.log
 
 # outside ci: intercepts, compression point, lo leakage, i/q balance, gain over the band and
-# the power of each block, at tt and at each figure's worst corner (reasons in the configuration)
+# the power of each block, at tt and at the worst corner of the last whole run for each: ss_hot
+# for the intercepts and compression (most compression), ss_hot_low for ip2, i/q balance and the
+# band (lowest rejection sample, lowest gain), ss_cold for leakage (largest lo at the gates)
 characterise: $(DEPS) $(MERGED)
-	@echo "== characterisation benches, 20 mismatch samples where they count (about 40 min)"
+	@echo "== characterisation benches, 20 mismatch samples where they count (about 35 min)"
 	$(CHARACTERISE)
 	$(PYTHON) doc/characterisation.py build/characterise --command "$(CHARACTERISE)"
 

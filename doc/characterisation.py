@@ -96,29 +96,36 @@ def collect(run, run_label, source):
     spec = os.path.join(run, "spec")
     if not os.path.isdir(spec):
         raise CharacterisationError(f"{spec}: no such run")
+    order = [corner["name"] for corner in results.load(CONFIG)[2]]
     benches = {}
     lines = []
     for bench, figure, unit, pick in FIGURES:
         if bench not in benches:
             benches[bench] = bench_runs(spec, bench)
-        for corner, runs in benches[bench].items():
+            unknown = set(benches[bench]) - set(order)
+            if unknown:
+                raise CharacterisationError(f"{bench}: unknown corner {sorted(unknown)[0]!r}")
+        for corner in sorted(benches[bench], key=order.index):
+            runs = benches[bench][corner]
             samples = sum(1 for where, _ in runs if " sample " in where)
             worst, where, least, greatest = summary(runs, figure, pick)
             lines.append([f"{bench}.{figure}", corner, samples, worst, where, least, greatest, unit, source,
                           run_label])
 
-    # offset from reflected 2 f_lo leakage, with the near-dc gain of the same corner
-    for corner, runs in benches["lo_leakage"].items():
+    # offset from reflected 2 f_lo leakage of each sample, with the near-dc gain of the same corner
+    for corner in sorted(benches["lo_leakage"], key=order.index):
+        runs = benches["lo_leakage"][corner]
         if corner not in benches["two_tone"]:
             raise CharacterisationError(f"no two-tone run at {corner} for the gain near DC")
-        leak, where, _, _ = summary(runs, "leak_2lo_dbm", max)
         gain = summary(benches["two_tone"][corner], "gain_dc_source_db", max)[0]
-        samples = sum(1 for place, _ in runs if " sample " in place)
+        samples = sum(1 for where, _ in runs if " sample " in where)
         for label, gamma in REFLECTIONS:
-            offset = measure.reflected_offset_mv(leak, gamma, gain)
-            lines.append([f"computed.reflected_offset_gamma_{label}_mv", corner, samples, offset, where, offset,
-                          offset, "mV", "computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db",
-                          run_label])
+            offsets = [(measure.reflected_offset_mv(datasheet.single(printed, "leak_2lo_dbm"), gamma, gain), where)
+                       for where, printed in runs]
+            worst, where = max(offsets)
+            lines.append([f"computed.reflected_offset_gamma_{label}_mv", corner, samples, worst, where,
+                          min(offsets)[0], worst, "mV",
+                          "computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db", run_label])
     return lines
 
 
@@ -182,7 +189,7 @@ def main(argv=None):
         "samples: fixed-seed mismatch samples (0 for no mismatch); worst and where over them, least and greatest "
         "give the spread",
         "computed: the DC offset that 2 f_LO leakage makes when the source reflects it with |gamma| of 1 or "
-        "0.32 (10 dB return loss), worst phase, from the worst leakage sample and the two-tone gain near DC",
+        "0.32 (10 dB return loss), worst phase, from each leakage sample and the two-tone gain near DC at its corner",
     ]
     os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
     write(args.output, lines, comments)

@@ -819,6 +819,547 @@ At tt the model gives an offset sigma of 23.9 mV on I and 23.9 mV on Q
 
 .. end of generated offset
 
+Linearity, leakage and balance
+------------------------------
+
+These figures are what an integrator chooses a downconverter by, and they
+come from ``make characterise``, a run outside CI on the netlist of the whole
+run (lahm_core extracted, every other block from its schematic). Each is
+taken at tt and at the corner where the last whole run puts its cause at its
+worst. Intercepts and the compression point are also taken at ss_hot, which
+compresses most at -25 dBm, and the two-tone bench also runs at ss_cold for
+the gain near DC that the leakage offset there is computed with. IP2 and the I/Q imbalance come from the
+mismatch, so they are taken over 20 fixed-seed samples at tt and at
+ss_hot_low, which has the lowest rejection sample and the largest quadrature
+error. The leakage is taken over 20 samples at tt and at ss_cold, which has
+the largest LO second harmonic at the mixer gates and nearly the largest
+fundamental. The gain over the band is taken at ss_hot_low, where the gain is
+lowest.
+
+The two-tone benches apply tones at 2.4475 and 2.4525 GHz, which reach the
+outputs at 7.5 and 12.5 MHz. The IM3 products fall at 2.5 and 17.5 MHz and
+the IM2 product at 5 MHz, all on the 2.5 MHz grid of the 400 ns window (200
+to 600 ns). Each product is referred to the RF pin through the gain at its
+own frequency, from a one-pole fit through the two fundamentals, and every
+intercept is given as available power of the 50 ohm source. IP3 is taken at
+-30 dBm a tone, and a second run at -24 dBm checks that the IM3 products rise
+3 dB for each dB there. The compression point comes from one tone at 2.445
+GHz stepped from -40 to -1 dBm, interpolated in dB between the two steps that
+bracket 1 dB of gain loss.
+
+The leakage is the power that the RF port delivers into the 50 ohm source at
+f_LO and 2 f_LO, with the LO running and no RF tone. Leakage at 2 f_LO that
+an antenna filter reflects back into the port is converted to DC like a
+wanted signal. The offset in the table is computed from the measured figures
+and is not simulated. The reflected wave acts as a source whose EMF is 2
+\|Gamma\| times the leaked amplitude, and the offset is that EMF times the
+gain from the source EMF at DC (two-tone bench, same corner) at the worst
+phase. \|Gamma\| = 1 bounds it, and \|Gamma\| = 0.32 (10 dB return loss)
+stands for a typical filter.
+
+The gain over the band moves the LO with the channel, so the RF stays 5 MHz
+above twice the LO at each of 2.405, 2.425, 2.445, 2.465 and 2.485 GHz. The
+power of each block is the mean over the window with the LO running at tt.
+The LO buffers are read at their load resistors, the baseband buffers at
+their follower drains and the bias at every branch that it draws from vdd.
+The core is the total less these, because the extraction renumbers its
+devices.
+
+The corner choices come from the figures of the last whole run, and IP2 did
+not follow them. Its worst sample is at tt, several dB below the worst at
+ss_hot_low, and IP2 was not run at the other three corners.
+
+.. generated characterisation: doc/datasheet.py
+
+Copied by doc/datasheet.py from doc/records/characterisation.csv, which
+doc/characterisation.py wrote from the run ``make characterise`` of 2026-12-24.
+Samples counts the fixed-seed mismatch samples at the corner, and for those
+rows Worst names the sample and Spread gives the least and greatest over them.
+The worst is the lowest intercept, compression point and gain, the highest
+leakage, offset and power, and the largest imbalance of either sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 7 12 12 5 15 10
+
+   * - Parameter
+     - Corner
+     - Samples
+     - Worst
+     - Spread
+     - Unit
+     - Source
+     - Run
+   * - Input IP3, two tones at -30 dBm each, worst of I, Q and both products
+     - tt
+     - 0
+     - -0.934
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP3, two tones at -30 dBm each, worst of I, Q and both products
+     - ss_cold
+     - 0
+     - -1.623
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP3, two tones at -30 dBm each, worst of I, Q and both products
+     - ss_hot
+     - 0
+     - -1.854
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP3 from the same tones at -24 dBm each
+     - tt
+     - 0
+     - -0.9677
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP3 from the same tones at -24 dBm each
+     - ss_cold
+     - 0
+     - -1.761
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP3 from the same tones at -24 dBm each
+     - ss_hot
+     - 0
+     - -1.927
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB
+     - tt
+     - 0
+     - 2.995
+     -
+     - dB/dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB
+     - ss_cold
+     - 0
+     - 2.97
+     -
+     - dB/dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB
+     - ss_hot
+     - 0
+     - 3.005
+     -
+     - dB/dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB
+     - tt
+     - 0
+     - 2.998
+     -
+     - dB/dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB
+     - ss_cold
+     - 0
+     - 3.059
+     -
+     - dB/dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB
+     - ss_hot
+     - 0
+     - 3.013
+     -
+     - dB/dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP2 with no mismatch, worse of I and Q
+     - tt
+     - 0
+     - 62.07
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP2 with no mismatch, worse of I and Q
+     - ss_cold
+     - 0
+     - 54.62
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP2 with no mismatch, worse of I and Q
+     - ss_hot
+     - 0
+     - 63.07
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Gain from the source EMF, extrapolated to DC, higher of I and Q
+     - tt
+     - 0
+     - 9.049
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Gain from the source EMF, extrapolated to DC, higher of I and Q
+     - ss_cold
+     - 0
+     - 10.65
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Gain from the source EMF, extrapolated to DC, higher of I and Q
+     - ss_hot
+     - 0
+     - 10.63
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input 1 dB compression point, worse of I and Q
+     - tt
+     - 0
+     - -10.81
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input 1 dB compression point, worse of I and Q
+     - ss_hot
+     - 0
+     - -12.15
+     -
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain at -40 dBm in the compression sweep
+     - tt
+     - 0
+     - 15.77
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain at -40 dBm in the compression sweep
+     - ss_hot
+     - 0
+     - 16.38
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP2 over the mismatch samples, worse of I and Q
+     - tt
+     - 20
+     - 24.77 (sample 7)
+     - 24.77 to 37.07
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP2 over the mismatch samples, worse of I and Q
+     - ss_hot_low
+     - 20
+     - 30.28 (sample 12)
+     - 30.28 to 48.9
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP3 over the mismatch samples
+     - tt
+     - 20
+     - -1.069 (sample 7)
+     - -1.069 to -0.8803
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Input IP3 over the mismatch samples
+     - ss_hot_low
+     - 20
+     - -2.139 (sample 12)
+     - -2.139 to -1.598
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - I/Q gain imbalance, I over Q
+     - tt
+     - 20
+     - -0.06979 (sample 5)
+     - -0.06979 to 0.04307
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - I/Q gain imbalance, I over Q
+     - ss_hot_low
+     - 20
+     - -0.05559 (sample 5)
+     - -0.05559 to 0.02022
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - I/Q phase imbalance, Q against I less 90 degrees
+     - tt
+     - 20
+     - -0.3115 (sample 7)
+     - -0.3115 to 0.09406
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - I/Q phase imbalance, Q against I less 90 degrees
+     - ss_hot_low
+     - 20
+     - -0.3932 (sample 7)
+     - -0.3932 to 0.1099
+     - deg
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - LO leakage into the RF source at f_LO (1.22 GHz)
+     - tt
+     - 20
+     - -66.22 (sample 13)
+     - -88.83 to -66.22
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - LO leakage into the RF source at f_LO (1.22 GHz)
+     - ss_cold
+     - 20
+     - -61.98 (sample 13)
+     - -93.74 to -61.98
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
+     - tt
+     - 20
+     - -61.26 (sample 15)
+     - -76.74 to -61.26
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
+     - ss_cold
+     - 20
+     - -58.77 (sample 2)
+     - -72.97 to -58.77
+     - dBm
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.405 GHz
+     - tt
+     - 0
+     - 16.16
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.405 GHz
+     - ss_hot_low
+     - 0
+     - 14.5
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.425 GHz
+     - tt
+     - 0
+     - 15.97
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.425 GHz
+     - ss_hot_low
+     - 0
+     - 14.31
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.445 GHz
+     - tt
+     - 0
+     - 15.77
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.445 GHz
+     - ss_hot_low
+     - 0
+     - 14.11
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.465 GHz
+     - tt
+     - 0
+     - 15.57
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.465 GHz
+     - ss_hot_low
+     - 0
+     - 13.89
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.485 GHz
+     - tt
+     - 0
+     - 15.37
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain, channel at 2.485 GHz
+     - ss_hot_low
+     - 0
+     - 13.67
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Lowest conversion gain over the band
+     - tt
+     - 0
+     - 15.37
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Lowest conversion gain over the band
+     - ss_hot_low
+     - 0
+     - 13.67
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain spread over the band
+     - tt
+     - 0
+     - 0.7976
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Conversion gain spread over the band
+     - ss_hot_low
+     - 0
+     - 0.8352
+     -
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Supply power, whole circuit
+     - tt
+     - 0
+     - 26.2
+     -
+     - mW
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Supply power, eight LO buffers
+     - tt
+     - 0
+     - 18.45
+     -
+     - mW
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Supply power, lahm_core (the total less the other blocks)
+     - tt
+     - 0
+     - 3.617
+     -
+     - mW
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Supply power, four baseband buffers
+     - tt
+     - 0
+     - 3.574
+     -
+     - mW
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - Supply power, bias
+     - tt
+     - 0
+     - 0.5593
+     -
+     - mW
+     - extracted lahm_core, other blocks schematic
+     - make characterise, 2026-12-24
+   * - DC offset from the 2 f_LO leakage fully reflected (computed)
+     - tt
+     - 20
+     - 1.552 (sample 15)
+     - 0.2609 to 1.552
+     - mV
+     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
+     - make characterise, 2026-12-24
+   * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
+     - tt
+     - 20
+     - 0.4906 (sample 15)
+     - 0.08251 to 0.4906
+     - mV
+     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
+     - make characterise, 2026-12-24
+   * - DC offset from the 2 f_LO leakage fully reflected (computed)
+     - ss_cold
+     - 20
+     - 2.484 (sample 2)
+     - 0.4845 to 2.484
+     - mV
+     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
+     - make characterise, 2026-12-24
+   * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
+     - ss_cold
+     - 20
+     - 0.7855 (sample 2)
+     - 0.1532 to 0.7855
+     - mV
+     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
+     - make characterise, 2026-12-24
+
+The first lines of doc/records/characterisation.csv read::
+
+   # written by doc/characterisation.py from the run of 2026-12-24
+   # command: signoff sim benches/characterise.toml two_tone two_tone_mismatch p1db lo_leakage gain_band power -j 3 --out build/characterise
+   # netlist: extracted lahm_core, other blocks schematic
+   # two tones at 2.4475 and 2.4525 GHz (7.5 and 12.5 MHz at the output, 5 MHz apart), IM3 at 2.5 and 17.5 MHz, IM2 at 5 MHz, window 200 to 600 ns; two_tone at -30 and -24 dBm a tone, two_tone_mismatch at -30 dBm
+   # each product is referred to the RF pin through the gain at its own frequency (one-pole fit through the two fundamentals); powers are available power of the 50 ohm source, leakage is power delivered into it
+   # p1db: one tone at 2.445 GHz from -40 to -1 dBm, the 1 dB point interpolated in dB; gain_band: -40 dBm, the RF 5 MHz above twice the LO
+   # samples: fixed-seed mismatch samples (0 for no mismatch); worst and where over them, least and greatest give the spread
+   # computed: the DC offset that 2 f_LO leakage makes when the source reflects it with |gamma| of 1 or 0.32 (10 dB return loss), worst phase, from each leakage sample and the two-tone gain near DC at its corner
+
+.. end of generated characterisation
+
 What is not met
 ---------------
 

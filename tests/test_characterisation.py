@@ -106,6 +106,8 @@ def test_offset_from_the_worst_leakage(tmp_path, values, worst):
     found = rows(output)
     offset = float(found[("computed.reflected_offset_gamma_1_mv", "tt")]["worst"])
     assert offset == pytest.approx(characterisation.measure.reflected_offset_mv(worst, 1.0, 9.0), rel=1e-5)
+    least = float(found[("computed.reflected_offset_gamma_1_mv", "tt")]["least"])
+    assert least == pytest.approx(characterisation.measure.reflected_offset_mv(-81.0, 1.0, 9.0), rel=1e-5)
     assert found[("lo_leakage.leak_2lo_dbm", "tt")]["worst"] == "-75"
 
 

@@ -84,12 +84,12 @@ The drawn core (`layout/lahm_core.py`) is common-centroid in every matched group
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block; `lahm.spice` only wires them |
-| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py` and `centroid.py`, which read the extracted and the drawn core, and `outside_ci.toml` with the crossings and the longer decks |
+| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py` and `centroid.py`, which read the extracted and the drawn core, `outside_ci.toml` with the crossings and the longer decks, and `characterise.toml` with the characterisation decks |
 | layout/ | `lahm_core.py`, which draws the core, `merge_fingers.py`, which joins the extraction's parallel fingers for the whole-circuit benches, and `ir_drop.py`, which computes the static drop along the drawn supply straps |
 | signoff/ | the locked limits, the configurations `lahm.toml` (whole circuit) and `lahm_core.toml` (drawn core) and the pending list |
 | tests/ | tests of the measurement, layout, model, fit, records and datasheet scripts (inputs written under tests/cases/ by the tests, and a made-up run and model records in tests/cases/datasheet/) and the planted faults |
 | model/ | `lahm_model.sv`, the real-number SystemVerilog model, `run.py`, which runs it in Icarus, the model bench `bench.py` with its block decks and `fit.py`, and `records.py`, which makes the long records |
-| doc/ | datasheet with its generator, plot script, plots and records (doc/records/), design review, design notes, the results script, and the core plot with its script |
+| doc/ | datasheet with its generator, plot script, plots and records (doc/records/), `characterisation.py`, which collects the characterisation run into its record, design review, design notes, the results script, and the core plot with its script |
 
 ## Use
 
@@ -117,6 +117,7 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make layout-plot` | doc/lahm_core.png | 5 s |
 | `make ir-drop` | the static drop from the src and vdd pins to each device's tap, at the kit's nominal, high and low metal resistance | 1 s |
 | `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) | about 8 min |
+| `make characterise` | outside CI: input IP3, IP2 and 1 dB compression, LO leakage at the RF port, I/Q imbalance over 20 mismatch samples, gain across the band and the power of each block, at tt and each figure's worst corner, into doc/records/characterisation.csv | about 35 min |
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
