@@ -8,6 +8,7 @@ CORNER ?= tt
 CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,tt_low,tt_high
 CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
 OUTSIDE := benches/outside_ci.toml
+CHARACTERISE := signoff sim benches/characterise.toml two_tone two_tone_mismatch p1db lo_leakage gain_band power -j 3 --out build/characterise
 
 VENV := build/venv
 CORE_GDS := build/layout/lahm_core.gds
@@ -17,7 +18,7 @@ EXTRACTED := build/extracted/lahm_core.spice
 MERGED := build/extracted/lahm_core_merged.spice
 DEPS := build/deps.installed
 
-.PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity records
+.PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity records characterise
 .PHONY: layout-venv layout layout-plot extracted ir-drop
 
 # main job: the whole circuit downconverting at typical
@@ -67,6 +68,15 @@ crossings: $(DEPS) $(MERGED)
 sensitivity: $(DEPS) $(MERGED)
 	mkdir -p build
 	signoff sim $(OUTSIDE) rejection_sensitivity --corner tt,ss_cold --schematic -j 2 --out build/sensitivity 2>&1 | tee build/sensitivity.log
+
+# outside ci: intercepts, compression point, lo leakage, i/q balance, gain over the band and
+# the power of each block, at tt and at the worst corner of the last whole run for each: ss_hot
+# for the intercepts and compression (most compression), ss_hot_low for ip2, i/q balance and the
+# band (lowest rejection sample, lowest gain), ss_cold for leakage (largest lo at the gates)
+characterise: $(DEPS) $(MERGED)
+	@echo "== characterisation benches, 20 mismatch samples where they count (about 35 min)"
+	$(CHARACTERISE)
+	$(PYTHON) doc/characterisation.py build/characterise --command "$(CHARACTERISE)"
 
 pending:
 	@cat signoff/pending
