@@ -819,6 +819,21 @@ At tt the model gives an offset sigma of 23.9 mV on I and 23.9 mV on Q
 
 .. end of generated offset
 
+Receiver
+--------
+
+The receiver lahm_rx puts a cascode LNA with two gain modes ahead of LAHM's
+blocks (README, Receiver). LAHM with its own input match stays the signed-off
+IP, and the lock binds LAHM alone, so the receiver's supply power (LAHM's
+blocks and 4.3 mW of LNA) is an aim at 28 mW, printed as a stretch row. The
+gain pin gain_lo selects high gain when low. The receiver's rows run at
+ss_hot, ss_hot_low and ff_cold, the corners where LAHM's own rows are worst,
+and its noise figure, power and LNA current at tt.
+
+.. generated receiver: doc/datasheet.py
+
+.. end of generated receiver
+
 Linearity, leakage and balance
 ------------------------------
 

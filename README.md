@@ -62,6 +62,37 @@ In the whole-circuit run lahm_core is simulated from its drawn layout, extracted
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds every row and main figure of the whole run over the corners, the baseband response and S11 curves, the output offset over the mismatch samples and the model's figures, each with its source.
 
+## Receiver
+
+LAHM with its own input match is the signed-off IP. The receiver lahm_rx (`spice/lahm_rx.spice`) puts a low-noise amplifier ahead of the same blocks for a radio that needs a lower noise figure. The LNA (`spice/lna.spice`) is a cascode common-source stage with inductive source degeneration, biased from its own mirror output of the bias block (4 x Iref into a 1:30 mirror, 2.4 mA at tt). Its gate, source and load coils are lumped with Q = 10 in `spice/lna_coils.spice`. The load coil runs from vdd to rf_gate and resonates the eight gate branches there, so the mixer's gate coil (`spice/gate_coil.spice`) is left out, while its source coil (`spice/source_coil.spice`) stays.
+
+```
+                                        vdd          vdd
+                                         |            |
+                                       [ Ld ]         |
+                                         |            |
+                                         +-- rf_gate --> gate feed, LO buffers, core,
+                                         |               baseband buffers (as in LAHM)
+                              [ always on, high gain ]  [ low gain ]
+                                         |            |
+  rf o--[ Lg ]--||--+ gate               +---- mid ---+
+                Cdc |                    |
+                    +------------------[ M1 ]
+                                         |
+                                       [ Ls ]
+                                         |
+                                        vss
+```
+
+One pin selects the gain. The cascode is three devices, one always on and two that take the rest of the current either to rf_gate (high gain) or to vdd (low gain, 1/9 of the current reaches the load). The width switched on at the input device's drain is the same in both modes, so the input match holds in both. An inverter and a buffer in the LNA drive the two steering gates.
+
+| Pin | Direction | Description |
+|---|---|---|
+| gain_lo | input | 1.8 V CMOS: low for high gain, high for low gain (about 18 dB less) |
+| rf, lo0 ... lo7, out_ip ... out_qn, vdd, vss | | as LAHM |
+
+`signoff run signoff/lahm_rx.toml` runs the receiver's own rows (results above): gain, the step between the modes, S11, bandwidth and compression in both modes at ss_hot, ss_hot_low and ff_cold, the three corners where LAHM's own rows are worst, and the noise figure with the LO running, the supply power and the LNA's current at tt. The LNA two-port's stability factor and its gain step with the LO stopped, and the bias start-up with the LNA on its mirror, run at those corners and tt. LAHM's own rows also cover tt and ss_cold for gain, bandwidth, S11 and compression, and the rejection over mismatch samples, which the receiver's rows do not. The planted fault gain_sense_inverted swaps the two steering gates and is caught by the LNA's gain step. The receiver draws about 30.7 mW at tt, above the 28 mW that the aim sets (printed as a stretch row), because the lock bounds LAHM's power with its own match, not the receiver's.
+
 ## Layout
 
 ![lahm_core](doc/lahm_core.png)
@@ -83,17 +114,17 @@ The drawn core (`layout/lahm_core.py`) is common-centroid in every matched group
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block; `lahm.spice` only wires them |
+| spice/ | one hand-written subcircuit per block; `lahm.spice` and `lahm_rx.spice` only wire them |
 | benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py` and `centroid.py`, which read the extracted and the drawn core, `outside_ci.toml` with the crossings and the longer decks, and `characterise.toml` with the characterisation decks |
 | layout/ | `lahm_core.py`, which draws the core, `merge_fingers.py`, which joins the extraction's parallel fingers for the whole-circuit benches, and `ir_drop.py`, which computes the static drop along the drawn supply straps |
-| signoff/ | the locked limits, the configurations `lahm.toml` (whole circuit) and `lahm_core.toml` (drawn core) and the pending list |
+| signoff/ | the locked limits, the configurations `lahm.toml` (whole circuit), `lahm_core.toml` (drawn core) and `lahm_rx.toml` (receiver) and the pending list |
 | tests/ | tests of the measurement, layout, model, fit, records and datasheet scripts (inputs written under tests/cases/ by the tests, and a made-up run and model records in tests/cases/datasheet/) and the planted faults |
 | model/ | `lahm_model.sv`, the real-number SystemVerilog model, `run.py`, which runs it in Icarus, the model bench `bench.py` with its block decks and `fit.py`, and `records.py`, which makes the long records |
 | doc/ | datasheet with its generator, plot script, plots and records (doc/records/), `characterisation.py`, which collects the characterisation run into its record, design review, design notes, the results script, and the core plot with its script |
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog (`.ci/run` installs it when it is missing), KLayout, Magic, Netgen, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction, gate balance and centroids). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog (`.ci/run` installs it when it is missing), KLayout, Magic, Netgen, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/lahm.toml` runs every bench at every corner of the locked limits, with 10 fixed-seed mismatch samples for rejection, plants the faults, and ends with its verdict. `signoff run signoff/lahm_core.toml` checks the drawn core (DRC, LVS, extraction, gate balance and centroids), and `signoff run signoff/lahm_rx.toml` the receiver. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine. They install the Python packages of `requirements.txt`, and `make sim` also builds a venv in build/venv with gdsfactory 8.0 for the kit's PCells, draws the core and extracts it. Each long step prints a line that starts with `==`. Durations are for an unloaded 8-core machine.
 
@@ -111,7 +142,7 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make bench BENCH=bandwidth CORNER=ss_hot` | one bench at one corner | 1 to 4 min |
 | `make layout` | draws build/layout/lahm_core.gds, always | 5 s |
 | `make extracted` | extracts the core and joins its fingers, when the layout or the core's schematic changed | 15 s |
-| `make signoff` | `signoff run` on every configuration in signoff/ | about 23 to 26 min |
+| `make signoff` | `signoff run` on every configuration in signoff/, side by side, each log in build/ | about 25 min |
 | `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison | about 7 min |
 | `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic | over 10 min (not timed whole) |
 | `make layout-plot` | doc/lahm_core.png | 5 s |
