@@ -688,6 +688,28 @@ Stability
    1.013, at 10 GHz in low gain, where both ports reflect almost fully. At tt
    it stays above 1.009 up to 40 GHz (ac run of the same deck by hand).
 
+Noise figure against the 8 dB aim
+   The row (12 dB at tt in high gain) holds, and the aim of 8 dB is missed.
+   Each design point ran ``signoff sim signoff/lahm_rx.toml rx_noise_lo
+   --corner tt`` on the extracted core.
+
+   1. The first LNA (a 30 um cascode and one 270 um steering device, 0.1 nH
+      degeneration): 10.97 dB.
+   2. The three-device cascode at L = 0.15 um with 0.1 nH: 9.09 dB, but S11
+      in low gain was -6.6 dB (entry above).
+   3. The cascodes at L = 0.25 um with 0.2 nH and a 17.6 nH gate coil:
+      10.20 dB, S11 at most -13.4 dB in either mode at the receiver's
+      corners.
+   4. The same with 0.1 nH and a 17.4 nH gate coil: 9.63 dB, about 1.5 dB
+      more gain. This is the circuit now.
+
+   LAHM's own classes give about 80% of the output noise (Rb 25%, the mixing
+   devices' flicker 33% and thermal noise 9%), the LNA's classes about 9%
+   (most of it the gate coil's loss) and the source 11%. LAHM's share falls
+   with the square of the LNA's gain, so 8 dB needs about 2.5 dB more gain
+   ahead of the mixer at the same match, or lower noise in LAHM's own gate
+   network and pairs.
+
 Noise with the LO running
    benches/rx_noise_lo.sp injects LAHM's classes as benches/noise_lo.sp does,
    and each LNA class (the gate coil's loss, the bias resistor, the input
