@@ -8,7 +8,7 @@ came from a review of the first cut (its netlists, benches and the records of
 a whole run) and of the revised plan. Each row names the failing case, its
 severity, the fix taken and the run that covers it.
 
-Findings R19 to R28 came from a review of the landing with the drawn core
+Findings R19 to R31 came from a review of the landing with the drawn core
 and the model, and of the revised plan.
 
 Unless a row names another run, results for R1 to R18 come from the whole
@@ -372,6 +372,19 @@ Review of the first cut
        the commands, and usual durations.
      - The README's two commands on a clean clone with an empty HOME
        (``.ci/run`` of 2026-12-23).
+   * - R26
+     - The datasheet lacked the figures that an integrator chooses a mixer
+       by: intercepts, LO leakage at the RF port, I/Q imbalance over the
+       mismatch samples, gain across the band and the power of each block.
+     - serious for the product
+     - ``make characterise``, outside CI, runs LAHM and the receiver in both
+       gain modes at tt and at the worst corner of each figure, with
+       fixed-seed mismatch samples for IP2, leakage and I/Q imbalance, and
+       writes doc/records/characterisation.csv with its run.
+     - The datasheet's section Linearity, leakage and balance, each figure
+       with its corner, samples, source and run. Measurement tests read back
+       a synthetic two-tone record of known intercepts and fail a truncated
+       one.
    * - R27
      - A narrower conduction angle takes its gain out of the bandwidth at
        ss_hot.
@@ -391,6 +404,39 @@ Review of the first cut
      - Row gate_balance: 0.137 fF against 1 fF (gate-only part
        0.153 fF). The fault gate4_detour reads 2.59 fF and is
        caught.
+   * - R29
+     - The receiver cannot meet LAHM's locked power and compression rows.
+     - serious
+     - The lock binds LAHM with its own match. The receiver (signoff/lahm_rx.toml)
+       has its own rows in both gain modes: compression at -45 dBm in high
+       gain and at -25 dBm in low gain, and its supply power printed against
+       a 28 mW aim.
+     - ``signoff run signoff/lahm_rx.toml``: the gain change is at most
+       0.15 dB at -45 dBm in high gain and 0.71 dB at -25 dBm in low gain
+       (ff_cold), and the receiver draws 30.69 mW at tt, over the aim.
+       LAHM's own rows are unchanged in the same CI run.
+   * - R30
+     - The 430 ohm that bounds the LNA's gain is LAHM's own LO-buffer load,
+       shared with the signed-off IP.
+     - serious
+     - The gain is raised on the LNA's side only (a 150 um input device for
+       a high input Q, three wider cascodes). Clo, Crf and the buffer load
+       are unchanged. The bias block gained the LNA's mirror output and the
+       mixer's input match became two coil blocks, so LAHM's whole
+       configuration was run again.
+     - Receiver at tt (rx_noise_lo): 33.9 dB of gain from the source's EMF
+       and a DSB noise figure of 9.63 dB with the LO running, with LAHM's classes at about
+       80% of the output noise (design notes). LAHM's whole run in the same
+       CI run.
+   * - R31
+     - The new configurations had no time budget.
+     - minor
+     - The receiver's response deck runs both modes in one run (small
+       multitone and large tone each), at three corners, and its noise deck
+       at tt alone. The configurations run side by side in ``make signoff``.
+     - One receiver response deck at tt took 4 min 17 s and the noise deck
+       3 min 50 s of one core before the rows went in. The whole
+       ``signoff run signoff/lahm_rx.toml`` took 4 min 29 s with -j 4.
 
 Crossings
 ---------
