@@ -271,7 +271,8 @@ def read_run(top, name):
     drawn = {cell["name"] for cell in cells if cell.get("layout")}
     try:
         values = results.read_values(values_path)
-        sources = results.sources(values_path, drawn, results.model_rows(specs.values()))
+        sources = results.sources(values_path, drawn, results.model_rows(specs.values()),
+                                  {row: entry["figure"] for row, entry in specs.items()})
     except ValueError as error:
         raise DatasheetError(str(error)) from None
     order = [corner["name"] for corner in corners]

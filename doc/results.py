@@ -71,11 +71,31 @@ def model_rows(specs):
     return {spec["name"] for spec in specs if spec.get("figure", "").startswith("model.")}
 
 
-def sources(values, drawn, models=()):
-    """Netlists that each row's figures came from; a model row names the netlist its model was fitted to."""
-    names = netlist_names(drawn)
+def cells_in_run(folder, drawn):
+    """Drawn cells that a run folder's netlist holds; a folder that keeps no cells.spice is taken to hold all."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        return set(drawn)
+    with open(path, errors="replace") as handle:
+        defined = {line.split()[1] for line in handle if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    return set(drawn) & defined
+
+
+def sources(values, drawn, models=(), figures=None):
+    """Netlists that each row's figures came from; a model row names the netlist its model was fitted to.
+
+    With figures (each row's BENCH.NAME), the drawn cells are those of the run
+    folder beside values.csv that made the figure, since a bench of a few
+    blocks leaves the drawn ones out.
+    """
     found = {}
     for entry in read_values(values):
+        used = drawn
+        if figures is not None and entry["row"] in figures:
+            bench = figures[entry["row"]].split(".", 1)[0]
+            folder = os.path.join(os.path.dirname(values), bench, entry["where"].replace(" ", "_"))
+            used = cells_in_run(folder, drawn)
+        names = netlist_names(used)
         if entry["netlist"] not in names:
             raise ValueError(f"{values}: unknown netlist {entry['netlist']!r}")
         source = names[entry["netlist"]]
@@ -96,8 +116,9 @@ def table(run):
     with open(os.path.join(folder, "table.md")) as handle:
         lines = handle.read().strip().splitlines()
     names, drawn = configuration(os.path.join("signoff", run + ".toml"))
-    models = model_rows(load(os.path.join("signoff", run + ".toml"))[0])
-    netlists = sources(os.path.join(folder, "values.csv"), drawn, models)
+    specs = load(os.path.join("signoff", run + ".toml"))[0]
+    figures = {spec["name"]: spec["figure"] for spec in specs}
+    netlists = sources(os.path.join(folder, "values.csv"), drawn, model_rows(specs), figures)
     out = [lines[0] + " Source |", lines[1] + "---|"]
     for line in lines[2:]:
         about = re.split(r"(?<!\\)\|", line)[1].strip().replace("\\|", "|")

@@ -334,6 +334,20 @@ def test_model_rows_name_the_model(tmp_path):
     assert results.model_rows(specs) == {"model_agreement"}
 
 
+def test_bench_without_the_drawn_cell_names_the_schematic(tmp_path):
+    import results
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nstability,tt,1.01,,schematic\ngain_high,tt,38,dB,schematic\n")
+    (tmp_path / "rx_stability" / "tt").mkdir(parents=True)
+    (tmp_path / "rx_stability" / "tt" / "cells.spice").write_text(".subckt lna in src out ibias gain_lo vdd vss\n.ends\n")
+    (tmp_path / "rx_response" / "tt").mkdir(parents=True)
+    (tmp_path / "rx_response" / "tt" / "cells.spice").write_text(".subckt lahm_core a b\n.ends\n.subckt lna a\n.ends\n")
+    figures = {"stability": "rx_stability.mu", "gain_high": "rx_response.gain_high_db"}
+    found = results.sources(str(values), {"lahm_core"}, (), figures)
+    assert found["stability"] == {"schematic"}
+    assert found["gain_high"] == {"extracted lahm_core, other blocks schematic"}
+
+
 def test_offset_shares_that_do_not_add_up_fail(case):
     path = os.path.join(case, "records", "offset.csv")
     with open(path) as handle:
