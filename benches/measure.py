@@ -905,11 +905,21 @@ def lna_noise(record, source, densities, window=NOISE_WINDOW):
     return noise
 
 
-def noise_rx(record, operating, densities, window=NOISE_WINDOW):
-    """Receiver's DSB noise figure with the lo running: lahm's classes, the source and the lna's."""
-    for name in ("lna_gate_coil_ohm", "lna_load_coil_ohm", "lna_rbias_ohm"):
+def check_lna_copies(operating):
+    """Fails unless the lna's noise copies draw the running input device's current within 3%."""
+    for name in ("lna_gate_coil_ohm", "lna_load_coil_ohm", "lna_rbias_ohm", "lna_running_a", "lna_held_a",
+                 "cascode_held_a"):
         if name not in operating:
             raise MeasureError(f"no {name} in the operating-point figures")
+    # in high gain the cascodes carry the input device's current
+    for device in ("lna", "cascode"):
+        if abs(operating[f"{device}_held_a"] / operating["lna_running_a"] - 1) > 0.03:
+            raise MeasureError(f"the held {device} copy does not draw the input device's current")
+
+
+def noise_rx(record, operating, densities, window=NOISE_WINDOW):
+    """Receiver's DSB noise figure with the lo running: lahm's classes, the source and the lna's."""
+    check_lna_copies(operating)
     found = lahm_noise(record, operating, densities, window)
     four_kt = 4 * BOLTZMANN * operating["kelvin"]
     lna = lna_noise(record, found["source"], {

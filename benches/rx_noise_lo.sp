@@ -120,11 +120,15 @@ vnoise_load_d noise_load_dd 0 dc 1
 vnoise_load noise_load_d noise_load_dd dc 0
 hnoise_load noise_load_out 0 vnoise_load 1
 xnoise_lna noise_lna_d noise_lna_g 0 0 sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
++ ad=22.475 as=22.475 pd=163.99 ps=163.99
 vnoise_lna_g noise_lna_g 0 dc 0.8 ac 1
 vnoise_lna_d noise_lna_dd 0 dc 0.8
 vnoise_lna noise_lna_dd noise_lna_d dc 0
 hnoise_lna noise_lna_out 0 vnoise_lna 1
-xnoise_cascode noise_cascode_d noise_cascode_g 0 0 sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18
+* the two cascodes that are on in high gain as one device, its bulk below its source by mid
+xnoise_cascode noise_cascode_d noise_cascode_g 0 noise_cascode_b sky130_fd_pr__nfet_01v8 w=90 l=0.25 nf=18
++ ad=13.775 as=13.775 pd=100.51 ps=100.51
+vnoise_cascode_b noise_cascode_b 0 dc -0.8
 vnoise_cascode_g noise_cascode_g 0 dc 1 ac 1
 vnoise_cascode_d noise_cascode_dd 0 dc 1
 vnoise_cascode noise_cascode_dd noise_cascode_d dc 0
@@ -157,6 +161,7 @@ bkelvin kelvin 0 v = temper + 273.15
 .save v(tone_lna_load_coil) v(tone_lna_cascode) v(xdut.xlna.gate) v(xdut.lna_src) v(xdut.xlna.mid)
 .save i(vcoils_in) i(vcoils_out) i(vlna_copy_gate) i(vnoise_lna) i(vnoise_cascode)
 .save @m.xnoise_lna.msky130_fd_pr__nfet_01v8[gm] @m.xnoise_cascode.msky130_fd_pr__nfet_01v8[gm]
+.save @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xcopy_mixer.msky130_fd_pr__nfet_01v8[gm] @m.xcopy_buffer.msky130_fd_pr__nfet_01v8[gm]
 .save @m.xcopy_load.msky130_fd_pr__pfet_01v8_lvt[gm]
 .save v(servo_mixer_g) v(servo_buffer_g) v(kelvin) i(vfeed_g0) i(vbuffer_in) i(vbuffer_drain)
@@ -192,6 +197,10 @@ meas tran lna_g avg lna_vgs from=200n to=1.2u
 meas tran lna_d avg lna_vds from=200n to=1.2u
 meas tran cascode_g avg cascode_vgs from=200n to=1.2u
 meas tran cascode_d avg cascode_vds from=200n to=1.2u
+let lna_id = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+let cascode_vb = -v(xdut.xlna.mid)
+meas tran lna_a avg lna_id from=200n to=1.2u
+meas tran cascode_b avg cascode_vb from=200n to=1.2u
 * the averages outlive the tran plot as strings
 set mixer_a = "$&mixer_a"
 set mixer_v = "$&mixer_v"
@@ -203,6 +212,8 @@ set lna_g = "$&lna_g"
 set lna_d = "$&lna_d"
 set cascode_g = "$&cascode_g"
 set cascode_d = "$&cascode_d"
+set lna_a = "$&lna_a"
+set cascode_b = "$&cascode_b"
 
 * held points
 alter iservo_mixer dc = $mixer_a
@@ -222,6 +233,7 @@ alter vnoise_lna_g dc = $lna_g
 alter vnoise_lna_d dc = $lna_d
 alter vnoise_cascode_g dc = $cascode_g
 alter vnoise_cascode_d dc = $cascode_d
+alter vnoise_cascode_b dc = $cascode_b
 op
 let rb = 1 / i(vfeed_g0)
 let rbias = 1 / i(vbuffer_in)
@@ -229,6 +241,8 @@ let rlo = 1 / i(vbuffer_drain)
 let kelvin = v(kelvin)
 let mixer_held = i(vnoise_mixer)
 let buffer_held = i(vnoise_buffer)
+let lna_held = i(vnoise_lna)
+let cascode_held = i(vnoise_cascode)
 let mixer_gm = @m.xnoise_mixer.msky130_fd_pr__nfet_01v8[gm]
 let buffer_gm = @m.xnoise_buffer.msky130_fd_pr__nfet_01v8[gm]
 let load_gm = @m.xnoise_load.msky130_fd_pr__pfet_01v8_lvt[gm]
@@ -244,6 +258,9 @@ echo "lna_load_coil_ohm = $&rld" >> noise_lo_op.txt
 echo "lna_rbias_ohm = $&rbias_lna" >> noise_lo_op.txt
 echo "mixer_running_a = $mixer_a" >> noise_lo_op.txt
 echo "mixer_held_a = $&mixer_held" >> noise_lo_op.txt
+echo "lna_running_a = $lna_a" >> noise_lo_op.txt
+echo "lna_held_a = $&lna_held" >> noise_lo_op.txt
+echo "cascode_held_a = $&cascode_held" >> noise_lo_op.txt
 echo "buffer_running_a = $buffer_a" >> noise_lo_op.txt
 echo "buffer_held_a = $&buffer_held" >> noise_lo_op.txt
 echo "mixer_held_gm = $&mixer_gm" >> noise_lo_op.txt

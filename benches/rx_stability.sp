@@ -1,11 +1,14 @@
-lahm_rx lna two-port from the rf pin to rf_gate, both gain modes
+lahm_rx lna two-port from the rf pin to rf_gate, both gain modes, supply through a bond wire
 .include spice/lna.spice
 .include spice/lna_coils.spice
 .include spice/bias.spice
 
 .param gain_lo_v = 0
 
-vdd vdd 0 {vdd}
+* supply through an estimated package: 1 nh of bond wire and 0.1 ohm
+vsupply supply 0 {vdd}
+lbond supply bond 1n
+rbond bond vdd 0.1
 vgain gain_lo 0 {gain_lo_v * vdd}
 xcoils rf lna_in lna_src rf_gate vdd 0 lna_coils
 xlna lna_in lna_src rf_gate lna_bias gain_lo vdd 0 lna

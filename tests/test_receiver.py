@@ -33,8 +33,10 @@ def write(name, columns, folder):
         np.savetxt(handle, np.column_stack(data), fmt="%.10e")
 
 
-def receiver_record(gain_dc, pole_hz, stop=600e-9, load=LOAD, q_scale=1.0, single=False):
-    """Ideal receiver: one-pole baseband, a real input load, every tone of the small run or one tone."""
+def receiver_record(gain_dc, pole_hz, stop=600e-9, load=LOAD, q_scale=1.0, single=False, i_scale=1.0,
+                    q_pole_hz=None):
+    """Ideal receiver: one-pole baseband, a real input load (one value, or one a tone), every tone of the
+    small run or one tone."""
     t = np.arange(199e-9, stop + STEP / 2, STEP)
     offsets = [5e6] if single else sorted(set(measure.BANDWIDTH_OFFSETS_HZ) | {5e6})
     rf_tones = {measure.PUMP_HZ + offset for offset in offsets}
@@ -45,15 +47,19 @@ def receiver_record(gain_dc, pole_hz, stop=600e-9, load=LOAD, q_scale=1.0, singl
     i = np.zeros_like(t)
     q = np.zeros_like(t)
     amplitude = 10 * SOURCE_AMPLITUDE if single else SOURCE_AMPLITUDE
-    pin_amplitude = 2 * amplitude * load / (load + 50)
+
+    def pin_amplitude(freq):
+        impedance = load.get(freq, LOAD) if isinstance(load, dict) else load
+        return 2 * amplitude * impedance / (impedance + 50)
+
     for freq in sorted(rf_tones):
         source += 2 * amplitude * np.cos(2 * math.pi * freq * t)
-        pin += pin_amplitude * np.cos(2 * math.pi * freq * t)
+        pin += pin_amplitude(freq) * np.cos(2 * math.pi * freq * t)
     for offset in offsets:
-        response = gain_dc / (1 + 1j * offset / pole_hz)
-        phase = 2 * math.pi * offset * t + np.angle(response) + 0.3
-        i += abs(response) * pin_amplitude * np.cos(phase)
-        q += q_scale * abs(response) * pin_amplitude * np.cos(phase + math.pi / 2)
+        at_pin = pin_amplitude(measure.PUMP_HZ + offset)
+        for scale, pole, lead, sums in ((i_scale, pole_hz, 0.0, i), (q_scale, q_pole_hz or pole_hz, math.pi / 2, q)):
+            response = scale * gain_dc / (1 + 1j * offset / pole)
+            sums += abs(response) * at_pin * np.cos(2 * math.pi * offset * t + np.angle(response) + 0.3 + lead)
     return {
         "time": t,
         "v(rf)": pin,
@@ -232,9 +238,9 @@ def test_lna_classes_against_the_source():
     noise = measure.lna_noise(lna_noise_record(), SOURCE_TO_I, densities)
     for name, density in densities.items():
         assert noise[name] == pytest.approx(expected_lna_noise(name, density), rel=1e-3)
-    # the gate coil's loss sits in series with the source: its transfer equals the source's near 2 f_lo
-    assert noise["lna_gate_coil"] / 1e-20 == pytest.approx(
-        expected_lna_noise("lna_gate_coil", 1.0), rel=1e-3)
+    # a class at the source's own transfer at rf_gate adds the source's conversion at each k
+    near_ratio = CLASS_AT_RF_GATE["lna_gate_coil"] ** 2 / SOURCE_NEAR[2] ** 2
+    assert noise["lna_gate_coil"] > 1e-20 * near_ratio * 120.0 ** 2 * 0.5
 
 
 def test_lna_class_missing_tone_fails():
@@ -245,3 +251,93 @@ def test_lna_class_missing_tone_fails():
 def test_lna_noise_short_record_fails():
     with pytest.raises(measure.MeasureError, match="shorter than the window"):
         measure.lna_noise(lna_noise_record(stop=1000e-9), SOURCE_TO_I, {"lna_input": 1e-22})
+
+
+LNA_OPERATING = {"lna_gate_coil_ohm": 26.7, "lna_load_coil_ohm": 8.0, "lna_rbias_ohm": 30e3,
+                 "lna_running_a": 2.40e-3, "lna_held_a": 2.41e-3, "cascode_held_a": 2.39e-3}
+
+
+def test_lna_copies_at_the_running_current_pass():
+    measure.check_lna_copies(LNA_OPERATING)
+
+
+@pytest.mark.parametrize("device, current", [("cascode", 8.9e-3), ("lna", 2.2e-3)])
+def test_lna_copy_off_its_current_fails(device, current):
+    operating = dict(LNA_OPERATING, **{f"{device}_held_a": current})
+    with pytest.raises(measure.MeasureError, match=f"held {device} copy"):
+        measure.check_lna_copies(operating)
+
+
+def test_lna_copy_figures_missing_fail():
+    operating = dict(LNA_OPERATING)
+    del operating["cascode_held_a"]
+    with pytest.raises(measure.MeasureError, match="no cascode_held_a"):
+        measure.check_lna_copies(operating)
+
+
+# worst picks, each with unequal values in both orders
+
+def mode_pair(folder, mode, small, large=None):
+    """One mode's small run from receiver_record's keywords, and its large run at the small run's gain."""
+    write(f"rx_small_{mode}", receiver_record(**small), folder)
+    loud = dict(small, **(large or {}))
+    loud.pop("load", None)
+    write(f"rx_large_{mode}", receiver_record(**loud, stop=400e-9, single=True), folder)
+
+
+def figures_for(name, high, low, large_high=None, large_low=None):
+    folder = os.path.join(CASES, name)
+    mode_pair(folder, "high", high, large_high)
+    mode_pair(folder, "low", low, large_low)
+    return measure.figures_rx_response(folder)
+
+
+BASE_HIGH = {"gain_dc": 100.0, "pole_hz": 15e6}
+BASE_LOW = {"gain_dc": 10.0, "pole_hz": 15e6}
+
+
+def test_s11_is_the_worst_frequency():
+    edge = {freq: 55.0 for freq in measure.S11_HZ} | {measure.S11_HZ[-1]: 100.0}
+    figures = figures_for("s11_edge", dict(BASE_HIGH, load=edge), dict(BASE_LOW, load=55.0))
+    assert figures["s11_high_db"] == pytest.approx(20 * math.log10(50 / 150), abs=0.05)
+    assert figures["s11_low_db"] == pytest.approx(20 * math.log10(5 / 105), abs=0.05)
+
+
+@pytest.mark.parametrize("i_scale, q_scale", [(1.0, 0.5), (0.5, 1.0)])
+def test_gain_and_bandwidth_take_the_weaker_channel(i_scale, q_scale):
+    high = dict(BASE_HIGH, i_scale=i_scale, q_scale=q_scale)
+    slow = {"q_pole_hz": 12e6} if q_scale < 1 else {}
+    figures = figures_for(f"weak_{i_scale:g}_{q_scale:g}", dict(high, **slow), BASE_LOW)
+    at_five = 100 / math.sqrt(1 + (5 / 15) ** 2)
+    weaker = 0.5 * (100 / math.sqrt(1 + (5 / 12) ** 2) if slow else at_five)
+    assert figures["gain_high_db"] == pytest.approx(20 * math.log10(weaker), abs=0.01)
+    assert figures["bw_high_mhz"] == pytest.approx(12.0 if slow else 15.0, rel=0.005)
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+def test_step_is_the_smaller_of_i_and_q(channel):
+    low = dict(BASE_LOW, **{f"{channel}_scale": 0.5})
+    figures = figures_for(f"step_{channel}", BASE_HIGH, low)
+    assert figures["gain_step_db"] == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+def test_compression_is_the_larger_of_i_and_q(channel):
+    figures = figures_for(f"compressed_{channel}", BASE_HIGH, BASE_LOW,
+                          large_high={f"{channel}_scale": 10 ** (-1.5 / 20)})
+    assert figures["compression_high_db"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("mu_high, mu_low", [(1.5, 1.1), (1.1, 1.5)])
+def test_mu_is_the_smaller_of_the_modes(tmp_path, mu_high, mu_low):
+    frequency = np.logspace(8, 10, 11)
+
+    def matched(mu):
+        # a matched reciprocal attenuator: mu = 1 / |s21|^2
+        return two_port_record(0j, math.sqrt(1 / mu) + 0j, math.sqrt(1 / mu) + 0j, 0j, frequency)
+
+    write("rx_stability_high", matched(mu_high), str(tmp_path))
+    write("rx_stability_low", matched(mu_low), str(tmp_path))
+    (tmp_path / "rx_stability_op.txt").write_text("lna_high_ma = 2.4\n")
+    figures = measure.figures_rx_stability(str(tmp_path))
+    assert figures["mu"] == pytest.approx(1.1, rel=1e-6)

@@ -103,7 +103,7 @@ LAHM with its own input match is the signed-off IP. The receiver lahm_rx (`spice
                                         vss
 ```
 
-One pin selects the gain. The cascode is three devices, one always on and two that take the rest of the current either to rf_gate (high gain) or to vdd (low gain, 1/9 of the current reaches the load). The width switched on at the input device's drain is the same in both modes, so the input match holds in both. An inverter and a buffer in the LNA drive the two steering gates.
+One pin selects the gain. The cascode is three devices, one always on and two that take the rest of the current either to rf_gate (high gain) or to a decoupled node fed from vdd (low gain, 1/9 of the current reaches the load). The width switched on at the input device's drain is the same in both modes, so the input match holds in both. An inverter and a buffer in the LNA drive the two steering gates. The steered current and the load coil's current close through MIM decoupling in the LNA (8 pF and 40 pF), so the gain step does not depend on the package's supply inductance.
 
 | Pin | Direction | Description |
 |---|---|---|
