@@ -9,6 +9,7 @@ CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,tt_low,tt_high
 CORNERS := tt,ss_cold,ss_hot,ss_hot_low,ff_cold
 OUTSIDE := benches/outside_ci.toml
 CHARACTERISE := signoff sim benches/characterise.toml two_tone two_tone_mismatch p1db lo_leakage gain_band power -j 3 --out build/characterise
+CHARACTERISE_RX := signoff sim benches/characterise_rx.toml rx_two_tone rx_two_tone_mismatch rx_p1db rx_lo_leakage rx_gain_band rx_power -j 3 --out build/characterise_rx
 
 VENV := build/venv
 CORE_GDS := build/layout/lahm_core.gds
@@ -19,6 +20,7 @@ MERGED := build/extracted/lahm_core_merged.spice
 DEPS := build/deps.installed
 
 .PHONY: sim bench test signoff pending deps results datasheet crossings sensitivity records characterise
+.PHONY: characterise-lahm characterise-rx
 .PHONY: layout-venv layout layout-plot extracted ir-drop
 
 # main job: the whole circuit downconverting at typical
@@ -70,13 +72,26 @@ sensitivity: $(DEPS) $(MERGED)
 	signoff sim $(OUTSIDE) rejection_sensitivity --corner tt,ss_cold --schematic -j 2 --out build/sensitivity 2>&1 | tee build/sensitivity.log
 
 # outside ci: intercepts, compression point, lo leakage, i/q balance, gain over the band and
-# the power of each block, at tt and at the worst corner of the last whole run for each: ss_hot
-# for the intercepts and compression (most compression), ss_hot_low for ip2, i/q balance and the
-# band (lowest rejection sample, lowest gain), ss_cold for leakage (largest lo at the gates)
-characterise: $(DEPS) $(MERGED)
-	@echo "== characterisation benches, 20 mismatch samples where they count (about 35 min)"
+# the power of each block, of lahm and then of the receiver in both gain modes, at tt and at
+# the worst corner of the last whole run for each. each part rewrites only its own rows of
+# the record, so either can be run again alone.
+characterise: characterise-lahm characterise-rx
+
+# lahm: ss_hot for the intercepts and compression (most compression), ss_hot_low for ip2, i/q
+# balance and the band (lowest rejection sample, lowest gain), ss_cold for leakage (largest lo
+# at the gates)
+characterise-lahm: $(DEPS) $(MERGED)
+	@echo "== lahm's characterisation benches, 20 mismatch samples where they count (about 35 min)"
 	$(CHARACTERISE)
-	$(PYTHON) doc/characterisation.py build/characterise --command "$(CHARACTERISE)"
+	$(PYTHON) doc/characterisation.py lahm build/characterise --command "$(CHARACTERISE)"
+
+# receiver: ss_hot_low for the intercepts and compression in high gain and ff_cold in low gain
+# (most compression of each mode), ss_hot for ip2, i/q balance and leakage (most gain, narrowest
+# baseband, largest 2 f_lo at the gates), ss_hot_low for the band (lowest gain)
+characterise-rx: $(DEPS) $(MERGED)
+	@echo "== the receiver's characterisation benches in both gain modes, 10 mismatch samples where they count (about 45 min)"
+	$(CHARACTERISE_RX)
+	$(PYTHON) doc/characterisation.py rx build/characterise_rx --command "$(CHARACTERISE_RX)"
 
 pending:
 	@cat signoff/pending

@@ -946,6 +946,8 @@ TWO_TONE_HZ = (2.4475e9, 2.4525e9)
 TWO_TONE_WINDOW = (200e-9, 600e-9)
 BAND_RF_HZ = (2.405e9, 2.425e9, 2.445e9, 2.465e9, 2.485e9)
 BAND_LEVEL_DBM = -40.0
+RX_BAND_LEVEL_DBM = -60.0
+RX_LEAKAGE_WINDOW = (200e-9, 300e-9)
 LEVEL_TOLERANCE_DB = 0.05
 MILLIWATT = 1e-3
 COMPRESSION_DB = 1.0
@@ -1079,9 +1081,9 @@ def slopes(low, high):
     return im3, im2
 
 
-def figures_two_tone(run_dir):
-    low = two_tone(read_wrdata(os.path.join(run_dir, "two_tone_low.dat")))
-    high = two_tone(read_wrdata(os.path.join(run_dir, "two_tone_high.dat")))
+def figures_two_tone(run_dir, low_name="two_tone_low.dat", high_name="two_tone_high.dat"):
+    low = two_tone(read_wrdata(os.path.join(run_dir, low_name)))
+    high = two_tone(read_wrdata(os.path.join(run_dir, high_name)))
     im3, im2 = slopes(low, high)
     figures = two_tone_figures(low)
     upper = two_tone_figures(high)
@@ -1097,13 +1099,13 @@ def figures_two_tone(run_dir):
     return figures
 
 
-def figures_two_tone_mismatch(run_dir):
-    return two_tone_figures(two_tone(read_wrdata(os.path.join(run_dir, "two_tone_mismatch.dat"))))
+def figures_two_tone_mismatch(run_dir, name="two_tone_mismatch.dat"):
+    return two_tone_figures(two_tone(read_wrdata(os.path.join(run_dir, name))))
 
 
-def figures_lo_leakage(run_dir, window=WINDOW, lo_hz=LO_HZ):
+def figures_lo_leakage(run_dir, name="lo_leakage.dat", window=WINDOW, lo_hz=LO_HZ):
     """LO power that the port delivers into the 50 ohm source, with no RF tone."""
-    record = read_wrdata(os.path.join(run_dir, "lo_leakage.dat"))
+    record = read_wrdata(os.path.join(run_dir, name))
     drift = check_settled(record, window, settle_nodes(record))
     time = column(record, "time")
     pin = column(record, "v(rf)")
@@ -1131,13 +1133,13 @@ def compression_point(levels, gains, loss_db=COMPRESSION_DB):
     return levels[lower] + (loss_db - loss[lower]) * (levels[upper] - levels[lower]) / (loss[upper] - loss[lower])
 
 
-def figures_p1db(run_dir, rf_hz=WANTED_HZ):
-    steps = read_figures(os.path.join(run_dir, "p1db_steps.txt"))
+def figures_p1db(run_dir, name="p1db", rf_hz=WANTED_HZ):
+    steps = read_figures(os.path.join(run_dir, f"{name}_steps.txt"))
     if "steps" not in steps or steps["steps"] < 3:
-        raise MeasureError("p1db_steps.txt gives fewer than three levels")
+        raise MeasureError(f"{name}_steps.txt gives fewer than three levels")
     levels, gains_i, gains_q = [], [], []
     for index in range(1, int(steps["steps"]) + 1):
-        record = read_wrdata(os.path.join(run_dir, f"p1db_{index}.dat"))
+        record = read_wrdata(os.path.join(run_dir, f"{name}_{index}.dat"))
         result = conversion(record, rf_hz=rf_hz)
         levels.append(available_dbm(tone(column(record, "time"), column(record, "v(rf_src)"), rf_hz)))
         gains_i.append(result["gain_i_db"])
@@ -1158,16 +1160,16 @@ def figures_p1db(run_dir, rf_hz=WANTED_HZ):
     return figures
 
 
-def figures_gain_band(run_dir):
+def figures_gain_band(run_dir, name="band", level_dbm=BAND_LEVEL_DBM):
     """Gain with the channel tuned across the band, the RF 5 MHz above twice the LO."""
     gains = []
     figures = {}
     for index, rf_hz in enumerate(BAND_RF_HZ, start=1):
-        record = read_wrdata(os.path.join(run_dir, f"band_{index}.dat"))
+        record = read_wrdata(os.path.join(run_dir, f"{name}_{index}.dat"))
         level = available_dbm(tone(column(record, "time"), column(record, "v(rf_src)"), rf_hz))
-        if abs(level - BAND_LEVEL_DBM) > LEVEL_TOLERANCE_DB:
-            raise MeasureError(f"band_{index}.dat has {level:.2f} dBm at {rf_hz / 1e6:g} MHz, "
-                               f"not the {BAND_LEVEL_DBM:g} dBm tone")
+        if abs(level - level_dbm) > LEVEL_TOLERANCE_DB:
+            raise MeasureError(f"{name}_{index}.dat has {level:.2f} dBm at {rf_hz / 1e6:g} MHz, "
+                               f"not the {level_dbm:g} dBm tone")
         result = conversion(record, rf_hz=rf_hz, lo_hz=(rf_hz - BASEBAND_HZ) / 2)
         gains.append(worst([result["gain_i_db"], result["gain_q_db"]], min))
         figures[f"gain_{rf_hz / 1e6:.0f}_db"] = gains[-1]
@@ -1197,15 +1199,41 @@ def supply_split(record, window=WINDOW):
     return total, blocks
 
 
-def figures_power(run_dir):
-    record = read_wrdata(os.path.join(run_dir, "power.dat"))
+def figures_power(run_dir, name="power.dat"):
+    record = read_wrdata(os.path.join(run_dir, name))
     drift = check_settled(record, WINDOW, settle_nodes(record))
     total, blocks = supply_split(record)
     figures = {"power_mw": total}
-    for name, power in blocks.items():
-        figures[f"power_{name}_mw"] = power
+    for block, power in blocks.items():
+        figures[f"power_{block}_mw"] = power
     figures["settle_drift_mv"] = 1e3 * drift
     return figures
+
+
+# receiver, one gain mode a run
+
+def figures_rx_two_tone(run_dir):
+    return figures_two_tone(run_dir, "rx_two_tone_lower.dat", "rx_two_tone_upper.dat")
+
+
+def figures_rx_two_tone_mismatch(run_dir):
+    return figures_two_tone_mismatch(run_dir, "rx_two_tone_mismatch.dat")
+
+
+def figures_rx_lo_leakage(run_dir):
+    return figures_lo_leakage(run_dir, "rx_lo_leakage.dat", RX_LEAKAGE_WINDOW)
+
+
+def figures_rx_p1db(run_dir):
+    return figures_p1db(run_dir, "rx_p1db")
+
+
+def figures_rx_gain_band(run_dir):
+    return figures_gain_band(run_dir, "rx_band", RX_BAND_LEVEL_DBM)
+
+
+def figures_rx_power(run_dir):
+    return figures_power(run_dir, "rx_power.dat")
 
 
 RAMP_END = 10e-6
@@ -1337,6 +1365,12 @@ BENCHES = {
     "p1db": figures_p1db,
     "gain_band": figures_gain_band,
     "power": figures_power,
+    "rx_two_tone": figures_rx_two_tone,
+    "rx_two_tone_mismatch": figures_rx_two_tone_mismatch,
+    "rx_lo_leakage": figures_rx_lo_leakage,
+    "rx_p1db": figures_rx_p1db,
+    "rx_gain_band": figures_rx_gain_band,
+    "rx_power": figures_rx_power,
 }
 
 

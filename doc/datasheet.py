@@ -34,21 +34,25 @@ MODEL_RECORDS = {
 }
 
 CHARACTERISATION = "characterisation.csv"
-CHARACTERISATION_COLUMNS = ("figure", "corner", "samples", "worst", "where", "least", "greatest", "unit", "source",
-                            "run")
+CHARACTERISATION_COLUMNS = ("part", "figure", "corner", "samples", "worst", "where", "least", "greatest", "unit",
+                            "source", "run")
+CHARACTERISATION_PARTS = {"lahm": "LAHM", "rx_high": "Receiver, high gain", "rx_low": "Receiver, low gain"}
+# keyed by lahm's name of each figure; the receiver's benches carry rx_ in front
 CHARACTERISATION_FIGURES = {
-    "two_tone.iip3_dbm": "Input IP3, two tones at -30 dBm each, worst of I, Q and both products",
-    "two_tone.iip3_high_level_dbm": "Input IP3 from the same tones at -24 dBm each",
-    "two_tone.im3_slope_min": "Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB",
-    "two_tone.im3_slope_max": "Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB",
+    "two_tone.iip3_dbm": "Input IP3 at the lower tone level, worst of I, Q and both products",
+    "two_tone.iip3_high_level_dbm": "Input IP3 from the tones 6 dB higher",
+    "two_tone.im3_slope_min": "Rise of the IM3 products over the 6 dB step, least, in dB per dB",
+    "two_tone.im3_slope_max": "Rise of the IM3 products over the 6 dB step, greatest, in dB per dB",
     "two_tone.iip2_dbm": "Input IP2 with no mismatch, worse of I and Q",
     "two_tone.gain_dc_source_db": "Gain from the source EMF, extrapolated to DC, higher of I and Q",
     "p1db.p1db_dbm": "Input 1 dB compression point, worse of I and Q",
-    "p1db.gain_small_db": "Conversion gain at -40 dBm in the compression sweep",
+    "p1db.gain_small_db": "Conversion gain at the lowest level of the compression sweep",
     "two_tone_mismatch.iip2_dbm": "Input IP2 over the mismatch samples, worse of I and Q",
     "two_tone_mismatch.iip3_dbm": "Input IP3 over the mismatch samples",
     "two_tone_mismatch.iq_gain_imbalance_db": "I/Q gain imbalance, I over Q",
     "two_tone_mismatch.iq_phase_imbalance_deg": "I/Q phase imbalance, Q against I less 90 degrees",
+    "two_tone_mismatch.gain_dc_source_db": "Gain from the source EMF, extrapolated to DC, over the mismatch "
+                                           "samples",
     "lo_leakage.leak_lo_dbm": "LO leakage into the RF source at f_LO (1.22 GHz)",
     "lo_leakage.leak_2lo_dbm": "LO leakage into the RF source at 2 f_LO (2.44 GHz)",
     "computed.reflected_offset_gamma_1_mv": "DC offset from the 2 f_LO leakage fully reflected (computed)",
@@ -62,11 +66,25 @@ CHARACTERISATION_FIGURES = {
     "gain_band.band_gain_min_db": "Lowest conversion gain over the band",
     "gain_band.band_gain_spread_db": "Conversion gain spread over the band",
     "power.power_mw": "Supply power, whole circuit",
+    "power.power_lna_mw": "Supply power, LNA",
     "power.power_lo_buffers_mw": "Supply power, eight LO buffers",
     "power.power_core_mw": "Supply power, lahm_core (the total less the other blocks)",
     "power.power_bb_buffers_mw": "Supply power, four baseband buffers",
     "power.power_bias_mw": "Supply power, bias",
 }
+CHARACTERISATION_CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_low", "ff_cold")
+
+
+def characterisation_key(part, figure):
+    """Lahm's name of a figure in the record, checked against the part that it belongs to."""
+    bench, _, name = figure.partition(".")
+    receiver = part.startswith("rx_")
+    if bench == "computed":
+        return figure
+    if bench.startswith("rx_") != receiver:
+        raise DatasheetError(f"figure {figure!r} does not belong to part {part!r}")
+    return f"{bench[3:] if receiver else bench}.{name}"
+
 
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 SIMULATOR_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:from|to|at)\s*=.*)?")
@@ -797,8 +815,6 @@ def read_characterisation(path):
         lines = handle.read().splitlines()
     comments = [line[1:].strip() for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
-    if not any(comment.startswith("command: ") for comment in comments):
-        raise DatasheetError(f"{path}: no comment line naming the command of its run")
     if not body or tuple(next(csv.reader(body[:1]))) != CHARACTERISATION_COLUMNS:
         raise DatasheetError(f"{path}: header is not {','.join(CHARACTERISATION_COLUMNS)}")
     rows = []
@@ -808,8 +824,16 @@ def read_characterisation(path):
         if len(fields) != len(CHARACTERISATION_COLUMNS):
             raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(CHARACTERISATION_COLUMNS)}")
         row = dict(zip(CHARACTERISATION_COLUMNS, fields))
-        if row["figure"] not in CHARACTERISATION_FIGURES:
+        if row["part"] not in CHARACTERISATION_PARTS:
+            raise DatasheetError(f"{path}:{number}: unknown part {row['part']!r}")
+        try:
+            row["key"] = characterisation_key(row["part"], row["figure"])
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}:{number}: {error}") from None
+        if row["key"] not in CHARACTERISATION_FIGURES:
             raise DatasheetError(f"{path}:{number}: unknown figure {row['figure']!r}")
+        if row["corner"] not in CHARACTERISATION_CORNERS:
+            raise DatasheetError(f"{path}:{number}: unknown corner {row['corner']!r}")
         for name in ("worst", "least", "greatest"):
             row[name] = finite(row[name], f"{path}:{number}")
         if not row["samples"].isdigit():
@@ -818,33 +842,60 @@ def read_characterisation(path):
         rows.append(row)
     if not rows:
         raise DatasheetError(f"{path}: no data rows")
+    for family in sorted({row["part"].split("_")[0] for row in rows}):
+        if not any(comment.startswith(f"{family} command: ") for comment in comments):
+            raise DatasheetError(f"{path}: no comment line naming the command of the {family} run")
     return comments, rows
+
+
+def characterisation_cell(row):
+    if not row["samples"]:
+        return number(row["worst"])
+    sample = row["where"].split(" sample ")[1]
+    return (f"{number(row['worst'])} (sample {sample} of {row['samples']}, {number(row['least'])} to "
+            f"{number(row['greatest'])})")
 
 
 def part_characterisation(found):
     if found is None:
         return wrap(f"The characterisation record (doc/records/{CHARACTERISATION}) has not been made.")
     comments, rows = found
-    lines = []
+    parts = [part for part in CHARACTERISATION_PARTS if any(row["part"] == part for row in rows)]
+    cells = {}
     for row in rows:
-        worst = number(row["worst"])
-        spread = ""
-        if row["samples"]:
-            worst += f" ({row['where'].split(' ', 1)[1]})"
-            spread = f"{number(row['least'])} to {number(row['greatest'])}"
-        lines.append([escape(CHARACTERISATION_FIGURES[row["figure"]]), row["corner"], str(row["samples"]), worst,
-                      spread, row["unit"], escape(row["source"]), row["run"]])
+        place = (row["key"], row["corner"], row["part"])
+        if place in cells:
+            raise DatasheetError(f"{row['figure']} at {row['corner']} appears twice for {row['part']}")
+        cells[place] = row
+
+    # netlist and run of each part, from its measured rows
+    heads = {}
+    for part in parts:
+        measured = [row for row in rows if row["part"] == part and not row["figure"].startswith("computed.")]
+        heads[part] = (", ".join(sorted({row["source"] for row in measured})) or "computed only",
+                       ", ".join(sorted({row["run"] for row in measured})))
+    lines = [["Source", "", *(escape(heads[part][0]) for part in parts), ""],
+             ["Run", "", *(heads[part][1] for part in parts), ""]]
+    for key, about in CHARACTERISATION_FIGURES.items():
+        for corner in CHARACTERISATION_CORNERS:
+            found_here = [cells.get((key, corner, part)) for part in parts]
+            if not any(found_here):
+                continue
+            unit = next(row["unit"] for row in found_here if row)
+            lines.append([escape(about), corner, *(characterisation_cell(row) if row else "" for row in found_here),
+                          unit])
     runs = []
     for run in sorted({row["run"] for row in rows}):
         command, _, date = run.rpartition(", ")
         runs.append(f"``{command}`` of {date}" if command else run)
     intro = (f"Copied by doc/datasheet.py from doc/records/{CHARACTERISATION}, which doc/characterisation.py "
-             f"wrote from the run {' and '.join(runs)}. Samples counts the fixed-seed mismatch samples at the corner, "
-             "and for those rows Worst names the sample and Spread gives the least and greatest over them. "
-             "The worst is the lowest intercept, compression point and gain, the highest leakage, offset and "
-             "power, and the largest imbalance of either sign.")
-    table = list_table(["Parameter", "Corner", "Samples", "Worst", "Spread", "Unit", "Source", "Run"], lines,
-                       widths=[30, 9, 7, 12, 12, 5, 15, 10])
+             f"wrote from the run{'s' if len(runs) > 1 else ''} {' and '.join(runs)}. LAHM and the receiver's two gain modes stand side by side, "
+             "with the netlist and run of each in the first two rows. An empty cell was not run at that corner. "
+             "A sampled figure gives its worst sample and the least and greatest over the fixed-seed mismatch "
+             "samples at the corner. The worst is the lowest intercept, compression point and gain, the highest "
+             "leakage, offset and power, and the largest imbalance of either sign.")
+    table = list_table(["Parameter", "Corner", *(CHARACTERISATION_PARTS[part] for part in parts), "Unit"], lines,
+                       widths=[30, 9, *(16 for _ in parts), 5])
     return wrap(intro) + "\n\n" + table + "\n\n" + header_block("characterisation", comments)
 
 

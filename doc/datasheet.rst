@@ -884,494 +884,584 @@ The corner choices come from the figures of the last whole run, and IP2 did
 not follow them. Its worst sample is at tt, several dB below the worst at
 ss_hot_low, and IP2 was not run at the other three corners.
 
+The receiver's figures come from ``make characterise-rx`` on the same
+netlists with the LNA ahead of LAHM's blocks. Each gain mode is a run of its
+own, with gain_lo at 0 V for high gain and at vdd for low gain, and the
+corners come from the receiver's last whole run. The intercepts and the
+compression point are taken at ss_hot_low in high gain and at ff_cold in low
+gain, the corners that compress most at -45 and -25 dBm. IP2, the I/Q
+imbalance and the leakage are taken over 10 fixed-seed samples at tt and at
+ss_hot, which has the most gain ahead of LAHM's blocks, the narrowest
+baseband and the largest 2 f_LO at the mixer gates. The gain over the band is
+taken at ss_hot_low, where both modes have their lowest gain, and the power
+at tt.
+
+High gain takes its tones at -55 and -49 dBm a tone, and low gain at -39 and
+-33 dBm. The outputs carry a floor of 3 to 10 uV at the IM3 frequencies
+whatever the tone level, and low gain brings 18 dB less signal to it, so its
+tones sit closer to its intercept than those of high gain (Design notes, IM3
+floor of the receiver in low gain). The compression sweep starts at -60 dBm in
+high gain and -48 dBm in low gain, and then steps by 3 dB from -40 or -28 dBm.
+The band is swept at -60 dBm in both modes. The leakage reaches the RF pin
+backwards through the LNA and is read from 200 to 300 ns. Its offset uses the
+highest gain near DC over the mismatch samples of the same corner and mode. The
+LNA's power is read at its input device, which carries both steering paths, and
+at the two inverters that drive the steering gates. The bias figure includes
+the mirror output that feeds the LNA.
+
 .. generated characterisation: doc/datasheet.py
 
 Copied by doc/datasheet.py from doc/records/characterisation.csv, which
-doc/characterisation.py wrote from the run ``make characterise`` of 2026-12-24.
-Samples counts the fixed-seed mismatch samples at the corner, and for those
-rows Worst names the sample and Spread gives the least and greatest over them.
-The worst is the lowest intercept, compression point and gain, the highest
-leakage, offset and power, and the largest imbalance of either sign.
+doc/characterisation.py wrote from the runs ``make characterise`` of 2026-12-24
+and ``make characterise-rx`` of 2026-12-24. LAHM and the receiver's two gain
+modes stand side by side, with the netlist and run of each in the first two
+rows. An empty cell was not run at that corner. A sampled figure gives its
+worst sample and the least and greatest over the fixed-seed mismatch samples at
+the corner. The worst is the lowest intercept, compression point and gain, the
+highest leakage, offset and power, and the largest imbalance of either sign.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 9 7 12 12 5 15 10
+   :widths: 30 9 16 16 16 5
 
    * - Parameter
      - Corner
-     - Samples
-     - Worst
-     - Spread
+     - LAHM
+     - Receiver, high gain
+     - Receiver, low gain
      - Unit
-     - Source
-     - Run
-   * - Input IP3, two tones at -30 dBm each, worst of I, Q and both products
-     - tt
-     - 0
-     - -0.934
+   * - Source
      -
-     - dBm
      - extracted lahm_core, other blocks schematic
+     - extracted lahm_core, other blocks schematic
+     - extracted lahm_core, other blocks schematic
+     -
+   * - Run
+     -
      - make characterise, 2026-12-24
-   * - Input IP3, two tones at -30 dBm each, worst of I, Q and both products
+     - make characterise-rx, 2026-12-24
+     - make characterise-rx, 2026-12-24
+     -
+   * - Input IP3 at the lower tone level, worst of I, Q and both products
+     - tt
+     - -0.934
+     - -26.45
+     - -12.24
+     - dBm
+   * - Input IP3 at the lower tone level, worst of I, Q and both products
      - ss_cold
-     - 0
      - -1.623
      -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Input IP3, two tones at -30 dBm each, worst of I, Q and both products
+   * - Input IP3 at the lower tone level, worst of I, Q and both products
      - ss_hot
-     - 0
      - -1.854
      -
-     - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Input IP3 from the same tones at -24 dBm each
-     - tt
-     - 0
-     - -0.9677
      -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Input IP3 from the same tones at -24 dBm each
+   * - Input IP3 at the lower tone level, worst of I, Q and both products
+     - ss_hot_low
+     -
+     - -28.35
+     -
+     - dBm
+   * - Input IP3 at the lower tone level, worst of I, Q and both products
+     - ff_cold
+     -
+     -
+     - -14.76
+     - dBm
+   * - Input IP3 from the tones 6 dB higher
+     - tt
+     - -0.9677
+     - -26.27
+     - -12
+     - dBm
+   * - Input IP3 from the tones 6 dB higher
      - ss_cold
-     - 0
      - -1.761
      -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Input IP3 from the same tones at -24 dBm each
+   * - Input IP3 from the tones 6 dB higher
      - ss_hot
-     - 0
      - -1.927
      -
-     - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB
-     - tt
-     - 0
-     - 2.995
      -
+     - dBm
+   * - Input IP3 from the tones 6 dB higher
+     - ss_hot_low
+     -
+     - -27.68
+     -
+     - dBm
+   * - Input IP3 from the tones 6 dB higher
+     - ff_cold
+     -
+     -
+     - -14.52
+     - dBm
+   * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
+     - tt
+     - 2.995
+     - 2.924
+     - 2.852
      - dB/dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB
+   * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
      - ss_cold
-     - 0
      - 2.97
      -
+     -
      - dB/dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Rise of the IM3 products from -30 to -24 dBm, least, in dB per dB
+   * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
      - ss_hot
-     - 0
      - 3.005
      -
-     - dB/dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB
-     - tt
-     - 0
-     - 2.998
      -
      - dB/dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB
+   * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
+     - ss_hot_low
+     -
+     - 2.751
+     -
+     - dB/dB
+   * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
+     - ff_cold
+     -
+     -
+     - 2.811
+     - dB/dB
+   * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
+     - tt
+     - 2.998
+     - 3.022
+     - 2.932
+     - dB/dB
+   * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
      - ss_cold
-     - 0
      - 3.059
      -
+     -
      - dB/dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Rise of the IM3 products from -30 to -24 dBm, greatest, in dB per dB
+   * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
      - ss_hot
-     - 0
      - 3.013
      -
+     -
      - dB/dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
+     - ss_hot_low
+     -
+     - 2.969
+     -
+     - dB/dB
+   * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
+     - ff_cold
+     -
+     -
+     - 2.89
+     - dB/dB
    * - Input IP2 with no mismatch, worse of I and Q
      - tt
-     - 0
      - 62.07
-     -
+     - 38.31
+     - 54.05
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Input IP2 with no mismatch, worse of I and Q
      - ss_cold
-     - 0
      - 54.62
      -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Input IP2 with no mismatch, worse of I and Q
      - ss_hot
-     - 0
      - 63.07
      -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Input IP2 with no mismatch, worse of I and Q
+     - ss_hot_low
+     -
+     - 28.06
+     -
+     - dBm
+   * - Input IP2 with no mismatch, worse of I and Q
+     - ff_cold
+     -
+     -
+     - 55.8
+     - dBm
    * - Gain from the source EMF, extrapolated to DC, higher of I and Q
      - tt
-     - 0
      - 9.049
-     -
+     - 34.22
+     - 16.15
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Gain from the source EMF, extrapolated to DC, higher of I and Q
      - ss_cold
-     - 0
      - 10.65
      -
+     -
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Gain from the source EMF, extrapolated to DC, higher of I and Q
      - ss_hot
-     - 0
      - 10.63
      -
+     -
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Gain from the source EMF, extrapolated to DC, higher of I and Q
+     - ss_hot_low
+     -
+     - 32
+     -
+     - dB
+   * - Gain from the source EMF, extrapolated to DC, higher of I and Q
+     - ff_cold
+     -
+     -
+     - 15.17
+     - dB
    * - Input 1 dB compression point, worse of I and Q
      - tt
-     - 0
      - -10.81
-     -
+     - -36.09
+     - -21.5
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Input 1 dB compression point, worse of I and Q
      - ss_hot
-     - 0
      - -12.15
      -
-     - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Conversion gain at -40 dBm in the compression sweep
-     - tt
-     - 0
-     - 15.77
      -
+     - dBm
+   * - Input 1 dB compression point, worse of I and Q
+     - ss_hot_low
+     -
+     - -37.09
+     -
+     - dBm
+   * - Input 1 dB compression point, worse of I and Q
+     - ff_cold
+     -
+     -
+     - -23.82
+     - dBm
+   * - Conversion gain at the lowest level of the compression sweep
+     - tt
+     - 15.77
+     - 40.53
+     - 22.54
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - Conversion gain at -40 dBm in the compression sweep
+   * - Conversion gain at the lowest level of the compression sweep
      - ss_hot
-     - 0
      - 16.38
      -
+     -
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Conversion gain at the lowest level of the compression sweep
+     - ss_hot_low
+     -
+     - 38.22
+     -
+     - dB
+   * - Conversion gain at the lowest level of the compression sweep
+     - ff_cold
+     -
+     -
+     - 21.66
+     - dB
    * - Input IP2 over the mismatch samples, worse of I and Q
      - tt
-     - 20
-     - 24.77 (sample 7)
-     - 24.77 to 37.07
+     - 24.77 (sample 7 of 20, 24.77 to 37.07)
+     - 3.129 (sample 9 of 10, 3.129 to 20.18)
+     - 20.95 (sample 9 of 10, 20.95 to 38.47)
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Input IP2 over the mismatch samples, worse of I and Q
+     - ss_hot
+     -
+     - 3.441 (sample 7 of 10, 3.441 to 17.7)
+     - 21.36 (sample 7 of 10, 21.36 to 36.37)
+     - dBm
    * - Input IP2 over the mismatch samples, worse of I and Q
      - ss_hot_low
-     - 20
-     - 30.28 (sample 12)
-     - 30.28 to 48.9
+     - 30.28 (sample 12 of 20, 30.28 to 48.9)
+     -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Input IP3 over the mismatch samples
      - tt
-     - 20
-     - -1.069 (sample 7)
-     - -1.069 to -0.8803
+     - -1.069 (sample 7 of 20, -1.069 to -0.8803)
+     - -26.65 (sample 5 of 10, -26.65 to -25.75)
+     - -12.47 (sample 5 of 10, -12.47 to -11.42)
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Input IP3 over the mismatch samples
+     - ss_hot
+     -
+     - -27.1 (sample 5 of 10, -27.1 to -26.14)
+     - -12.68 (sample 5 of 10, -12.68 to -11.45)
+     - dBm
    * - Input IP3 over the mismatch samples
      - ss_hot_low
-     - 20
-     - -2.139 (sample 12)
-     - -2.139 to -1.598
+     - -2.139 (sample 12 of 20, -2.139 to -1.598)
+     -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - I/Q gain imbalance, I over Q
      - tt
-     - 20
-     - -0.06979 (sample 5)
-     - -0.06979 to 0.04307
+     - -0.06979 (sample 5 of 20, -0.06979 to 0.04307)
+     - -0.06365 (sample 5 of 10, -0.06365 to 0.03701)
+     - -0.06327 (sample 5 of 10, -0.06327 to 0.03677)
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - I/Q gain imbalance, I over Q
+     - ss_hot
+     -
+     - -0.04397 (sample 5 of 10, -0.04397 to 0.0139)
+     - -0.0439 (sample 5 of 10, -0.0439 to 0.01396)
+     - dB
    * - I/Q gain imbalance, I over Q
      - ss_hot_low
-     - 20
-     - -0.05559 (sample 5)
-     - -0.05559 to 0.02022
+     - -0.05559 (sample 5 of 20, -0.05559 to 0.02022)
+     -
+     -
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - I/Q phase imbalance, Q against I less 90 degrees
      - tt
-     - 20
-     - -0.3115 (sample 7)
-     - -0.3115 to 0.09406
+     - -0.3115 (sample 7 of 20, -0.3115 to 0.09406)
+     - -0.2721 (sample 7 of 10, -0.2721 to 0.03561)
+     - -0.2719 (sample 7 of 10, -0.2719 to 0.03895)
      - deg
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - I/Q phase imbalance, Q against I less 90 degrees
+     - ss_hot
+     -
+     - -0.3238 (sample 7 of 10, -0.3238 to 0.03579)
+     - -0.3177 (sample 7 of 10, -0.3177 to 0.02708)
+     - deg
    * - I/Q phase imbalance, Q against I less 90 degrees
      - ss_hot_low
-     - 20
-     - -0.3932 (sample 7)
-     - -0.3932 to 0.1099
+     - -0.3932 (sample 7 of 20, -0.3932 to 0.1099)
+     -
+     -
      - deg
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Gain from the source EMF, extrapolated to DC, over the mismatch samples
+     - tt
+     -
+     - 34.5 (sample 5 of 10, 33.39 to 34.5)
+     - 16.59 (sample 5 of 10, 15.25 to 16.59)
+     - dB
+   * - Gain from the source EMF, extrapolated to DC, over the mismatch samples
+     - ss_hot
+     -
+     - 35.14 (sample 5 of 10, 33.95 to 35.14)
+     - 17.18 (sample 5 of 10, 15.76 to 17.18)
+     - dB
    * - LO leakage into the RF source at f_LO (1.22 GHz)
      - tt
-     - 20
-     - -66.22 (sample 13)
-     - -88.83 to -66.22
+     - -66.22 (sample 13 of 20, -88.83 to -66.22)
+     - -131.4 (sample 3 of 10, -147.1 to -131.4)
+     - -156 (sample 3 of 10, -171.3 to -156)
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - LO leakage into the RF source at f_LO (1.22 GHz)
      - ss_cold
-     - 20
-     - -61.98 (sample 13)
-     - -93.74 to -61.98
+     - -61.98 (sample 13 of 20, -93.74 to -61.98)
+     -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - LO leakage into the RF source at f_LO (1.22 GHz)
+     - ss_hot
+     -
+     - -132.1 (sample 5 of 10, -144.9 to -132.1)
+     - -155.7 (sample 5 of 10, -169 to -155.7)
+     - dBm
    * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
      - tt
-     - 20
-     - -61.26 (sample 15)
-     - -76.74 to -61.26
+     - -61.26 (sample 15 of 20, -76.74 to -61.26)
+     - -97.47 (sample 7 of 10, -116.9 to -97.47)
+     - -121.4 (sample 7 of 10, -141 to -121.4)
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
      - ss_cold
-     - 20
-     - -58.77 (sample 2)
-     - -72.97 to -58.77
+     - -58.77 (sample 2 of 20, -72.97 to -58.77)
+     -
+     -
      - dBm
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
+     - ss_hot
+     -
+     - -97.94 (sample 7 of 10, -115.9 to -97.94)
+     - -121.3 (sample 7 of 10, -139.4 to -121.3)
+     - dBm
+   * - DC offset from the 2 f_LO leakage fully reflected (computed)
+     - tt
+     - 1.552 (sample 15 of 20, 0.2609 to 1.552)
+     - 0.4491 (sample 7 of 10, 0.04794 to 0.4491)
+     - 0.003655 (sample 7 of 10, 0.0003815 to 0.003655)
+     - mV
+   * - DC offset from the 2 f_LO leakage fully reflected (computed)
+     - ss_cold
+     - 2.484 (sample 2 of 20, 0.4845 to 2.484)
+     -
+     -
+     - mV
+   * - DC offset from the 2 f_LO leakage fully reflected (computed)
+     - ss_hot
+     -
+     - 0.4583 (sample 7 of 10, 0.05806 to 0.4583)
+     - 0.003937 (sample 7 of 10, 0.0004885 to 0.003937)
+     - mV
+   * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
+     - tt
+     - 0.4906 (sample 15 of 20, 0.08251 to 0.4906)
+     - 0.142 (sample 7 of 10, 0.01516 to 0.142)
+     - 0.001156 (sample 7 of 10, 0.0001206 to 0.001156)
+     - mV
+   * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
+     - ss_cold
+     - 0.7855 (sample 2 of 20, 0.1532 to 0.7855)
+     -
+     -
+     - mV
+   * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
+     - ss_hot
+     -
+     - 0.1449 (sample 7 of 10, 0.01836 to 0.1449)
+     - 0.001245 (sample 7 of 10, 0.0001545 to 0.001245)
+     - mV
    * - Conversion gain, channel at 2.405 GHz
      - tt
-     - 0
      - 16.16
-     -
+     - 40.53
+     - 22
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.405 GHz
      - ss_hot_low
-     - 0
      - 14.5
-     -
+     - 38.15
+     - 19.27
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.425 GHz
      - tt
-     - 0
      - 15.97
-     -
+     - 40.58
+     - 22.34
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.425 GHz
      - ss_hot_low
-     - 0
      - 14.31
-     -
+     - 38.25
+     - 19.67
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.445 GHz
      - tt
-     - 0
      - 15.77
-     -
+     - 40.53
+     - 22.55
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.445 GHz
      - ss_hot_low
-     - 0
      - 14.11
-     -
+     - 38.22
+     - 19.98
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.465 GHz
      - tt
-     - 0
      - 15.57
-     -
+     - 40.37
+     - 22.66
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.465 GHz
      - ss_hot_low
-     - 0
      - 13.89
-     -
+     - 38.08
+     - 20.19
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.485 GHz
      - tt
-     - 0
      - 15.37
-     -
+     - 40.13
+     - 22.65
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain, channel at 2.485 GHz
      - ss_hot_low
-     - 0
      - 13.67
-     -
+     - 37.86
+     - 20.29
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Lowest conversion gain over the band
      - tt
-     - 0
      - 15.37
-     -
+     - 40.13
+     - 22
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Lowest conversion gain over the band
      - ss_hot_low
-     - 0
      - 13.67
-     -
+     - 37.86
+     - 19.27
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain spread over the band
      - tt
-     - 0
      - 0.7976
-     -
+     - 0.4549
+     - 0.6544
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Conversion gain spread over the band
      - ss_hot_low
-     - 0
      - 0.8352
-     -
+     - 0.3869
+     - 1.02
      - dB
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Supply power, whole circuit
      - tt
-     - 0
      - 26.2
-     -
+     - 30.69
+     - 30.69
      - mW
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
+   * - Supply power, LNA
+     - tt
+     -
+     - 4.336
+     - 4.337
+     - mW
    * - Supply power, eight LO buffers
      - tt
-     - 0
      - 18.45
-     -
+     - 18.45
+     - 18.45
      - mW
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Supply power, lahm_core (the total less the other blocks)
      - tt
-     - 0
      - 3.617
-     -
+     - 3.617
+     - 3.616
      - mW
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Supply power, four baseband buffers
      - tt
-     - 0
      - 3.574
-     -
+     - 3.574
+     - 3.574
      - mW
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
    * - Supply power, bias
      - tt
-     - 0
      - 0.5593
-     -
+     - 0.7067
+     - 0.7067
      - mW
-     - extracted lahm_core, other blocks schematic
-     - make characterise, 2026-12-24
-   * - DC offset from the 2 f_LO leakage fully reflected (computed)
-     - tt
-     - 20
-     - 1.552 (sample 15)
-     - 0.2609 to 1.552
-     - mV
-     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
-     - make characterise, 2026-12-24
-   * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
-     - tt
-     - 20
-     - 0.4906 (sample 15)
-     - 0.08251 to 0.4906
-     - mV
-     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
-     - make characterise, 2026-12-24
-   * - DC offset from the 2 f_LO leakage fully reflected (computed)
-     - ss_cold
-     - 20
-     - 2.484 (sample 2)
-     - 0.4845 to 2.484
-     - mV
-     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
-     - make characterise, 2026-12-24
-   * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
-     - ss_cold
-     - 20
-     - 0.7855 (sample 2)
-     - 0.1532 to 0.7855
-     - mV
-     - computed from lo_leakage.leak_2lo_dbm and two_tone.gain_dc_source_db
-     - make characterise, 2026-12-24
 
 The first lines of doc/records/characterisation.csv read::
 
-   # written by doc/characterisation.py from the run of 2026-12-24
-   # command: signoff sim benches/characterise.toml two_tone two_tone_mismatch p1db lo_leakage gain_band power -j 3 --out build/characterise
-   # netlist: extracted lahm_core, other blocks schematic
-   # two tones at 2.4475 and 2.4525 GHz (7.5 and 12.5 MHz at the output, 5 MHz apart), IM3 at 2.5 and 17.5 MHz, IM2 at 5 MHz, window 200 to 600 ns; two_tone at -30 and -24 dBm a tone, two_tone_mismatch at -30 dBm
-   # each product is referred to the RF pin through the gain at its own frequency (one-pole fit through the two fundamentals); powers are available power of the 50 ohm source, leakage is power delivered into it
-   # p1db: one tone at 2.445 GHz from -40 to -1 dBm, the 1 dB point interpolated in dB; gain_band: -40 dBm, the RF 5 MHz above twice the LO
+   # written by doc/characterisation.py, each part from its own run
+   # lahm command: signoff sim benches/characterise.toml two_tone two_tone_mismatch p1db lo_leakage gain_band power -j 3 --out build/characterise
+   # lahm netlist: extracted lahm_core, other blocks schematic
+   # rx command: signoff sim benches/characterise_rx.toml rx_two_tone rx_two_tone_mismatch rx_p1db rx_lo_leakage rx_gain_band rx_power -j 3 --out build/characterise_rx
+   # rx netlist: extracted lahm_core, other blocks schematic
+   # two tones at 2.4475 and 2.4525 GHz (7.5 and 12.5 MHz at the output, 5 MHz apart), IM3 at 2.5 and 17.5 MHz, IM2 at 5 MHz, window 200 to 600 ns; each product is referred to the RF pin through the gain at its own frequency (one-pole fit through the two fundamentals)
+   # powers are available power of the 50 ohm source, leakage is power delivered into it; p1db is interpolated in dB between the steps that bracket 1 dB; gain_band puts the RF 5 MHz above twice the LO
    # samples: fixed-seed mismatch samples (0 for no mismatch); worst and where over them, least and greatest give the spread
-   # computed: the DC offset that 2 f_LO leakage makes when the source reflects it with |gamma| of 1 or 0.32 (10 dB return loss), worst phase, from each leakage sample and the two-tone gain near DC at its corner
+   # computed: the DC offset that 2 f_LO leakage makes when the source reflects it with |gamma| of 1 or 0.32 (10 dB return loss), worst phase, from each leakage sample and the gain near DC at its corner
+   # part lahm: tones at -30 and -24 dBm a tone, two_tone_mismatch at -30 dBm; p1db from -40 to -1 dBm; gain_band at -40 dBm; leakage window 200 to 400 ns; the offset with the gain of two_tone
+   # parts rx_high and rx_low: lahm_rx with gain_lo at 0 V and at vdd (gain_lo_v 0 and 1), each mode a run of its own
+   # rx tones at -55 and -49 dBm a tone in high gain, -39 and -33 dBm in low gain, rx_two_tone_mismatch at the lower level; rx_p1db at -60 dBm, then -40 to -31 dBm in 3 dB steps in high gain, and at -48 dBm, then -28 to -19 dBm in low gain
+   # rx_gain_band at -60 dBm; leakage window 200 to 300 ns; the offset with the highest gain of rx_two_tone_mismatch over the samples at the corner and mode
 
 .. end of generated characterisation
 

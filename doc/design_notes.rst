@@ -999,3 +999,15 @@ Bias supply read negative
    that leaves the drain, so the bias block read -0.39 mW at tt. The deck now
    adds them, and the measurement fails any block that draws no current from
    the supply.
+
+IM3 floor of the receiver in low gain
+   The first rx_two_tone deck put the low-gain tones at -45 and -39 dBm, about
+   30 dB under the intercept as in high gain. At tt the IM3 products then rose
+   only 2.06 to 2.35 dB per dB. Runs at -55 and -61 dBm a tone showed why: the
+   products at 2.5 and 17.5 MHz stay near -100 to -110 dBV at the outputs
+   whatever the tone level (3 to 10 uV, slopes of -3.8 to 4.4), and at -45 dBm
+   the products were only 7 to 11 dB above that floor. Low gain puts 18 dB less
+   signal on the same floor. The high-gain products at -55 dBm sit about 20 dB
+   above it and rise 2.92 to 3.02 dB per dB. Low gain now starts at -39 dBm,
+   and its products rise 2.85 to 2.93 dB per dB at tt and 2.81 to 2.89 at
+   ff_cold up to -33 dBm, which lies 21 dB under its intercept.

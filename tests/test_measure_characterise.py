@@ -336,3 +336,64 @@ def test_supply_split_with_a_reversed_branch_fails():
     result = run_post("power", folder)
     assert result.returncode == 1
     assert "supply_bias draws no current" in result.stderr
+
+
+# the receiver's records, one gain mode each
+
+def test_receiver_two_tone_reads_its_own_records():
+    folder = case("rx_two_tone")
+    write_record(folder, "rx_two_tone_lower.dat", two_tone_columns(level_dbm=-55.0, iip3_dbm=(-26.0, -25.0),
+                                                                   gain=100.0))
+    write_record(folder, "rx_two_tone_upper.dat", two_tone_columns(level_dbm=-49.0, iip3_dbm=(-26.0, -25.0),
+                                                                   gain=100.0))
+    figures = figures_of(run_post("rx_two_tone", folder))
+    assert figures["tone_dbm"] == pytest.approx(-55.0, abs=1e-3)
+    assert figures["iip3_dbm"] == pytest.approx(-26.0, abs=0.05)
+    assert figures["im3_slope_min"] == pytest.approx(3.0, abs=0.01)
+    assert run_post("two_tone", folder).returncode == 1
+
+
+def test_receiver_leakage_in_its_shorter_window():
+    folder = case("rx_leakage")
+    write_record(folder, "rx_lo_leakage.dat", leakage_columns(-90.0, -70.0, stop=300e-9))
+    figures = figures_of(run_post("rx_lo_leakage", folder))
+    assert figures["leak_lo_dbm"] == pytest.approx(-90.0, abs=0.01)
+    assert figures["leak_2lo_dbm"] == pytest.approx(-70.0, abs=0.01)
+    write_record(folder, "rx_lo_leakage.dat", leakage_columns(-90.0, -70.0, stop=250e-9))
+    assert run_post("rx_lo_leakage", folder).returncode == 1
+
+
+def test_receiver_band_at_its_own_level():
+    folder = case("rx_band")
+    for index, rf_hz in enumerate(measure.BAND_RF_HZ, start=1):
+        lo_hz = (rf_hz - measure.BASEBAND_HZ) / 2
+        write_record(folder, f"rx_band_{index}.dat", conversion_columns(rf_hz, -60.0, 100.0 - index, 100.0, lo_hz))
+    figures = figures_of(run_post("rx_gain_band", folder))
+    assert figures["band_gain_min_db"] == pytest.approx(20 * math.log10(95.0), abs=0.01)
+    write_record(folder, "rx_band_3.dat", conversion_columns(measure.BAND_RF_HZ[2], -40.0, 97.0, 100.0,
+                                                             (measure.BAND_RF_HZ[2] - measure.BASEBAND_HZ) / 2))
+    result = run_post("rx_gain_band", folder)
+    assert result.returncode == 1
+    assert "not the -60 dBm tone" in result.stderr
+
+
+def test_receiver_p1db_reads_its_own_records():
+    folder = case("rx_p1db")
+    levels = (-60.0, -40.0, -37.0, -34.0)
+    losses = (0.0, 0.4, 0.8, 1.6)
+    for index, (level, loss) in enumerate(zip(levels, losses), start=1):
+        gain = 100.0 * 10 ** (-loss / 20)
+        write_record(folder, f"rx_p1db_{index}.dat", conversion_columns(measure.WANTED_HZ, level, gain, gain))
+    with open(os.path.join(folder, "rx_p1db_steps.txt"), "w") as handle:
+        handle.write(f"steps = {len(levels)}\n")
+    figures = figures_of(run_post("rx_p1db", folder))
+    assert figures["p1db_dbm"] == pytest.approx(-37 + 0.2 / 0.8 * 3, abs=0.01)
+    assert figures["gain_small_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_receiver_supply_split_with_the_lna():
+    folder = case("rx_power")
+    write_record(folder, "rx_power.dat", supply_columns(lna=2.5e-3, lo_buffers=4e-3, bias=1e-3))
+    figures = figures_of(run_post("rx_power", folder))
+    assert figures["power_lna_mw"] == pytest.approx(4.5, rel=1e-6)
+    assert figures["power_core_mw"] == pytest.approx(4.5, rel=1e-6)

@@ -93,6 +93,8 @@ One pin selects the gain. The cascode is three devices, one always on and two th
 
 `signoff run signoff/lahm_rx.toml` runs the receiver's own rows (results above): gain, the step between the modes, S11, bandwidth and compression in both modes at ss_hot, ss_hot_low and ff_cold, the three corners where LAHM's own rows are worst, and the noise figure with the LO running, the supply power and the LNA's current at tt. The LNA two-port's stability factor and its gain step with the LO stopped, and the bias start-up with the LNA on its mirror, run at those corners and tt. LAHM's own rows also cover tt and ss_cold for gain, bandwidth, S11 and compression, and the rejection over mismatch samples, which the receiver's rows do not. The planted fault gain_sense_inverted swaps the two steering gates and is caught by the LNA's gain step. The receiver draws about 30.7 mW at tt, above the 28 mW that the aim sets (printed as a stretch row), because the lock bounds LAHM's power with its own match, not the receiver's.
 
+`make characterise-rx` characterises the receiver in both gain modes beside LAHM (datasheet, Linearity, leakage and balance). At tt, high gain has an input IP3 of -26.5 dBm and a 1 dB compression point of -36.1 dBm, and low gain -12.2 dBm and -21.5 dBm. Behind the LNA, the 2 f_LO leakage at the RF pin is at most -97.5 dBm over 10 mismatch samples in high gain, against -61.3 dBm for LAHM alone.
+
 ## Layout
 
 ![lahm_core](doc/lahm_core.png)
@@ -115,7 +117,7 @@ The drawn core (`layout/lahm_core.py`) is common-centroid in every matched group
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block; `lahm.spice` and `lahm_rx.spice` only wire them |
-| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py` and `centroid.py`, which read the extracted and the drawn core, `outside_ci.toml` with the crossings and the longer decks, and `characterise.toml` with the characterisation decks |
+| benches/ | ngspice decks for every row of the specification, their shared LO drive and ADC load, `measure.py`, which turns the waveform records into figures, `gate_balance.py` and `centroid.py`, which read the extracted and the drawn core, `outside_ci.toml` with the crossings and the longer decks, and `characterise.toml` and `characterise_rx.toml` with the characterisation decks of LAHM and of the receiver |
 | layout/ | `lahm_core.py`, which draws the core, `merge_fingers.py`, which joins the extraction's parallel fingers for the whole-circuit benches, and `ir_drop.py`, which computes the static drop along the drawn supply straps |
 | signoff/ | the locked limits, the configurations `lahm.toml` (whole circuit), `lahm_core.toml` (drawn core) and `lahm_rx.toml` (receiver) and the pending list |
 | tests/ | tests of the measurement, layout, model, fit, records and datasheet scripts (inputs written under tests/cases/ by the tests, and a made-up run and model records in tests/cases/datasheet/) and the planted faults |
@@ -148,7 +150,9 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make layout-plot` | doc/lahm_core.png | 5 s |
 | `make ir-drop` | the static drop from the src and vdd pins to each device's tap, at the kit's nominal, high and low metal resistance | 1 s |
 | `make records` | outside CI: the model bench at three LO drives, then the model's multitone spectrum, LO sweep and comparison with the transistors (doc/records/) | about 8 min |
-| `make characterise` | outside CI: input IP3, IP2 and 1 dB compression, LO leakage at the RF port, I/Q imbalance over 20 mismatch samples, gain across the band and the power of each block, at tt and each figure's worst corner, into doc/records/characterisation.csv | about 35 min |
+| `make characterise` | outside CI: `make characterise-lahm`, then `make characterise-rx` | about 80 min |
+| `make characterise-lahm` | outside CI: LAHM's input IP3, IP2 and 1 dB compression, LO leakage at the RF port, I/Q imbalance over 20 mismatch samples, gain across the band and the power of each block, at tt and each figure's worst corner, into doc/records/characterisation.csv | about 35 min |
+| `make characterise-rx` | outside CI: the same figures of the receiver in each gain mode, over 10 mismatch samples and with the LNA's power, into the same record beside LAHM's rows | about 45 min |
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
