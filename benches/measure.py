@@ -906,15 +906,14 @@ def lna_noise(record, source, densities, window=NOISE_WINDOW):
 
 
 def check_lna_copies(operating):
-    """Fails unless the lna's noise copies draw the running input device's current within 3%."""
+    """Fails unless each lna noise copy draws its running devices' current within 3%."""
     for name in ("lna_gate_coil_ohm", "lna_load_coil_ohm", "lna_rbias_ohm", "lna_running_a", "lna_held_a",
-                 "cascode_held_a"):
+                 "cascode_running_a", "cascode_held_a"):
         if name not in operating:
             raise MeasureError(f"no {name} in the operating-point figures")
-    # in high gain the cascodes carry the input device's current
     for device in ("lna", "cascode"):
-        if abs(operating[f"{device}_held_a"] / operating["lna_running_a"] - 1) > 0.03:
-            raise MeasureError(f"the held {device} copy does not draw the input device's current")
+        if abs(operating[f"{device}_held_a"] / operating[f"{device}_running_a"] - 1) > 0.03:
+            raise MeasureError(f"the held {device} copy does not draw its running device's current")
 
 
 def noise_rx(record, operating, densities, window=NOISE_WINDOW):

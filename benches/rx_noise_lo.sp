@@ -1,9 +1,11 @@
-lahm_rx dsb noise figure in high gain with the lo running, by periodic transfers
+lahm_rx dsb noise figure with the lo running, by periodic transfers
 .include spice/lahm_rx.spice
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-vgain gain_lo 0 dc 0
+* gain_lo_v is the pin in units of vdd: 0 high gain, 1 low gain
+.param gain_lo_v = 0
+vgain gain_lo 0 {gain_lo_v * vdd}
 xlo lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo_drive
 
 * the 50 ohm source, carrying no signal
@@ -125,9 +127,12 @@ vnoise_lna_g noise_lna_g 0 dc 0.8 ac 1
 vnoise_lna_d noise_lna_dd 0 dc 0.8
 vnoise_lna noise_lna_dd noise_lna_d dc 0
 hnoise_lna noise_lna_out 0 vnoise_lna 1
-* the two cascodes that are on in high gain as one device, its bulk below its source by mid
-xnoise_cascode noise_cascode_d noise_cascode_g 0 noise_cascode_b sky130_fd_pr__nfet_01v8 w=90 l=0.25 nf=18
-+ ad=13.775 as=13.775 pd=100.51 ps=100.51
+* the cascodes that feed rf_gate as one device of 5 um fingers, its bulk below its
+* source by mid: both in high gain, the always-on one alone in low gain
+.param cascode_nf = {18 - 16 * gain_lo_v}
+xnoise_cascode noise_cascode_d noise_cascode_g 0 noise_cascode_b sky130_fd_pr__nfet_01v8 w={5 * cascode_nf} l=0.25
++ nf={cascode_nf} ad={(cascode_nf + 1) / 2 * 1.45} as={(cascode_nf + 1) / 2 * 1.45}
++ pd={(cascode_nf + 1) * 5.29} ps={(cascode_nf + 1) * 5.29}
 vnoise_cascode_b noise_cascode_b 0 dc -0.8
 vnoise_cascode_g noise_cascode_g 0 dc 1 ac 1
 vnoise_cascode_d noise_cascode_dd 0 dc 1
@@ -161,7 +166,8 @@ bkelvin kelvin 0 v = temper + 273.15
 .save v(tone_lna_load_coil) v(tone_lna_cascode) v(xdut.xlna.gate) v(xdut.lna_src) v(xdut.xlna.mid)
 .save i(vcoils_in) i(vcoils_out) i(vlna_copy_gate) i(vnoise_lna) i(vnoise_cascode)
 .save @m.xnoise_lna.msky130_fd_pr__nfet_01v8[gm] @m.xnoise_cascode.msky130_fd_pr__nfet_01v8[gm]
-.save @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xlna.xm_high.msky130_fd_pr__nfet_01v8[id]
 .save @m.xcopy_mixer.msky130_fd_pr__nfet_01v8[gm] @m.xcopy_buffer.msky130_fd_pr__nfet_01v8[gm]
 .save @m.xcopy_load.msky130_fd_pr__pfet_01v8_lvt[gm]
 .save v(servo_mixer_g) v(servo_buffer_g) v(kelvin) i(vfeed_g0) i(vbuffer_in) i(vbuffer_drain)
@@ -200,6 +206,8 @@ meas tran cascode_d avg cascode_vds from=200n to=1.2u
 let lna_id = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
 let cascode_vb = -v(xdut.xlna.mid)
 meas tran lna_a avg lna_id from=200n to=1.2u
+let cascode_id = @m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xlna.xm_high.msky130_fd_pr__nfet_01v8[id]
+meas tran cascode_a avg cascode_id from=200n to=1.2u
 meas tran cascode_b avg cascode_vb from=200n to=1.2u
 * the averages outlive the tran plot as strings
 set mixer_a = "$&mixer_a"
@@ -213,6 +221,7 @@ set lna_d = "$&lna_d"
 set cascode_g = "$&cascode_g"
 set cascode_d = "$&cascode_d"
 set lna_a = "$&lna_a"
+set cascode_a = "$&cascode_a"
 set cascode_b = "$&cascode_b"
 
 * held points
@@ -261,6 +270,7 @@ echo "mixer_held_a = $&mixer_held" >> noise_lo_op.txt
 echo "lna_running_a = $lna_a" >> noise_lo_op.txt
 echo "lna_held_a = $&lna_held" >> noise_lo_op.txt
 echo "cascode_held_a = $&cascode_held" >> noise_lo_op.txt
+echo "cascode_running_a = $cascode_a" >> noise_lo_op.txt
 echo "buffer_running_a = $buffer_a" >> noise_lo_op.txt
 echo "buffer_held_a = $&buffer_held" >> noise_lo_op.txt
 echo "mixer_held_gm = $&mixer_gm" >> noise_lo_op.txt

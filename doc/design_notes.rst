@@ -680,6 +680,24 @@ The two modes still differed at the input
    (RC model of rf_gate, ac), at the cost of about 1 dB of gain. The gate
    coil was then tuned again for both modes.
 
+Gain step set by the package
+   With every supply ideal, the low gain's steering device dumped 8/9 of the
+   RF current into vdd, where the load coil also returns. With 1 nH and
+   0.1 ohm of bond wire on vdd and no decoupling, the gain step fell from
+   18.0 to 9.3 dB at tt and the low gain's compression at -25 dBm rose to
+   1.43 dB (a copy of rx_response with the bond wire), and the LNA two-port's
+   mu fell to 0.93 at 16.8 GHz. The steered current now goes to its own node,
+   fed from vdd through about 100 ohm of poly and held by 8 pF of MIM to vss,
+   and the LNA holds 40 pF of MIM across vdd, so both RF currents close on
+   chip. The two-port bench (rx_stability) now has the bond wire, and its
+   step is 18.9 to 24.3 dB and mu at least 1.013 over the receiver's four
+   corners. The whole-circuit decks keep an ideal supply, as LAHM's do.
+
+Junction areas
+   The LNA's devices first had no drain and source areas. With areas in the
+   kit's layout rule, the high gain at tt fell by about 0.4 dB (40.07 dB on
+   rx_response) and the noise figure rose from 9.63 to 9.78 dB.
+
 Stability
    The stability factor mu of the two-port from the RF pin to rf_gate
    (rx_stability, 50 ohm ports) stays above 1 from 0.1 to 10 GHz in both
@@ -701,7 +719,8 @@ Noise figure against the 8 dB aim
       10.20 dB, S11 at most -13.4 dB in either mode at the receiver's
       corners.
    4. The same with 0.1 nH and a 17.4 nH gate coil: 9.63 dB, about 1.5 dB
-      more gain. This is the circuit now.
+      more gain. With the devices' junction areas and the supply
+      decoupling added afterwards, 9.78 dB. This is the circuit now.
 
    LAHM's own classes give about 80% of the output noise (Rb 25%, the mixing
    devices' flicker 33% and thermal noise 9%), the LNA's classes about 9%

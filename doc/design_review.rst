@@ -9,7 +9,9 @@ a whole run) and of the revised plan. Each row names the failing case, its
 severity, the fix taken and the run that covers it.
 
 Findings R19 to R31 came from a review of the landing with the drawn core
-and the model, and of the revised plan.
+and the model, and of the revised plan. Findings R32 to R36 came from a
+review of the receiver as built, by a reviewer with no part in it, who
+worked cases through its netlists, benches and last whole run.
 
 Unless a row names another run, results for R1 to R18 come from the whole
 run ``make signoff`` of 2026-12-23 before the core was redrawn (``signoff run
@@ -437,6 +439,53 @@ Review of the first cut
      - One receiver response deck at tt took 4 min 17 s and the noise deck
        3 min 50 s of one core before the rows went in. The whole
        ``signoff run signoff/lahm_rx.toml`` took 4 min 29 s with -j 4.
+   * - R32
+     - The gain step and the LNA's stability depended on the supply
+       impedance, which no bench modelled. In low gain 8/9 of the RF current
+       went into vdd, where the load coil returns too.
+     - serious
+     - The steered current goes to its own node, fed from vdd through about
+       100 ohm and held by 8 pF of MIM, and the LNA holds 40 pF across vdd.
+       The two-port bench has 1 nH and 0.1 ohm of bond wire on its supply.
+     - With the bond wire and no decoupling the step was 9.29 dB and the
+       low gain's compression 1.43 dB at tt (a copy of rx_response). After
+       the fix: rows lna_step 18.9 to 24.3 dB and stability at least 1.013
+       through the bond wire at the four corners (rx_stability), and
+       BOND_FIGURES
+   * - R33
+     - The noise bench's cascode copy had the wrong length and its bulk at
+       its source, so it drew 8.9 mA against 2.4 mA.
+     - minor
+     - The copy has the cascodes' length and its bulk below its source by
+       mid, and each LNA copy must draw its running devices' current within
+       3% or the bench fails.
+     - rx_noise_lo at tt: 9.78 dB, with the cascode class at 0.6%.
+       Measurement tests of the current check.
+   * - R34
+     - The LNA's devices had no junction areas.
+     - minor
+     - Areas in the kit's layout rule on every LNA device and noise copy.
+     - rx_response at tt: high gain 40.07 dB, about 0.4 dB less.
+   * - R35
+     - Every worst pick of the receiver's figures could be replaced by its
+       opposite and the tests still passed.
+     - minor
+     - Tests with unequal values in both orders: S11 over frequency, gain
+       and bandwidth over I and Q, the step and compression over I and Q,
+       and mu over the two modes.
+     - tests/test_receiver.py.
+   * - R36
+     - Coverage is narrower than the plan: the LNA's current at tt only, the
+       noise figure in high gain at tt only, and compression read at a level
+       that a receiver with a lower P1dB would still pass.
+     - minor
+     - The current budget is set at typical, and the other corners are
+       recorded. The low gain's noise figure is printed as a stretch row at
+       tt. The P1dB from ``make characterise`` stands beside the
+       compression rows in the datasheet.
+     - LNA current 2.27 (ss_hot), 3.17 (ss_hot_low, low-resistance poly and
+       a 27.9 uA reference) and 2.73 mA (ff_cold) (rx_stability). The noise
+       figure at a slow corner is not run.
 
 Crossings
 ---------

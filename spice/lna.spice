@@ -20,8 +20,8 @@ xm_low dump sel_low mid vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=12.325 
 * the steered rf current closes through cdump and the load coil's through cvdd, on
 * chip, since through the package's inductance it would return to rf_gate as gain
 xrdump vdd dump sky130_fd_pr__res_generic_po w=10 l=20 $ about 100 ohm, 0.2 v at the steered 2.2 ma, far above cdump at 2.44 ghz
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=2 $ 8 pf, 8 ohm at 2.44 ghz
-xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=10 $ 40 pf, 1.6 ohm at 2.44 ghz against the package's 15 ohm
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 m=2 $ 8 pf, 8 ohm at 2.44 ghz
+xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 m=10 $ 40 pf, 1.6 ohm at 2.44 ghz against the package's 15 ohm
 
 * gain pin
 xinv_n sel_high gain_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -254,14 +254,15 @@ def test_lna_noise_short_record_fails():
 
 
 LNA_OPERATING = {"lna_gate_coil_ohm": 26.7, "lna_load_coil_ohm": 8.0, "lna_rbias_ohm": 30e3,
-                 "lna_running_a": 2.40e-3, "lna_held_a": 2.41e-3, "cascode_held_a": 2.39e-3}
+                 "lna_running_a": 2.40e-3, "lna_held_a": 2.41e-3, "cascode_running_a": 0.27e-3,
+                 "cascode_held_a": 0.275e-3}
 
 
 def test_lna_copies_at_the_running_current_pass():
     measure.check_lna_copies(LNA_OPERATING)
 
 
-@pytest.mark.parametrize("device, current", [("cascode", 8.9e-3), ("lna", 2.2e-3)])
+@pytest.mark.parametrize("device, current", [("cascode", 2.4e-3), ("lna", 2.2e-3)])
 def test_lna_copy_off_its_current_fails(device, current):
     operating = dict(LNA_OPERATING, **{f"{device}_held_a": current})
     with pytest.raises(measure.MeasureError, match=f"held {device} copy"):
