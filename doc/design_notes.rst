@@ -689,9 +689,18 @@ Gain step set by the package
    mu fell to 0.93 at 16.8 GHz. The steered current now goes to its own node,
    fed from vdd through about 100 ohm of poly and held by 8 pF of MIM to vss,
    and the LNA holds 40 pF of MIM across vdd, so both RF currents close on
-   chip. The two-port bench (rx_stability) now has the bond wire, and its
-   step is 18.9 to 24.3 dB and mu at least 1.013 over the receiver's four
-   corners. The whole-circuit decks keep an ideal supply, as LAHM's do.
+   chip. The two-port bench (rx_stability) now has the bond wire. The whole
+   receiver through the same bond wire (a copy of rx_response) gives 39.76
+   dB of high gain and a 17.81 dB step at tt, against 40.07 and 17.77 dB
+   with an ideal supply, so the whole-circuit decks keep an ideal supply, as
+   LAHM's do.
+
+The kit's MIM multiplier
+   The decoupling was first drawn as one 4 pF MIM with ``mult=10``. In the
+   kit's model ``mult`` only scales the mismatch, so it stayed 4 pF, and the
+   whole receiver through the bond wire lost 10 dB of high gain (30.3 dB at
+   tt). The instances now use ``m``, checked by the capacitor's impedance in
+   an ac run (-1.6 ohm at 2.44 GHz for ``m=10``).
 
 Junction areas
    The LNA's devices first had no drain and source areas. With areas in the

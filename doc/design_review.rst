@@ -451,7 +451,11 @@ Review of the first cut
        low gain's compression 1.43 dB at tt (a copy of rx_response). After
        the fix: rows lna_step 18.9 to 24.3 dB and stability at least 1.013
        through the bond wire at the four corners (rx_stability), and
-       BOND_FIGURES
+       the whole receiver through the same bond wire (a copy of rx_response,
+       tt and ss_hot): high gain 39.76 and 39.85 dB, step 17.81 and 17.73 dB,
+       low gain's compression 0.41 and 0.40 dB, against 40.07 dB, 17.77 dB
+       and 0.42 dB at tt with an ideal supply. LAHM alone through the bond
+       wire: 15.79 dB at tt (a copy of the conversion bench).
    * - R33
      - The noise bench's cascode copy had the wrong length and its bulk at
        its source, so it drew 8.9 mA against 2.4 mA.
