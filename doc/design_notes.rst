@@ -689,7 +689,8 @@ Gain step set by the package
    mu fell to 0.93 at 16.8 GHz. The steered current now goes to its own node,
    fed from vdd through about 100 ohm of poly and held by 8 pF of MIM to vss,
    and the LNA holds 40 pF of MIM across vdd, so both RF currents close on
-   chip. The two-port bench (rx_stability) now has the bond wire. The whole
+   chip. Through the bond wire the LNA's step is then 18.07 to 18.25 dB and
+   its mu at least 1.016 at the receiver's four corners (rx_stability). The two-port bench (rx_stability) now has the bond wire. The whole
    receiver through the same bond wire (a copy of rx_response) gives 39.76
    dB of high gain and a 17.81 dB step at tt, against 40.07 and 17.77 dB
    with an ideal supply, so the whole-circuit decks keep an ideal supply, as

@@ -449,8 +449,8 @@ Review of the first cut
        The two-port bench has 1 nH and 0.1 ohm of bond wire on its supply.
      - With the bond wire and no decoupling the step was 9.29 dB and the
        low gain's compression 1.43 dB at tt (a copy of rx_response). After
-       the fix: rows lna_step 18.9 to 24.3 dB and stability at least 1.013
-       through the bond wire at the four corners (rx_stability), and
+       the fix: rows lna_step 18.07 to 18.25 dB and stability at least
+       1.016 through the bond wire at the four corners (rx_stability), and
        the whole receiver through the same bond wire (a copy of rx_response,
        tt and ss_hot): high gain 39.76 and 39.85 dB, step 17.81 and 17.73 dB,
        low gain's compression 0.41 and 0.40 dB, against 40.07 dB, 17.77 dB
