@@ -710,11 +710,12 @@ Junction areas
 
 Stability
    The stability factor mu of the two-port from the RF pin to rf_gate
-   (rx_stability, 50 ohm ports) stays above 1 from 0.1 to 10 GHz in both
-   modes at tt, ss_hot, ss_hot_low and ff_cold, so the stage is stable with
-   any passive load, the gate branches among them. It is smallest, about
-   1.013, at 10 GHz in low gain, where both ports reflect almost fully. At tt
-   it stays above 1.009 up to 40 GHz (ac run of the same deck by hand).
+   (rx_stability, 50 ohm ports, supply through 1 nH) stays above 1 from 0.1
+   to 10 GHz in both modes at tt, ss_hot, ss_hot_low and ff_cold, so the
+   stage is stable with any passive load, the gate branches among them. It
+   is smallest, about 1.016, at 10 GHz in low gain, where both ports reflect
+   almost fully. Before the supply decoupling, with an ideal supply, it
+   stayed above 1.009 up to 40 GHz at tt (ac run of the same deck by hand).
 
 Noise figure against the 8 dB aim
    The row (12 dB at tt in high gain) holds, and the aim of 8 dB is missed.
