@@ -1099,6 +1099,12 @@ LNA's power is read at its input device, which carries both steering paths, and
 at the two inverters that drive the steering gates. The bias figure includes
 the mirror output that feeds the LNA.
 
+The LNA's gain brings LAHM's even-order products, which come from the
+mismatch samples, to the receiver's input: high gain's IP2 falls to about
+0 dBm at its worst sample, against about +25 dBm for LAHM alone. A radio that
+meets strong blockers near its channel must use low gain there or budget for
+it.
+
 .. generated characterisation: doc/datasheet.py
 
 Copied by doc/datasheet.py from doc/records/characterisation.csv, which
