@@ -267,8 +267,9 @@ def read_report(path):
 
 
 def corner_of(where):
+    """Corner and sample of a run; a run at set parameters ("tt gain_lo_v=1") has its corner first."""
     match = SAMPLE.fullmatch(where)
-    return (match.group(1), int(match.group(2))) if match else (where, None)
+    return (match.group(1), int(match.group(2))) if match else (where.split()[0], None)
 
 
 def read_run(top, name):
@@ -312,7 +313,7 @@ def read_run(top, name):
         bench, figure = specs[entry["row"]]["figure"].split(".", 1)
         key = (bench, entry["where"])
         if key not in printed:
-            printed[key] = read_printed(os.path.join(spec, bench, entry["where"].replace(" ", "_")))
+            printed[key] = read_printed(os.path.join(spec, bench, results.run_folder(entry["where"])))
         if not any(math.isclose(value, entry["value"], rel_tol=1e-4, abs_tol=1e-9)
                    for value in printed[key].get(figure, [])):
             raise DatasheetError(f"{name}: {entry['row']} at {entry['where']} is {entry['value']:g} in values.csv, "

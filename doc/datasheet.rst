@@ -853,36 +853,36 @@ maximum run over the corners at which each bench ran.
    * - ``gain_high``
      - Conversion gain in high gain, RF pin at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q, LO running
      - at least 30
-     - 38.15
+     - 37.68
      - no tt run
-     - 40.66
+     - 40.04
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``gain_step``
      - Conversion gain of high gain above that of low gain, worse of I and Q
      - at least 15
-     - 17.94
+     - 17.68
      - no tt run
-     - 18.23
+     - 17.98
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``s11_high``
      - Input reflection at the RF pin from 2.40 to 2.48 GHz in high gain with the LO running, worst frequency
      - at most -10
-     - -17.11
+     - -18.2
      - no tt run
-     - -14.87
+     - -15.37
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``s11_low``
      - Input reflection at the RF pin from 2.40 to 2.48 GHz in low gain with the LO running, worst frequency
      - at most -10
-     - -15.62
+     - -15.98
      - no tt run
-     - -13.44
+     - -13.71
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
@@ -891,43 +891,52 @@ maximum run over the corners at which each bench ran.
      - at least 10
      - 14.64
      - no tt run
-     - 31.74
+     - 31.76
      - MHz
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``bandwidth_low``
      - Baseband -3 dB bandwidth in low gain, worse of I and Q
      - at least 10
-     - 15.06
+     - 15
      - no tt run
-     - 36.55
+     - 36.39
      - MHz
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``compression_high``
      - Gain change at -45 dBm available input power in high gain against the small-signal gain, magnitude
      - at most 1
-     - 0.1104
+     - 0.1086
      - no tt run
-     - 0.1452
+     - 0.1399
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``compression_low``
      - Gain change at -25 dBm available input power in low gain against the small-signal gain, magnitude
      - at most 1
-     - 0.4408
+     - 0.4059
      - no tt run
-     - 0.7148
+     - 0.6909
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``noise_high``
      - DSB noise figure in high gain with the LO running, from periodic transfers of each noise class injected as tones
      - at most 12
-     - 9.631
-     - 9.631
-     - 9.631
+     - 9.777
+     - 9.777
+     - 9.777
+     - dB
+     - extracted lahm_core, other blocks schematic
+     - lahm_rx, 2026-12-24
+   * - ``noise_low``
+     - DSB noise figure in low gain with the LO running, from periodic transfers of each noise class injected as tones
+     - no limit, stretch
+     - 26.66
+     - 26.66
+     - 26.66
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
@@ -941,29 +950,29 @@ maximum run over the corners at which each bench ran.
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``stability``
-     - Smallest stability factor mu of the LNA two-port, RF pin to rf_gate, from 0.1 to 10 GHz in both gain modes
+     - Smallest stability factor mu of the LNA two-port, RF pin to rf_gate, from 0.1 to 10 GHz in both gain modes, supply through 1 nH
      - at least 1
-     - 1.013
-     - 1.013
-     - 1.014
+     - 1.016
+     - 1.016
+     - 1.019
      -
      - schematic
      - lahm_rx, 2026-12-24
    * - ``lna_step``
-     - Gain of the LNA two-port at 2.44 GHz in high gain above low gain, 50 ohm ports, LO stopped
+     - Gain of the LNA two-port at 2.44 GHz in high gain above low gain, 50 ohm ports, LO stopped, supply through 1 nH
      - at least 15
-     - 18.18
-     - 18.31
-     - 18.42
+     - 18.07
+     - 18.17
+     - 18.25
      - dB
      - schematic
      - lahm_rx, 2026-12-24
    * - ``lna_current``
      - Supply current of the LNA in high gain
      - at least 2, at most 3
-     - 2.409
-     - 2.409
-     - 2.409
+     - 2.408
+     - 2.408
+     - 2.408
      - mA
      - schematic
      - lahm_rx, 2026-12-24
@@ -979,45 +988,45 @@ maximum run over the corners at which each bench ran.
    * - ``gain_low``
      - Conversion gain in low gain, worse of I and Q
      -
-     - 19.92
+     - 19.8
      - no tt run
-     - 22.71
+     - 22.36
      - dB
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``iq_phase_error_high``
      - Phase of Q against I in high gain, distance from +90 degrees
      -
-     - 0.05564
+     - 0.0892
      - no tt run
-     - 0.159
+     - 0.1769
      - deg
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``lna_share``
      - The LNA's share of the output noise, LO running, high gain
      -
-     - 8.697
-     - 8.697
-     - 8.697
+     - 8.216
+     - 8.216
+     - 8.216
      - %
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``source_share``
      - The source's share of the output noise, LO running, high gain
      -
-     - 10.89
-     - 10.89
-     - 10.89
+     - 10.53
+     - 10.53
+     - 10.53
      - %
      - extracted lahm_core, other blocks schematic
      - lahm_rx, 2026-12-24
    * - ``lna_low_current``
      - Supply current of the LNA in low gain
      -
-     - 2.267
-     - 2.409
-     - 3.169
+     - 2.263
+     - 2.404
+     - 3.163
      - mA
      - schematic
      - lahm_rx, 2026-12-24
@@ -1141,8 +1150,8 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Input IP3 at the lower tone level, worst of I, Q and both products
      - tt
      - -0.934
-     - -26.45
-     - -12.24
+     - -26.34
+     - -12.08
      - dBm
    * - Input IP3 at the lower tone level, worst of I, Q and both products
      - ss_cold
@@ -1159,20 +1168,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Input IP3 at the lower tone level, worst of I, Q and both products
      - ss_hot_low
      -
-     - -28.35
+     - -28.26
      -
      - dBm
    * - Input IP3 at the lower tone level, worst of I, Q and both products
      - ff_cold
      -
      -
-     - -14.76
+     - -14.61
      - dBm
    * - Input IP3 from the tones 6 dB higher
      - tt
      - -0.9677
-     - -26.27
-     - -12
+     - -26.08
+     - -11.76
      - dBm
    * - Input IP3 from the tones 6 dB higher
      - ss_cold
@@ -1189,20 +1198,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Input IP3 from the tones 6 dB higher
      - ss_hot_low
      -
-     - -27.68
+     - -27.49
      -
      - dBm
    * - Input IP3 from the tones 6 dB higher
      - ff_cold
      -
      -
-     - -14.52
+     - -14.37
      - dBm
    * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
      - tt
      - 2.995
-     - 2.924
-     - 2.852
+     - 2.896
+     - 2.835
      - dB/dB
    * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
      - ss_cold
@@ -1219,20 +1228,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
      - ss_hot_low
      -
-     - 2.751
+     - 2.719
      -
      - dB/dB
    * - Rise of the IM3 products over the 6 dB step, least, in dB per dB
      - ff_cold
      -
      -
-     - 2.811
+     - 2.817
      - dB/dB
    * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
      - tt
      - 2.998
-     - 3.022
-     - 2.932
+     - 3.055
+     - 2.949
      - dB/dB
    * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
      - ss_cold
@@ -1249,20 +1258,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
      - ss_hot_low
      -
-     - 2.969
+     - 2.993
      -
      - dB/dB
    * - Rise of the IM3 products over the 6 dB step, greatest, in dB per dB
      - ff_cold
      -
      -
-     - 2.89
+     - 2.901
      - dB/dB
    * - Input IP2 with no mismatch, worse of I and Q
      - tt
      - 62.07
-     - 38.31
-     - 54.05
+     - 36.01
+     - 53.29
      - dBm
    * - Input IP2 with no mismatch, worse of I and Q
      - ss_cold
@@ -1279,20 +1288,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Input IP2 with no mismatch, worse of I and Q
      - ss_hot_low
      -
-     - 28.06
+     - 28.11
      -
      - dBm
    * - Input IP2 with no mismatch, worse of I and Q
      - ff_cold
      -
      -
-     - 55.8
+     - 55.51
      - dBm
    * - Gain from the source EMF, extrapolated to DC, higher of I and Q
      - tt
      - 9.049
-     - 34.22
-     - 16.15
+     - 34.02
+     - 16.18
      - dB
    * - Gain from the source EMF, extrapolated to DC, higher of I and Q
      - ss_cold
@@ -1309,20 +1318,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Gain from the source EMF, extrapolated to DC, higher of I and Q
      - ss_hot_low
      -
-     - 32
+     - 31.84
      -
      - dB
    * - Gain from the source EMF, extrapolated to DC, higher of I and Q
      - ff_cold
      -
      -
-     - 15.17
+     - 15.31
      - dB
    * - Input 1 dB compression point, worse of I and Q
      - tt
      - -10.81
-     - -36.09
-     - -21.5
+     - -35.92
+     - -21.23
      - dBm
    * - Input 1 dB compression point, worse of I and Q
      - ss_hot
@@ -1333,20 +1342,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Input 1 dB compression point, worse of I and Q
      - ss_hot_low
      -
-     - -37.09
+     - -36.94
      -
      - dBm
    * - Input 1 dB compression point, worse of I and Q
      - ff_cold
      -
      -
-     - -23.82
+     - -23.66
      - dBm
    * - Conversion gain at the lowest level of the compression sweep
      - tt
      - 15.77
-     - 40.53
-     - 22.54
+     - 40.1
+     - 22.38
      - dB
    * - Conversion gain at the lowest level of the compression sweep
      - ss_hot
@@ -1357,26 +1366,26 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Conversion gain at the lowest level of the compression sweep
      - ss_hot_low
      -
-     - 38.22
+     - 37.74
      -
      - dB
    * - Conversion gain at the lowest level of the compression sweep
      - ff_cold
      -
      -
-     - 21.66
+     - 21.67
      - dB
    * - Input IP2 over the mismatch samples, worse of I and Q
      - tt
      - 24.77 (sample 7 of 20, 24.77 to 37.07)
-     - 3.129 (sample 9 of 10, 3.129 to 20.18)
-     - 20.95 (sample 9 of 10, 20.95 to 38.47)
+     - 0.1229 (sample 6 of 10, 0.1229 to 16.56)
+     - 18.16 (sample 6 of 10, 18.16 to 34.33)
      - dBm
    * - Input IP2 over the mismatch samples, worse of I and Q
      - ss_hot
      -
-     - 3.441 (sample 7 of 10, 3.441 to 17.7)
-     - 21.36 (sample 7 of 10, 21.36 to 36.37)
+     - 2.742 (sample 6 of 10, 2.742 to 20.93)
+     - 20.82 (sample 6 of 10, 20.82 to 37.35)
      - dBm
    * - Input IP2 over the mismatch samples, worse of I and Q
      - ss_hot_low
@@ -1387,14 +1396,14 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Input IP3 over the mismatch samples
      - tt
      - -1.069 (sample 7 of 20, -1.069 to -0.8803)
-     - -26.65 (sample 5 of 10, -26.65 to -25.75)
-     - -12.47 (sample 5 of 10, -12.47 to -11.42)
+     - -26.93 (sample 5 of 10, -26.93 to -25.78)
+     - -12.56 (sample 5 of 10, -12.56 to -11.51)
      - dBm
    * - Input IP3 over the mismatch samples
      - ss_hot
      -
-     - -27.1 (sample 5 of 10, -27.1 to -26.14)
-     - -12.68 (sample 5 of 10, -12.68 to -11.45)
+     - -27.02 (sample 5 of 10, -27.02 to -26.03)
+     - -12.61 (sample 5 of 10, -12.61 to -11.42)
      - dBm
    * - Input IP3 over the mismatch samples
      - ss_hot_low
@@ -1405,14 +1414,14 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - I/Q gain imbalance, I over Q
      - tt
      - -0.06979 (sample 5 of 20, -0.06979 to 0.04307)
-     - -0.06365 (sample 5 of 10, -0.06365 to 0.03701)
-     - -0.06327 (sample 5 of 10, -0.06327 to 0.03677)
+     - -0.08359 (sample 10 of 10, -0.08359 to 0.03426)
+     - -0.08266 (sample 10 of 10, -0.08266 to 0.03453)
      - dB
    * - I/Q gain imbalance, I over Q
      - ss_hot
      -
-     - -0.04397 (sample 5 of 10, -0.04397 to 0.0139)
-     - -0.0439 (sample 5 of 10, -0.0439 to 0.01396)
+     - -0.04583 (sample 10 of 10, -0.04583 to 0.00906)
+     - -0.04534 (sample 9 of 10, -0.04534 to 0.008977)
      - dB
    * - I/Q gain imbalance, I over Q
      - ss_hot_low
@@ -1423,14 +1432,14 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - I/Q phase imbalance, Q against I less 90 degrees
      - tt
      - -0.3115 (sample 7 of 20, -0.3115 to 0.09406)
-     - -0.2721 (sample 7 of 10, -0.2721 to 0.03561)
-     - -0.2719 (sample 7 of 10, -0.2719 to 0.03895)
+     - -0.2556 (sample 1 of 10, -0.2556 to 0.03103)
+     - -0.257 (sample 8 of 10, -0.257 to 0.02449)
      - deg
    * - I/Q phase imbalance, Q against I less 90 degrees
      - ss_hot
      -
-     - -0.3238 (sample 7 of 10, -0.3238 to 0.03579)
-     - -0.3177 (sample 7 of 10, -0.3177 to 0.02708)
+     - -0.3422 (sample 10 of 10, -0.3422 to -0.03209)
+     - -0.3349 (sample 10 of 10, -0.3349 to -0.02936)
      - deg
    * - I/Q phase imbalance, Q against I less 90 degrees
      - ss_hot_low
@@ -1441,20 +1450,20 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - Gain from the source EMF, extrapolated to DC, over the mismatch samples
      - tt
      -
-     - 34.5 (sample 5 of 10, 33.39 to 34.5)
-     - 16.59 (sample 5 of 10, 15.25 to 16.59)
+     - 34.55 (sample 5 of 10, 33.41 to 34.55)
+     - 16.9 (sample 5 of 10, 15.52 to 16.9)
      - dB
    * - Gain from the source EMF, extrapolated to DC, over the mismatch samples
      - ss_hot
      -
-     - 35.14 (sample 5 of 10, 33.95 to 35.14)
-     - 17.18 (sample 5 of 10, 15.76 to 17.18)
+     - 35.03 (sample 5 of 10, 33.82 to 35.03)
+     - 17.34 (sample 5 of 10, 15.88 to 17.34)
      - dB
    * - LO leakage into the RF source at f_LO (1.22 GHz)
      - tt
      - -66.22 (sample 13 of 20, -88.83 to -66.22)
-     - -131.4 (sample 3 of 10, -147.1 to -131.4)
-     - -156 (sample 3 of 10, -171.3 to -156)
+     - -129.6 (sample 10 of 10, -146.4 to -129.6)
+     - -153.8 (sample 10 of 10, -170.7 to -153.8)
      - dBm
    * - LO leakage into the RF source at f_LO (1.22 GHz)
      - ss_cold
@@ -1465,14 +1474,14 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - LO leakage into the RF source at f_LO (1.22 GHz)
      - ss_hot
      -
-     - -132.1 (sample 5 of 10, -144.9 to -132.1)
-     - -155.7 (sample 5 of 10, -169 to -155.7)
+     - -129.2 (sample 10 of 10, -151.3 to -129.2)
+     - -152.9 (sample 10 of 10, -175.2 to -152.9)
      - dBm
    * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
      - tt
      - -61.26 (sample 15 of 20, -76.74 to -61.26)
-     - -97.47 (sample 7 of 10, -116.9 to -97.47)
-     - -121.4 (sample 7 of 10, -141 to -121.4)
+     - -102.1 (sample 1 of 10, -115.5 to -102.1)
+     - -126.2 (sample 1 of 10, -139.5 to -126.2)
      - dBm
    * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
      - ss_cold
@@ -1483,14 +1492,14 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - LO leakage into the RF source at 2 f_LO (2.44 GHz)
      - ss_hot
      -
-     - -97.94 (sample 7 of 10, -115.9 to -97.94)
-     - -121.3 (sample 7 of 10, -139.4 to -121.3)
+     - -103.5 (sample 1 of 10, -115.9 to -103.5)
+     - -127.1 (sample 1 of 10, -139.1 to -127.1)
      - dBm
    * - DC offset from the 2 f_LO leakage fully reflected (computed)
      - tt
      - 1.552 (sample 15 of 20, 0.2609 to 1.552)
-     - 0.4491 (sample 7 of 10, 0.04794 to 0.4491)
-     - 0.003655 (sample 7 of 10, 0.0003815 to 0.003655)
+     - 0.2647 (sample 1 of 10, 0.05644 to 0.2647)
+     - 0.002176 (sample 1 of 10, 0.000467 to 0.002176)
      - mV
    * - DC offset from the 2 f_LO leakage fully reflected (computed)
      - ss_cold
@@ -1501,14 +1510,14 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - DC offset from the 2 f_LO leakage fully reflected (computed)
      - ss_hot
      -
-     - 0.4583 (sample 7 of 10, 0.05806 to 0.4583)
-     - 0.003937 (sample 7 of 10, 0.0004885 to 0.003937)
+     - 0.238 (sample 1 of 10, 0.05736 to 0.238)
+     - 0.002054 (sample 1 of 10, 0.0005164 to 0.002054)
      - mV
    * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
      - tt
      - 0.4906 (sample 15 of 20, 0.08251 to 0.4906)
-     - 0.142 (sample 7 of 10, 0.01516 to 0.142)
-     - 0.001156 (sample 7 of 10, 0.0001206 to 0.001156)
+     - 0.0837 (sample 1 of 10, 0.01785 to 0.0837)
+     - 0.0006882 (sample 1 of 10, 0.0001477 to 0.0006882)
      - mV
    * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
      - ss_cold
@@ -1519,104 +1528,104 @@ highest leakage, offset and power, and the largest imbalance of either sign.
    * - DC offset from the 2 f_LO leakage with 10 dB return loss (computed)
      - ss_hot
      -
-     - 0.1449 (sample 7 of 10, 0.01836 to 0.1449)
-     - 0.001245 (sample 7 of 10, 0.0001545 to 0.001245)
+     - 0.07527 (sample 1 of 10, 0.01814 to 0.07527)
+     - 0.0006495 (sample 1 of 10, 0.0001633 to 0.0006495)
      - mV
    * - Conversion gain, channel at 2.405 GHz
      - tt
      - 16.16
-     - 40.53
-     - 22
+     - 40.13
+     - 21.91
      - dB
    * - Conversion gain, channel at 2.405 GHz
      - ss_hot_low
      - 14.5
-     - 38.15
-     - 19.27
+     - 37.71
+     - 19.21
      - dB
    * - Conversion gain, channel at 2.425 GHz
      - tt
      - 15.97
-     - 40.58
-     - 22.34
+     - 40.17
+     - 22.21
      - dB
    * - Conversion gain, channel at 2.425 GHz
      - ss_hot_low
      - 14.31
-     - 38.25
-     - 19.67
+     - 37.78
+     - 19.58
      - dB
    * - Conversion gain, channel at 2.445 GHz
      - tt
      - 15.77
-     - 40.53
-     - 22.55
+     - 40.1
+     - 22.39
      - dB
    * - Conversion gain, channel at 2.445 GHz
      - ss_hot_low
      - 14.11
-     - 38.22
-     - 19.98
+     - 37.74
+     - 19.86
      - dB
    * - Conversion gain, channel at 2.465 GHz
      - tt
      - 15.57
-     - 40.37
-     - 22.66
+     - 39.95
+     - 22.47
      - dB
    * - Conversion gain, channel at 2.465 GHz
      - ss_hot_low
      - 13.89
-     - 38.08
-     - 20.19
+     - 37.61
+     - 20.04
      - dB
    * - Conversion gain, channel at 2.485 GHz
      - tt
      - 15.37
-     - 40.13
-     - 22.65
+     - 39.72
+     - 22.46
      - dB
    * - Conversion gain, channel at 2.485 GHz
      - ss_hot_low
      - 13.67
-     - 37.86
-     - 20.29
+     - 37.4
+     - 20.13
      - dB
    * - Lowest conversion gain over the band
      - tt
      - 15.37
-     - 40.13
-     - 22
+     - 39.72
+     - 21.91
      - dB
    * - Lowest conversion gain over the band
      - ss_hot_low
      - 13.67
-     - 37.86
-     - 19.27
+     - 37.4
+     - 19.21
      - dB
    * - Conversion gain spread over the band
      - tt
      - 0.7976
-     - 0.4549
-     - 0.6544
+     - 0.4498
+     - 0.5606
      - dB
    * - Conversion gain spread over the band
      - ss_hot_low
      - 0.8352
-     - 0.3869
-     - 1.02
+     - 0.3844
+     - 0.9188
      - dB
    * - Supply power, whole circuit
      - tt
      - 26.2
      - 30.69
-     - 30.69
+     - 30.68
      - mW
    * - Supply power, LNA
      - tt
      -
      - 4.336
-     - 4.337
+     - 4.328
      - mW
    * - Supply power, eight LO buffers
      - tt
@@ -1648,7 +1657,7 @@ The first lines of doc/records/characterisation.csv read::
    # written by doc/characterisation.py, each part from its own run
    # lahm command: signoff sim benches/characterise.toml two_tone two_tone_mismatch p1db lo_leakage gain_band power -j 3 --out build/characterise
    # lahm netlist: extracted lahm_core, other blocks schematic
-   # rx command: signoff sim benches/characterise_rx.toml rx_two_tone rx_two_tone_mismatch rx_p1db rx_lo_leakage rx_gain_band rx_power -j 3 --out build/characterise_rx
+   # rx command: signoff sim benches/characterise_rx.toml rx_two_tone rx_two_tone_mismatch rx_p1db rx_lo_leakage rx_gain_band rx_power -j 6 --out build/characterise_rx
    # rx netlist: extracted lahm_core, other blocks schematic
    # two tones at 2.4475 and 2.4525 GHz (7.5 and 12.5 MHz at the output, 5 MHz apart), IM3 at 2.5 and 17.5 MHz, IM2 at 5 MHz, window 200 to 600 ns; each product is referred to the RF pin through the gain at its own frequency (one-pole fit through the two fundamentals)
    # powers are available power of the 50 ohm source, leakage is power delivered into it; p1db is interpolated in dB between the steps that bracket 1 dB; gain_band puts the RF 5 MHz above twice the LO

@@ -71,6 +71,11 @@ def model_rows(specs):
     return {spec["name"] for spec in specs if spec.get("figure", "").startswith("model.")}
 
 
+def run_folder(where):
+    """Folder name of a run: "tt sample 3" is tt_sample_3 and "tt gain_lo_v=1" is tt_gain_lo_v_1."""
+    return where.replace(" ", "_").replace("=", "_")
+
+
 def cells_in_run(folder, drawn):
     """Drawn cells that a run folder's netlist holds; a folder that keeps no cells.spice is taken to hold all."""
     path = os.path.join(folder, "cells.spice")
@@ -93,7 +98,7 @@ def sources(values, drawn, models=(), figures=None):
         used = drawn
         if figures is not None and entry["row"] in figures:
             bench = figures[entry["row"]].split(".", 1)[0]
-            folder = os.path.join(os.path.dirname(values), bench, entry["where"].replace(" ", "_"))
+            folder = os.path.join(os.path.dirname(values), bench, run_folder(entry["where"]))
             used = cells_in_run(folder, drawn)
         names = netlist_names(used)
         if entry["netlist"] not in names:

@@ -371,6 +371,9 @@ def test_receiver_rows_and_figures(case):
     text = written(case)
     assert "``signoff run signoff/lahm_rx.toml`` of 2026-01-15, which ended SIGNOFF PASS" in text
     assert "``noise_high``" in text and "``lna_share``" in text
+    # a row at set parameters takes its corner's typical column
+    line = datasheet.row_line(datasheet.read_run(str(case / "run"), "lahm_rx"), "noise_low")
+    assert line[3:6] == ["27", "27", "27"]
     # the lna's classes add up: 6 + 3 + 1
     receiver = datasheet.read_run(str(case / "run"), "lahm_rx")
     line = datasheet.figure_line(receiver, datasheet.RECEIVER_FIGURES[2])

@@ -60,19 +60,20 @@ From `signoff run signoff/lahm_rx.toml` of 2026-12-24:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain in high gain, RF pin at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q, LO running | at least 30 | 38.154 | dB | ss_hot_low | 38.154 | 40.656 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Conversion gain of high gain above that of low gain, worse of I and Q | at least 15 | 17.942 | dB | ss_hot | 17.942 | 18.231 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Input reflection at the RF pin from 2.40 to 2.48 GHz in high gain with the LO running, worst frequency | at most -10 | -14.867 | dB | ff_cold | -17.11 | -14.867 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Input reflection at the RF pin from 2.40 to 2.48 GHz in low gain with the LO running, worst frequency | at most -10 | -13.444 | dB | ss_hot | -15.617 | -13.444 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Baseband -3 dB bandwidth in high gain, worse of I and Q | at least 10 | 14.636 | MHz | ss_hot | 14.636 | 31.738 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Baseband -3 dB bandwidth in low gain, worse of I and Q | at least 10 | 15.065 | MHz | ss_hot | 15.065 | 36.55 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Gain change at -45 dBm available input power in high gain against the small-signal gain, magnitude | at most 1 | 0.14519 | dB | ss_hot_low | 0.11035 | 0.14519 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Gain change at -25 dBm available input power in low gain against the small-signal gain, magnitude | at most 1 | 0.71483 | dB | ff_cold | 0.44084 | 0.71483 | met on the schematic | extracted lahm_core, other blocks schematic |
-| DSB noise figure in high gain with the LO running, from periodic transfers of each noise class injected as tones | at most 12 | 9.6307 | dB | tt | 9.6307 | 9.6307 | met on the schematic | extracted lahm_core, other blocks schematic |
-| Supply power of the receiver with the LO running, high gain | at most 28 | 30.69 | mW | tt | 30.69 | 30.69 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
-| Smallest stability factor mu of the LNA two-port, RF pin to rf_gate, from 0.1 to 10 GHz in both gain modes | at least 1 | 1.0126 |  | ss_hot | 1.0126 | 1.0137 | met on the schematic | schematic |
-| Gain of the LNA two-port at 2.44 GHz in high gain above low gain, 50 ohm ports, LO stopped | at least 15 | 18.178 | dB | ff_cold | 18.178 | 18.416 | met on the schematic | schematic |
-| Supply current of the LNA in high gain | at least 2, at most 3 | 2.4085 | mA | tt | 2.4085 | 2.4085 | met on the schematic | schematic |
+| Conversion gain in high gain, RF pin at 2.445 GHz to differential baseband at 5 MHz, worse of I and Q, LO running | at least 30 | 37.684 | dB | ss_hot_low | 37.684 | 40.043 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Conversion gain of high gain above that of low gain, worse of I and Q | at least 15 | 17.682 | dB | ss_hot | 17.682 | 17.982 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Input reflection at the RF pin from 2.40 to 2.48 GHz in high gain with the LO running, worst frequency | at most -10 | -15.374 | dB | ff_cold | -18.203 | -15.374 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Input reflection at the RF pin from 2.40 to 2.48 GHz in low gain with the LO running, worst frequency | at most -10 | -13.705 | dB | ss_hot | -15.976 | -13.705 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Baseband -3 dB bandwidth in high gain, worse of I and Q | at least 10 | 14.64 | MHz | ss_hot | 14.64 | 31.76 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Baseband -3 dB bandwidth in low gain, worse of I and Q | at least 10 | 14.998 | MHz | ss_hot | 14.998 | 36.392 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Gain change at -45 dBm available input power in high gain against the small-signal gain, magnitude | at most 1 | 0.13991 | dB | ss_hot_low | 0.1086 | 0.13991 | met on the schematic | extracted lahm_core, other blocks schematic |
+| Gain change at -25 dBm available input power in low gain against the small-signal gain, magnitude | at most 1 | 0.69093 | dB | ff_cold | 0.40586 | 0.69093 | met on the schematic | extracted lahm_core, other blocks schematic |
+| DSB noise figure in high gain with the LO running, from periodic transfers of each noise class injected as tones | at most 12 | 9.777 | dB | tt | 9.777 | 9.777 | met on the schematic | extracted lahm_core, other blocks schematic |
+| DSB noise figure in low gain with the LO running, from periodic transfers of each noise class injected as tones | no limit | 26.662 | dB | tt gain_lo_v=1 | 26.662 | 26.662 | measured on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| Supply power of the receiver with the LO running, high gain | at most 28 | 30.689 | mW | tt | 30.689 | 30.689 | missed on the schematic (stretch) | extracted lahm_core, other blocks schematic |
+| Smallest stability factor mu of the LNA two-port, RF pin to rf_gate, from 0.1 to 10 GHz in both gain modes, supply through 1 nH | at least 1 | 1.0161 |  | ff_cold | 1.0161 | 1.0186 | met on the schematic | schematic |
+| Gain of the LNA two-port at 2.44 GHz in high gain above low gain, 50 ohm ports, LO stopped, supply through 1 nH | at least 15 | 18.065 | dB | ff_cold | 18.065 | 18.252 | met on the schematic | schematic |
+| Supply current of the LNA in high gain | at least 2, at most 3 | 2.408 | mA | tt | 2.408 | 2.408 | met on the schematic | schematic |
 | Time from the end of a 10 us supply ramp until the bias reference current is within 5% of its final value, LNA on the bias block's mirror | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic | extracted lahm_core, other blocks schematic |
 
 <!-- end of results -->
