@@ -176,4 +176,4 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 1383 s of wall time on 2026-12-23 and ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core. Its 87 simulations of lahm add up to about 121 minutes of single-thread run time (from the run folders' file times), so on a 2-core machine the same run is expected to take about 70 minutes, which was not run. The results above and the datasheet come from that run.
+CI (`.ci/run`) runs `make test`, then `make signoff`, which runs the three configurations side by side, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 1658 s of wall time on 2026-12-24 and ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core and lahm_rx. Run alone before, lahm's 87 simulations added up to about 121 minutes of single-thread run time (from the run folders' file times), and the receiver's 13 add about 22 minutes (each deck timed alone at tt), so on a 2-core machine the whole run is expected to take about 80 minutes, which was not run. The results above and the datasheet come from the 1658 s run.
