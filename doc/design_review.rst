@@ -17,7 +17,10 @@ Unless a row names another run, results for R1 to R18 come from the whole
 run ``make signoff`` of 2026-12-23 before the core was redrawn (``signoff run
 signoff/lahm.toml`` and ``signoff run signoff/lahm_core.toml``), and results
 for R19 to R28 from the clean-clone run of ``.ci/run`` of 2026-12-23 on the
-redrawn core with Rb at 5 kohm. In both runs lahm_core is simulated from its
+redrawn core with Rb at 5 kohm, and results for R26 and R29 to R36 from the
+clean-clone run of 2026-12-24 with the receiver (SIGNOFF PASS for lahm_rx,
+the same verdicts as before for lahm and lahm_core) and from ``make
+characterise``. In both runs lahm_core is simulated from its
 extracted layout (Magic, capacitance only, parallel fingers joined) and every
 other block from its schematic. The earlier run ended SIGNOFF OPEN for lahm,
 with only the model's items open, and SIGNOFF PASS for lahm_core. The later
@@ -414,9 +417,9 @@ Review of the first cut
        gain and at -25 dBm in low gain, and its supply power printed against
        a 28 mW aim.
      - ``signoff run signoff/lahm_rx.toml``: the gain change is at most
-       0.15 dB at -45 dBm in high gain and 0.71 dB at -25 dBm in low gain
-       (ff_cold), and the receiver draws 30.69 mW at tt, over the aim.
-       LAHM's own rows are unchanged in the same CI run.
+       0.14 dB at -45 dBm in high gain (ss_hot_low) and 0.69 dB at -25 dBm
+       in low gain (ff_cold), and the receiver draws 30.69 mW at tt, over
+       the aim. LAHM's own rows are unchanged in the same CI run.
    * - R30
      - The 430 ohm that bounds the LNA's gain is LAHM's own LO-buffer load,
        shared with the signed-off IP.
@@ -426,8 +429,8 @@ Review of the first cut
        are unchanged. The bias block gained the LNA's mirror output and the
        mixer's input match became two coil blocks, so LAHM's whole
        configuration was run again.
-     - Receiver at tt (rx_noise_lo): 33.9 dB of gain from the source's EMF
-       and a DSB noise figure of 9.63 dB with the LO running, with LAHM's classes at about
+     - Receiver at tt (rx_noise_lo): a DSB noise figure of 9.78 dB with
+       the LO running, with LAHM's classes at about
        80% of the output noise (design notes). LAHM's whole run in the same
        CI run.
    * - R31
@@ -435,10 +438,13 @@ Review of the first cut
      - minor
      - The receiver's response deck runs both modes in one run (small
        multitone and large tone each), at three corners, and its noise deck
-       at tt alone. The configurations run side by side in ``make signoff``.
+       at tt alone in each mode. The configurations run side by side in
+       ``make signoff``.
      - One receiver response deck at tt took 4 min 17 s and the noise deck
        3 min 50 s of one core before the rows went in. The whole
-       ``signoff run signoff/lahm_rx.toml`` took 4 min 29 s with -j 4.
+       ``signoff run signoff/lahm_rx.toml`` took 4 min 29 s alone with -j 4,
+       and the clean-clone ``.ci/run`` of 2026-12-24 with all three
+       configurations took 1658 s on 8 cores.
    * - R32
      - The gain step and the LNA's stability depended on the supply
        impedance, which no bench modelled. In low gain 8/9 of the RF current

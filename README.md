@@ -164,7 +164,7 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make bench BENCH=bandwidth CORNER=ss_hot` | one bench at one corner | 1 to 4 min |
 | `make layout` | draws build/layout/lahm_core.gds, always | 5 s |
 | `make extracted` | extracts the core and joins its fingers, when the layout or the core's schematic changed | 15 s |
-| `make signoff` | `signoff run` on every configuration in signoff/, side by side, each log in build/ | about 25 min |
+| `make signoff` | `signoff run` on every configuration in signoff/, side by side, each log in build/ | about 24 min |
 | `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison | about 7 min |
 | `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic | over 10 min (not timed whole) |
 | `make layout-plot` | doc/lahm_core.png | 5 s |
