@@ -439,6 +439,24 @@ Fundamental rejection (40 dB)
    about 0.26 pF to every gate and takes the LO and RF shares of the gate
    below their budgets. The row stays unmet without trimming.
 
+Receiver supply power (28 mW aim, stretch row of lahm_rx)
+   The receiver draws 30.69 mW at tt: LAHM's blocks 26.35 mW and the LNA
+   4.34 mW. Each attempt ran a copy of rx_response at tt with one block
+   changed in the copy only.
+
+   1. The LNA at 2.05 mA (a 6 um mirror diode): 29.42 mW, with 1.7 dB less
+      high gain (38.34 dB) and low gain's S11 at -11.9 dB.
+   2. Receiver-only LO buffers with 22 fingers in place of 29, about 0.9 mA
+      each: 27.22 mW, with 0.9 dB less high gain (39.19 dB) and 19.9 MHz of
+      bandwidth at tt.
+   3. Both: 25.95 mW, with 37.42 dB of high gain and S11 at -11.9 dB.
+
+   The second meets the aim at tt, but it makes the LO buffer a block of the
+   receiver's own, whose smaller devices match worse and bring a smaller LO
+   to the gates. Its rejection over the mismatch samples, its noise figure
+   and its corners were not run, so it is not taken. The row stays unmet at
+   30.69 mW.
+
 Layout and extraction
 ---------------------
 
