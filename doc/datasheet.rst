@@ -825,7 +825,10 @@ Receiver
 The receiver lahm_rx puts a cascode LNA with two gain modes ahead of LAHM's
 blocks (README, Receiver). LAHM with its own input match stays the signed-off
 IP, and the lock binds LAHM alone, so the receiver's supply power (LAHM's
-blocks and 4.3 mW of LNA) is an aim at 28 mW, printed as a stretch row. The
+blocks and 4.34 mW of LNA at tt, ``make characterise-rx``) is an aim at 28 mW,
+printed as a stretch row. The input P1dB is -35.9 dBm in high gain and -21.2
+dBm in low gain at tt (same run), well above the -45 and -25 dBm of the
+compression rows. The
 gain pin gain_lo selects high gain when low. The receiver's rows run at
 ss_hot, ss_hot_low and ff_cold, the corners where LAHM's own rows are worst,
 and its noise figure, power and LNA current at tt.
