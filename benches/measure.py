@@ -841,12 +841,17 @@ def noise_lo(record, operating, densities, window=NOISE_WINDOW):
     return figures
 
 
-def figures_noise_lo(run_dir):
+def noise_lo_files(run_dir, devices):
+    """Record, operating point and noise-copy densities that a noise_lo deck writes."""
     record = read_wrdata(os.path.join(run_dir, "noise_lo.dat"))
     operating = read_figures(os.path.join(run_dir, "noise_lo_op.txt"))
     densities = {device: device_density(os.path.join(run_dir, f"noise_lo_{device}.txt"), device)
-                 for device in ("mixer", "buffer", "load")}
-    return noise_lo(record, operating, densities)
+                 for device in devices}
+    return record, operating, densities
+
+
+def figures_noise_lo(run_dir):
+    return noise_lo(*noise_lo_files(run_dir, ("mixer", "buffer", "load")))
 
 
 # the receiver's lna classes: two tones each at k = +-2, offsets in MHz, amplitude in
@@ -938,10 +943,7 @@ def noise_rx(record, operating, densities, window=NOISE_WINDOW):
 
 
 def figures_rx_noise_lo(run_dir):
-    record = read_wrdata(os.path.join(run_dir, "noise_lo.dat"))
-    operating = read_figures(os.path.join(run_dir, "noise_lo_op.txt"))
-    densities = {device: device_density(os.path.join(run_dir, f"noise_lo_{device}.txt"), device)
-                 for device in ("mixer", "buffer", "load", "lna", "cascode")}
+    record, operating, densities = noise_lo_files(run_dir, ("mixer", "buffer", "load", "lna", "cascode"))
     figures = noise_rx(record, operating, densities)
     time = column(record, "time")
     power = column(record, "v(vdd)") * column(record, "i(vdut)")
