@@ -444,7 +444,8 @@ Review of the first cut
        3 min 50 s of one core before the rows went in. The whole
        ``signoff run signoff/lahm_rx.toml`` took 4 min 29 s alone with -j 4,
        and the clean-clone ``.ci/run`` of 2026-12-24 with all three
-       configurations took 1658 s on 8 cores.
+       configurations took 1658 s and, in the last run, 1792 s on 8 cores,
+       close to the 30 minute budget.
    * - R32
      - The gain step and the LNA's stability depended on the supply
        impedance, which no bench modelled. In low gain 8/9 of the RF current

@@ -164,7 +164,7 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make bench BENCH=bandwidth CORNER=ss_hot` | one bench at one corner | 1 to 4 min |
 | `make layout` | draws build/layout/lahm_core.gds, always | 5 s |
 | `make extracted` | extracts the core and joins its fingers, when the layout or the core's schematic changed | 15 s |
-| `make signoff` | `signoff run` on every configuration in signoff/, side by side, each log in build/ | about 24 min |
+| `make signoff` | `signoff run` on every configuration in signoff/, side by side, each log in build/ | about 24 to 26 min |
 | `make crossings` | outside CI: each block's shortest bench at the crossings, the 1 ms supply ramp and the probe-short comparison | about 7 min |
 | `make sensitivity` | outside CI: rejection against each device's one-sigma mismatch alone, on the schematic | over 10 min (not timed whole) |
 | `make layout-plot` | doc/lahm_core.png | 5 s |
@@ -176,4 +176,4 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, which runs the three configurations side by side, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 1658 s of wall time on 2026-12-24 and ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core and lahm_rx. Run alone before, lahm's 87 simulations added up to about 121 minutes of single-thread run time (from the run folders' file times), and the receiver's 13 add about 22 minutes (each deck timed alone at tt), so on a 2-core machine the whole run is expected to take about 80 minutes, which was not run. The results above and the datasheet come from the 1658 s run.
+CI (`.ci/run`) runs `make test`, then `make signoff`, which runs the three configurations side by side, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 1792 s of wall time on 2026-12-24 (1658 s in the run before, on the same circuits), close to the 30 minutes that CI is kept within, and ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core and lahm_rx. Run alone before, lahm's 87 simulations added up to about 121 minutes of single-thread run time (from the run folders' file times), and the receiver's 13 add about 22 minutes (each deck timed alone at tt), so on a 2-core machine the whole run is expected to take about 80 minutes, which was not run. The results above and the datasheet come from the 1792 s run.
