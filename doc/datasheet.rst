@@ -825,7 +825,8 @@ Receiver
 The receiver lahm_rx puts a cascode LNA with two gain modes ahead of LAHM's
 blocks (README, Receiver). LAHM with its own input match stays the signed-off
 IP, and the lock binds LAHM alone, so the receiver's supply power (LAHM's
-blocks and 4.34 mW of LNA at tt, ``make characterise-rx``) is an aim at 28 mW,
+blocks and 4.34 mW of LNA at tt, ``make characterise-rx`` with lahm_core
+extracted and every other block from its schematic) is an aim at 28 mW,
 printed as a stretch row. The input P1dB is -35.9 dBm in high gain and -21.2
 dBm in low gain at tt (same run), well above the -45 and -25 dBm of the
 compression rows. The

@@ -7,7 +7,7 @@ xrbias ibias gate vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30 kohm, far
 xcdc in gate sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pf dc block, 16 ohm of the series resonance
 
 * input device
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=22.475 as=22.475 pd=163.99 ps=163.99 $ about 2.5 ma; narrower raises the input q and the gain until the gate coil's loss takes over the match and the noise
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=22.475 as=22.475 pd=163.99 ps=163.99 $ about 2.4 ma; narrower raises the input q and the gain until the gate coil's loss takes over the match and the noise
 
 * cascode and steering
 * the width switched on at mid is the same in both modes, so mid's impedance, and
@@ -24,10 +24,10 @@ xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 m=2 $ 8 pf, 8 ohm at 2.44 g
 xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 m=10 $ 40 pf, 1.6 ohm at 2.44 ghz against the package's 15 ohm
 
 * gain pin
-xinv_n sel_high gain_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_p sel_high gain_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf_n sel_low sel_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_p sel_low sel_high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv_n sel_high gain_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, its load is a decoupled gate
+xinv_p sel_high gain_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos for a midway threshold
+xbuf_n sel_low sel_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_n
+xbuf_p sel_low sel_high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xinv_p
 xchigh sel_high vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, holds the steering gates at rf ground
 xclow sel_low vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ as xchigh
 

@@ -84,7 +84,7 @@ The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds every row and main 
 
 ## Receiver
 
-LAHM with its own input match is the signed-off IP. The receiver lahm_rx (`spice/lahm_rx.spice`) puts a low-noise amplifier ahead of the same blocks for a radio that needs a lower noise figure. The LNA (`spice/lna.spice`) is a cascode common-source stage with inductive source degeneration, biased from its own mirror output of the bias block (4 x Iref into a 1:30 mirror, 2.41 mA at tt in the whole run's rx_stability bench). Its gate, source and load coils are lumped with Q = 10 in `spice/lna_coils.spice`. The load coil runs from vdd to rf_gate and resonates the eight gate branches there, so the mixer's gate coil (`spice/gate_coil.spice`) is left out, while its source coil (`spice/source_coil.spice`) stays.
+LAHM with its own input match is the signed-off IP. The receiver lahm_rx (`spice/lahm_rx.spice`) puts a low-noise amplifier ahead of the same blocks for a radio that needs a lower noise figure. The LNA (`spice/lna.spice`) is a cascode common-source stage with inductive source degeneration, biased from its own mirror output of the bias block (4 x Iref into a 1:30 mirror, 2.41 mA at tt in the whole run's rx_stability bench, on the schematic). Its gate, source and load coils are lumped with Q = 10 in `spice/lna_coils.spice`. The load coil runs from vdd to rf_gate and resonates the eight gate branches there, so the mixer's gate coil (`spice/gate_coil.spice`) is left out, while its source coil (`spice/source_coil.spice`) stays.
 
 ```
                                         vdd          vdd
@@ -111,9 +111,9 @@ One pin selects the gain. The cascode is three devices, one always on and two th
 | gain_lo | input | 1.8 V CMOS: low for high gain, high for low gain (about 18 dB less) |
 | rf, lo0 ... lo7, out_ip ... out_qn, vdd, vss | | as LAHM |
 
-`signoff run signoff/lahm_rx.toml` runs the receiver's own rows (results above): gain, the step between the modes, S11, bandwidth and compression in both modes at ss_hot, ss_hot_low and ff_cold, the three corners where LAHM's own rows are worst, and the noise figure with the LO running in each mode (high gain's against 12 dB, low gain's printed), the supply power and the LNA's current at tt. The LNA two-port's stability factor and its gain step with the LO stopped, and the bias start-up with the LNA on its mirror, run at those corners and tt. LAHM's own rows also cover tt and ss_cold for gain, bandwidth, S11 and compression, and the rejection over mismatch samples, which the receiver's rows do not. The planted fault gain_sense_inverted swaps the two steering gates and is caught by the LNA's gain step. The receiver draws 30.69 mW at tt in the whole run, above the 28 mW that the aim sets (a stretch row, with three attempts in the design notes), because the lock bounds LAHM's power with its own match, not the receiver's.
+`signoff run signoff/lahm_rx.toml` runs the receiver's own rows (results above): gain, the step between the modes, S11, bandwidth and compression in both modes at ss_hot, ss_hot_low and ff_cold, the three corners where LAHM's own rows are worst, and the noise figure with the LO running in each mode (high gain's against 12 dB, low gain's printed), the supply power and the LNA's current at tt. The LNA two-port's stability factor and its gain step with the LO stopped, and the bias start-up with the LNA on its mirror, run at those corners and tt. LAHM's own rows also cover tt and ss_cold for gain, bandwidth, S11 and compression, and the rejection over mismatch samples, which the receiver's rows do not. The planted fault gain_sense_inverted swaps the two steering gates and is caught by the LNA's gain step. The receiver draws 30.69 mW at tt in the whole run (extracted lahm_core, other blocks schematic), above the 28 mW that the aim sets (a stretch row, with three attempts in the design notes), because the lock bounds LAHM's power with its own match, not the receiver's.
 
-`make characterise-rx` characterises the receiver in both gain modes beside LAHM (datasheet, Linearity, leakage and balance). At tt, high gain has an input IP3 of -26.3 dBm and a 1 dB compression point of -35.9 dBm, and low gain -12.1 dBm and -21.2 dBm. Behind the LNA, the 2 f_LO leakage at the RF pin is at most -102.1 dBm over 10 mismatch samples in high gain, against -61.3 dBm for LAHM alone. The LNA's gain also brings LAHM's mismatch-driven even-order products to the input, so high gain's IP2 is only +0.1 dBm at its worst sample at tt (+24.8 dBm for LAHM alone).
+`make characterise-rx` characterises the receiver in both gain modes beside LAHM (datasheet, Linearity, leakage and balance), with lahm_core extracted and every other block from its schematic. At tt, high gain has an input IP3 of -26.3 dBm and a 1 dB compression point of -35.9 dBm, and low gain -12.1 dBm and -21.2 dBm. Behind the LNA, the 2 f_LO leakage at the RF pin is at most -102.1 dBm over 10 mismatch samples in high gain, against -61.3 dBm for LAHM alone. The LNA's gain also brings LAHM's mismatch-driven even-order products to the input, so high gain's IP2 is only +0.1 dBm at its worst sample at tt (+24.8 dBm for LAHM alone).
 
 ## Layout
 
