@@ -27,10 +27,6 @@ GAIN_MODES = {"0": "high", "1": "low"}
 REFLECTIONS = (("1", 1.0), ("0p32", 10 ** (-10 / 20)))
 
 
-def largest(values):
-    return max(values, key=abs)
-
-
 # bench, figure, unit, and how the worst is picked
 FIGURES = (
     ("two_tone", "iip3_dbm", "dBm", min),
@@ -43,8 +39,8 @@ FIGURES = (
     ("p1db", "gain_small_db", "dB", min),
     ("two_tone_mismatch", "iip2_dbm", "dBm", min),
     ("two_tone_mismatch", "iip3_dbm", "dBm", min),
-    ("two_tone_mismatch", "iq_gain_imbalance_db", "dB", largest),
-    ("two_tone_mismatch", "iq_phase_imbalance_deg", "deg", largest),
+    ("two_tone_mismatch", "iq_gain_imbalance_db", "dB", measure.largest),
+    ("two_tone_mismatch", "iq_phase_imbalance_deg", "deg", measure.largest),
     ("lo_leakage", "leak_lo_dbm", "dBm", max),
     ("lo_leakage", "leak_2lo_dbm", "dBm", max),
     *(("gain_band", f"gain_{rf_hz / 1e6:.0f}_db", "dB", min) for rf_hz in measure.BAND_RF_HZ),
