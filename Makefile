@@ -32,7 +32,8 @@ bench: $(DEPS) $(MERGED)
 	@echo "== simulating $(BENCH) at $(CORNER)"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: $(DEPS)
+# the layout tests draw the core with the venv's pcells
+test: $(DEPS) $(VENV)/installed
 	@echo "== running the tests (about 2 min)"
 	$(PYTHON) -m pytest -q tests
 

@@ -1977,7 +1977,10 @@ Every gate has a full-width track in the channel with grounded shields
 between tracks. The PMOS loads and the output filter capacitors are split in
 halves about the axis, the CMFB input pairs and diode loads are drawn ABBA,
 and the sense resistors are interleaved. Every array has dummies at its ends
-and a guard ring. The source and load supply straps are fed on the axis,
+and a guard ring. Over the gate contacts of every transistor the core draws
+NPC 0.1 um beyond each contact (the kit's rule licon.15, which signoff's DRC
+does not report; tests/test_layout.py reads it on the drawn core). The
+source and load supply straps are fed on the axis,
 where the replica PMOS pair, the tail stack and the tail diode also sit. The
 drawn core measures 311.4 by 112.1 um (34,908 um2, the bounding box of the
 layout that ``make layout`` draws). The gate_balance row bounds the

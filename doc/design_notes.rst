@@ -473,6 +473,16 @@ Rule and connection faults while drawing
    jog. Each was mended in layout/lahm_core.py (``signoff run
    signoff/lahm_core.toml --only drc,lvs``).
 
+NPC over the gate contacts
+   The kit's transistor PCells draw NPC 0.09 um beyond the gate contacts on
+   each pad's long sides, short of the 0.1 um of the kit's rule licon.15,
+   which signoff's DRC of lahm_core does not report. layout/lahm_core.py
+   draws NPC over each gate contact pad 0.1 um beyond its contacts, holding
+   the PCell's own NPC of that pad. The extraction is the same netlist with
+   and without it (Magic ignores NPC on input). tests/test_layout.py reads
+   the enclosure on the drawn core with KLayout's enclosure check, and its
+   planted case, which keeps only the PCells' NPC, is caught.
+
 Extracted core five times slower
    Magic's extraction lists every finger as its own transistor, 208 in the
    core against 23 multi-finger devices in the schematic. The tt conversion

@@ -11,7 +11,9 @@ severity, the fix taken and the run that covers it.
 Findings R19 to R31 came from a review of the landing with the drawn core
 and the model, and of the revised plan. Findings R32 to R36 came from a
 review of the receiver as built, by a reviewer with no part in it, who
-worked cases through its netlists, benches and last whole run.
+worked cases through its netlists, benches and last whole run. Finding R37
+came from the kit's KLayout deck sky130A.lydrc run with its front-end rules
+on the drawn core.
 
 Unless a row names another run, results for R1 to R18 come from the whole
 run ``make signoff`` of 2026-12-23 before the core was redrawn (``signoff run
@@ -497,6 +499,18 @@ Review of the first cut
      - LNA current 2.27 (ss_hot), 3.17 (ss_hot_low, low-resistance poly and
        a 27.9 uA reference) and 2.73 mA (ff_cold) (rx_stability). The noise
        figure at a slow corner is not run.
+   * - R37
+     - Poly contacts of every transistor of the drawn core with NPC 0.09 um
+       beyond them on each pad's long sides, against 0.1 um in the kit's
+       rule licon.15, which signoff's DRC of lahm_core does not report.
+     - serious
+     - NPC over each gate contact pad, 0.1 um beyond its contacts
+       (layout/lahm_core.py).
+     - tests/test_layout.py: no poly contact short of its enclosure on the
+       drawn core, and the planted case with the PCells' NPC alone caught.
+       The kit's KLayout deck sky130A.lydrc with its front-end rules on
+       reports no licon.15 on the drawn core. The Magic extraction is the
+       same netlist as without the added NPC.
 
 Crossings
 ---------

@@ -27,6 +27,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
 LAYERS = {
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
 }
@@ -37,6 +38,9 @@ PAD = {"m1": 0.32, "m2": 0.4, "m3": 0.5, "m4": 0.5}
 
 # the PCell guard ring: its outer edge beyond the diffusion, and its width
 RING_INSET, RING_WIDTH = 0.615, 0.17
+
+# npc beyond a poly contact (licon.15); the PCells' own reaches 0.09 um on a pad's long sides
+NPC_ENCLOSURE = 0.1
 
 # mixing array: two rows about the gate channel at y = 0, each device split in halves
 # placed as a cross-quad, so device a of a pair sits top left and bottom right
@@ -174,6 +178,7 @@ class Fet:
             "grw": 0.17, "gate_con_pos": "top" if gate_top else "bottom"})
         drawing.place(cell, device, x, y)
         self.x, self.y, self.w = x, y, finger
+        self.cover_gate_contacts(device)
 
         m1 = drawing.index["m1"]
         strips, pads = [], []
@@ -213,6 +218,27 @@ class Fet:
         if straps:
             self.strap(self.strips[0::2], source_y)
             self.strap(self.strips[1::2], drain_y)
+
+    def cover_gate_contacts(self, device):
+        """NPC over each gate contact pad, NPC_ENCLOSURE beyond its contacts on every side.
+
+        Each box holds the PCell's own NPC of that pad, so pads stay as far apart as the
+        PCell draws them (at least 0.33 um, npc.2) and clear of the channel (npc.4).
+        """
+        d = self.drawing
+        db = d.db
+        layer = lambda name: db.Region(device.begin_shapes_rec(d.index[name]))
+        contacts = layer("licon") & layer("poly")
+        margin = round(NPC_ENCLOSURE / d.layout.dbu)
+        pads = list(layer("npc").each())
+        if not pads:
+            fail("the PCell drew no NPC over its gate contacts")
+        for pad in pads:
+            inside = contacts.interacting(db.Region(pad))
+            if inside.is_empty():
+                fail("a PCell NPC pad holds no gate contact")
+            box = (pad.bbox() + inside.bbox().enlarged(margin, margin)).to_dtype(d.layout.dbu)
+            d.box(self.cell, "npc", box.left + self.x, box.bottom + self.y, box.right + self.x, box.top + self.y)
 
     def tie_to_m2(self):
         """Ring tie onto a metal2 rail above it."""

@@ -119,7 +119,7 @@ One pin selects the gain. The cascode is three devices, one always on and two th
 
 ![lahm_core](doc/lahm_core.png)
 
-The drawn core (`layout/lahm_core.py`) is common-centroid in every matched group. Each mixing device is split into two halves placed as a cross-quad about a gate channel, with the I pairs at the ends and the Q pairs between them, so that all eight devices, each pair's two devices and the pairs of each channel share one centroid. Every gate has a full-width track in the channel with grounded shields between the tracks. The PMOS loads and the output filter capacitors are split in halves about the axis, the CMFB input pairs and diode loads are drawn ABBA, and the sense resistors are interleaved. Every array has dummies at its ends and a guard ring. The source strap and the loads' supply strap are fed on the axis, where the replica PMOS pair, the tail stack and the tail diode also sit, so the static drop differs by at most 59 uV between mixing devices and 50 uV between loads (`layout/ir_drop.py`, drawn widths and lengths at the typical current). The core measures 311.4 x 112.1 um (34,908 um²). Its KLayout and Magic DRC, LVS and extraction pass in `signoff run signoff/lahm_core.toml`, which also reads the phase-weighted gate balance of each pair from the extraction and the centroid of each matched group from the drawn devices (results above).
+The drawn core (`layout/lahm_core.py`) is common-centroid in every matched group. Each mixing device is split into two halves placed as a cross-quad about a gate channel, with the I pairs at the ends and the Q pairs between them, so that all eight devices, each pair's two devices and the pairs of each channel share one centroid. Every gate has a full-width track in the channel with grounded shields between the tracks. The PMOS loads and the output filter capacitors are split in halves about the axis, the CMFB input pairs and diode loads are drawn ABBA, and the sense resistors are interleaved. Every array has dummies at its ends and a guard ring. The source strap and the loads' supply strap are fed on the axis, where the replica PMOS pair, the tail stack and the tail diode also sit, so the static drop differs by at most 59 uV between mixing devices and 50 uV between loads (`layout/ir_drop.py`, drawn widths and lengths at the typical current). The core measures 311.4 x 112.1 um (34,908 um²). Its KLayout and Magic DRC, LVS and extraction pass in `signoff run signoff/lahm_core.toml`, which also reads the phase-weighted gate balance of each pair from the extraction and the centroid of each matched group from the drawn devices (results above). Over the gate contacts of every transistor the core draws NPC 0.1 um beyond each contact, as the kit's rule licon.15 asks and the PCells alone do not; signoff's DRC does not report that rule, so `tests/test_layout.py` reads the enclosure on the drawn core, beside a planted case that keeps only the PCells' NPC.
 
 ## Pins
 
