@@ -176,4 +176,4 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, which runs the three configurations side by side, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 1792 s of wall time on 2026-12-24 (1658 s in the run before, on the same circuits), close to the 30 minutes that CI is kept within, and ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core and lahm_rx. Run alone before, lahm's 87 simulations added up to about 121 minutes of single-thread run time (from the run folders' file times), and the receiver's 13 add about 22 minutes (each deck timed alone at tt), so on a 2-core machine the whole run is expected to take about 80 minutes, which was not run. The results above and the datasheet come from the 1792 s run.
+CI (`.ci/run`) runs `make test`, then `make signoff`, which runs the three configurations side by side, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 2108 s of wall time on 2026-12-25 (the tests 263 s of it), above the 30 minutes that CI is kept within. The run of 2026-12-24, on the same circuits and the same extracted netlist, took 1792 s (1658 s the run before it, on the same circuits) and gave every figure of the results above alike. Each ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core and lahm_rx. Run alone before, lahm's 87 simulations added up to about 121 minutes of single-thread run time (from the run folders' file times), and the receiver's 13 add about 22 minutes (each deck timed alone at tt), so on a 2-core machine the whole run is expected to take about 80 minutes, which was not run. The results above and the datasheet come from the 1792 s run.
