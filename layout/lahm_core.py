@@ -222,15 +222,19 @@ class Fet:
     def cover_gate_contacts(self, device):
         """NPC over each gate contact pad, NPC_ENCLOSURE beyond its contacts on every side.
 
-        Each box holds the PCell's own NPC of that pad, so pads stay as far apart as the
-        PCell draws them (at least 0.33 um, npc.2) and clear of the channel (npc.4).
+        Each box holds the PCell's own NPC of that pad and grows only along the pad, so in
+        the drawn core NPC shapes stay at least 0.43 um apart (npc.2: 0.27) and 0.18 um
+        from any channel (npc.4: 0.09).
         """
         d = self.drawing
         db = d.db
-        layer = lambda name: db.Region(device.begin_shapes_rec(d.index[name]))
-        contacts = layer("licon") & layer("poly")
+
+        def region(name):
+            return db.Region(device.begin_shapes_rec(d.index[name]))
+
+        contacts = region("licon") & region("poly")
         margin = round(NPC_ENCLOSURE / d.layout.dbu)
-        pads = list(layer("npc").each())
+        pads = list(region("npc").each())
         if not pads:
             fail("the PCell drew no NPC over its gate contacts")
         for pad in pads:

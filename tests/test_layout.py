@@ -18,12 +18,11 @@ ENCLOSURE = 0.1
 POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
 
 
-def draw(folder):
-    """Draws the core from folder/layout/lahm_core.py and returns the GDS path."""
+def draw(layout_folder, gds):
+    """Draws the core with layout_folder/lahm_core.py into gds."""
     if not os.path.isfile(VENV_PYTHON):
         pytest.fail(f"{VENV_PYTHON} is missing: make layout-venv builds it")
-    gds = os.path.join(folder, "lahm_core.gds")
-    result = subprocess.run([VENV_PYTHON, os.path.join(folder, "layout", "lahm_core.py"), gds],
+    result = subprocess.run([VENV_PYTHON, os.path.join(layout_folder, "lahm_core.py"), gds],
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
     return gds
@@ -44,15 +43,9 @@ def short_contacts(gds):
     return contacts.count(), (contacts - npc).count(), short.count()
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("core")
-    shutil.copytree(os.path.join(ROOT, "layout"), folder / "layout")
-    return draw(str(folder))
-
-
-def test_every_poly_contact_has_its_npc_enclosure(drawn):
-    contacts, outside, short = short_contacts(drawn)
+def test_every_poly_contact_has_its_npc_enclosure(tmp_path):
+    gds = draw(os.path.join(ROOT, "layout"), str(tmp_path / "lahm_core.gds"))
+    contacts, outside, short = short_contacts(gds)
     assert contacts > 0
     assert (outside, short) == (0, 0)
 
@@ -63,6 +56,6 @@ def test_planted_pcell_npc_alone_is_caught(tmp_path):
         result = subprocess.run(["patch", "-p1", "--quiet"], stdin=patch, cwd=tmp_path,
                                 capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    contacts, outside, short = short_contacts(draw(str(tmp_path)))
+    contacts, outside, short = short_contacts(draw(str(tmp_path / "layout"), str(tmp_path / "lahm_core.gds")))
     assert contacts > 0
     assert short > 0

@@ -176,4 +176,4 @@ The layout, the extraction and the installed packages are files under build/ tha
 | `make results` | the results table above, from the last `make signoff` | 1 s |
 | `make datasheet` | doc/datasheet.rst from the last `make signoff` and the records in doc/records/, then the plots whose records exist | 10 s |
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, which runs the three configurations side by side, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 2108 s of wall time on 2026-12-25 (the tests 263 s of it), above the 30 minutes that CI is kept within. The run of 2026-12-24, on the same circuits and the same extracted netlist, took 1792 s (1658 s the run before it, on the same circuits) and gave every figure of the results above alike. Each ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core and lahm_rx. Run alone before, lahm's 87 simulations added up to about 121 minutes of single-thread run time (from the run folders' file times), and the receiver's 13 add about 22 minutes (each deck timed alone at tt), so on a 2-core machine the whole run is expected to take about 80 minutes, which was not run. The results above and the datasheet come from the 1792 s run.
+CI (`.ci/run`) runs `make test`, then `make signoff`, which runs the three configurations side by side, and prints `signoff/pending`. On a clean clone on 8 cores with an empty HOME it took 2108 s of wall time on 2026-12-25, and ended SIGNOFF OPEN for lahm, with only the row noise_lo_running open and on the pending list, and SIGNOFF PASS for lahm_core and lahm_rx. Its simulations held 260 run-minutes (the sum of each run folder's span of file times: lahm 207, of which the rejection samples 124, lahm_rx 50 and lahm_core 2); its CPU-minutes were not measured. CI is over its budget of 150 run-minutes and 2 minutes of tests (the tests took 263 s), and over the 30 minutes of wall time it is kept within on 8 cores; at two simulations at a time, 260 run-minutes is about 130 minutes on a 2-core machine, over the 120 minutes that CI must finish within there, which was not run. The run of 2026-12-24, on the same circuits and the same extracted netlist, took 1792 s and gave every figure of the results above alike; the results above and the datasheet come from that run.
